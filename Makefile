@@ -1,0 +1,45 @@
+# gwalia-flash
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/flash.toml
+
+.PHONY: all test test-scripts test-encoder convert-tt signoff preamp-dc th-corners clean
+
+all: build/encoder.vvp
+
+# encoder images
+build/encoder.vvp: rtl/encoder_cosim.sv rtl/encoder.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -Wno-timescale -s encoder_cosim -o $@ rtl/encoder_cosim.sv rtl/encoder.sv
+
+build/encoder_tb.vvp: tests/encoder_tb.sv rtl/encoder.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -Wno-timescale -s encoder_tb -o $@ tests/encoder_tb.sv rtl/encoder.sv
+
+# unit tests
+test: test-scripts test-encoder
+
+test-scripts:
+	$(PYTHON) -m pytest -q tests
+
+test-encoder: build/encoder_tb.vvp
+	vvp -n build/encoder_tb.vvp
+
+# the converter at the typical corner
+convert-tt: build/encoder.vvp
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+
+# sign-off, every configuration
+signoff: build/encoder.vvp
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# preamplifier gain at threshold, comparators 4 and 7
+preamp-dc:
+	$(SIGNOFF) sim $(CONFIG) preamp_dc --corner tt
+
+clean:
+	rm -rf build

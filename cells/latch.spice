@@ -1,0 +1,30 @@
+* Track-and-latch with capture
+
+.subckt latch XP XN VB LCN LE LEN RSTN CAP T VDDD VSS
+* latch connect: PMOS passes the 0.8 V common mode
+xslp XP LCN LP VDDD sg13_lv_pmos w=1u l=0.13u
+xsln XN LCN LN VDDD sg13_lv_pmos w=1u l=0.13u
+
+* reset to VB with an equalizer
+xsrp LP RSTN VB VDDD sg13_lv_pmos w=1u l=0.13u
+xsrn LN RSTN VB VDDD sg13_lv_pmos w=1u l=0.13u
+xsre LP RSTN LN VDDD sg13_lv_pmos w=1u l=0.13u
+
+* regenerative pair: 2/0.25 NMOS sets the offset, the nodes start at 0.8 V
+xmn1 LP LN FOOT VSS sg13_lv_nmos w=2u l=0.25u
+xmn2 LN LP FOOT VSS sg13_lv_nmos w=2u l=0.25u
+xmp1 LP LN HEAD VDDD sg13_lv_pmos w=1u l=0.25u
+xmp2 LN LP HEAD VDDD sg13_lv_pmos w=1u l=0.25u
+* enable switches
+xmfoot FOOT LE VSS VSS sg13_lv_nmos w=4u l=0.13u
+xmhead HEAD LEN VDDD VDDD sg13_lv_pmos w=4u l=0.13u
+
+* capture on the rising edge of CAP
+xbp LPB LP VDDD VSS sg13g2_inv_1
+xbn LNB LN VDDD VSS sg13g2_inv_1
+xcap T CAP LNB VDDD VDDD VSS sg13g2_dfrbpq_1
+
+* estimated wire loads
+xwlp LP VSS cparasitic c=2f
+xwln LN VSS cparasitic c=2f
+.ends latch

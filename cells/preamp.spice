@@ -1,0 +1,58 @@
+* Differential-difference preamplifier with output offset storage
+
+.subckt preamp HP HN RA RB VCM XP XN VB VBN AMP AMPN ZRO ZRON ZRXN EQN VDDA VSS
+* input switches: gates to the signal and taps while amplifying
+* TG 1/0.13 PMOS with 0.5/0.13 NMOS: under 2 kohm at 0.75 to 0.95 V, a few fF on the hold node
+xsap1 HP AMPN GA VDDA sg13_lv_pmos w=1u l=0.13u
+xsan1 HP AMP GA VSS sg13_lv_nmos w=0.5u l=0.13u
+xsap2 RA AMPN GB VDDA sg13_lv_pmos w=1u l=0.13u
+xsan2 RA AMP GB VSS sg13_lv_nmos w=0.5u l=0.13u
+xsap3 RB AMPN GC VDDA sg13_lv_pmos w=1u l=0.13u
+xsan3 RB AMP GC VSS sg13_lv_nmos w=0.5u l=0.13u
+xsap4 HN AMPN GD VDDA sg13_lv_pmos w=1u l=0.13u
+xsan4 HN AMP GD VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* zeroing switches: all four gates to VCM
+xszp1 VCM ZRON GA VDDA sg13_lv_pmos w=1u l=0.13u
+xszn1 VCM ZRO GA VSS sg13_lv_nmos w=0.5u l=0.13u
+xszp2 VCM ZRON GB VDDA sg13_lv_pmos w=1u l=0.13u
+xszn2 VCM ZRO GB VSS sg13_lv_nmos w=0.5u l=0.13u
+xszp3 VCM ZRON GC VDDA sg13_lv_pmos w=1u l=0.13u
+xszn3 VCM ZRO GC VSS sg13_lv_nmos w=0.5u l=0.13u
+xszp4 VCM ZRON GD VDDA sg13_lv_pmos w=1u l=0.13u
+xszn4 VCM ZRO GD VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* pair A: HP against RA
+* 16/0.2 at 40 uA: gm/ID about 19, gain 2.6 with the loads, 8 fF on the hold node
+xma1 OUTN GA SA VSS sg13_lv_nmos w=16u l=0.2u ng=2
+xma2 OUTP GB SA VSS sg13_lv_nmos w=16u l=0.2u ng=2
+* pair B: RB against HN, crossed so each pair is balanced at its own threshold
+xmb1 OUTN GC SB VSS sg13_lv_nmos w=16u l=0.2u ng=2
+xmb2 OUTP GD SB VSS sg13_lv_nmos w=16u l=0.2u ng=2
+
+* tails: 80 uA each from VBN, no switch
+xmta SA VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+xmtb SB VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+
+* loads: 22 um of rppd, about 5.6 kohm, 0.45 V drop at 80 uA
+xrlp VDDA OUTP VSS rppd w=1u l=22u b=0
+xrln VDDA OUTN VSS rppd w=1u l=22u b=0
+
+* offset storage: 54 fF series capacitors, far ends to VB while zeroing
+xcsp OUTP XP cap_cmim w=6u l=6u
+xcsn OUTN XN cap_cmim w=6u l=6u
+* 6/0.13 PMOS: about 1 kohm at VB of 0.8 V, so the zeroing time constant stays near 0.35 ns
+xszxp XP ZRXN VB VDDA sg13_lv_pmos w=6u l=0.13u ng=2
+xszxn XN ZRXN VB VDDA sg13_lv_pmos w=6u l=0.13u ng=2
+
+* output equalizer while the latch resolves
+* The outputs are shorted once LC has opened, so zeroing starts from a small
+* difference; without it a full-scale swing leaves 4 mV of memory at the latch.
+xseq OUTP EQN OUTN VDDA sg13_lv_pmos w=6u l=0.13u ng=2
+
+* estimated wire loads
+xwop OUTP VSS cparasitic c=3f
+xwon OUTN VSS cparasitic c=3f
+xwxp XP VSS cparasitic c=2f
+xwxn XN VSS cparasitic c=2f
+.ends preamp

@@ -1,0 +1,21 @@
+* Track-and-hold
+
+.subckt th VINP VINN HP HN TRK TRKN VDDA VSS
+* positive side
+* main switch: PMOS carries 0.75 to 0.95 V at 1.08 V; 40/0.13 is about 160 ohm at tt
+xmpp VINP TRKN HP VDDA sg13_lv_pmos w=40u l=0.13u ng=8
+* NMOS at the PMOS width so the two overlap kicks cancel
+xmnp VINP TRK HP VSS sg13_lv_nmos w=40u l=0.13u ng=8
+* half-size dummies in counter phase take back the channel charge
+xmdpp HP TRK HP VDDA sg13_lv_pmos w=20u l=0.13u ng=4
+xmdnp HP TRKN HP VSS sg13_lv_nmos w=20u l=0.13u ng=4
+* 1 pF: comparator gates stay under 12 percent of it; kT/C is 64 uV
+xchp HP VSS cap_cmim w=25.8u l=25.8u
+
+* negative side
+xmpn VINN TRKN HN VDDA sg13_lv_pmos w=40u l=0.13u ng=8
+xmnn VINN TRK HN VSS sg13_lv_nmos w=40u l=0.13u ng=8
+xmdpn HN TRK HN VDDA sg13_lv_pmos w=20u l=0.13u ng=4
+xmdnn HN TRKN HN VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xchn HN VSS cap_cmim w=25.8u l=25.8u
+.ends th

@@ -1,0 +1,193 @@
+"""Ramp code measurement"""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import ramp_codes  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "ramp_codes.py")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.2
+PERIOD = 5e-9
+STEP = 0.05e-9
+
+
+def synthetic_record(path, thresholds, conversions=160, span=0.21, alternate=False):
+    """Write a wrdata-style record of an ideal flash with the given thresholds.
+
+    The clock is low for the first half of each period (hold); the sample is
+    taken at the falling edge of trk 0.8 ns after the clock falls and the
+    register loads 1.2 ns after the clock rises, as in the converter.
+    """
+    steps_per_period = int(round(PERIOD / STEP))
+    total = (conversions + 3) * steps_per_period
+    duration = total * STEP
+    codes = []
+    sample_times = [n * PERIOD + 0.8e-9 for n in range(conversions + 3)]
+    load_times = [n * PERIOD + 3.7e-9 for n in range(conversions + 3)]
+
+    def vin(time):
+        if alternate:
+            # a new level each period, changing while the track-and-hold tracks
+            period = int((time + PERIOD / 2) // PERIOD)
+            return 0.12 if period % 2 else -0.07
+        return -span + 2 * span * time / duration
+
+    for time in sample_times:
+        codes.append(sum(1 for threshold in thresholds if vin(time) > threshold))
+
+    with open(path, "w") as handle:
+        for index in range(total):
+            time = index * STEP
+            phase = (time % PERIOD) / PERIOD
+            trk = VDD if (phase >= 0.66 or phase < 0.16) else 0.0
+            cko = VDD if 0.74 <= phase < 0.99 else 0.0
+            loaded = [n for n, t in enumerate(load_times) if t <= time]
+            code = codes[loaded[-1]] if loaded else 0
+            bits = [VDD if code & (1 << bit) else 0.0 for bit in range(3)]
+            columns = [time, vin(time), trk, cko] + bits
+            # wrdata writes the time again before each vector
+            fields = []
+            for value in columns[1:]:
+                fields += [time, value]
+            handle.write(" ".join(f"{value:.9e}" for value in fields) + "\n")
+
+
+def ideal_thresholds(shift=0.0, comparator=None):
+    values = [(k - 4) * 0.05 for k in range(1, 8)]
+    if comparator is not None:
+        values[comparator - 1] += shift
+    return values
+
+
+def measure(path):
+    rows = ramp_codes.read_record(str(path))
+    return ramp_codes.judge(ramp_codes.samples(rows, VDD, 0.0))
+
+
+def test_ideal_ramp_has_no_errors(tmp_path):
+    path = tmp_path / "ramp.txt"
+    synthetic_record(path, ideal_thresholds())
+    rows = ramp_codes.read_record(str(path))
+    pairs = ramp_codes.samples(rows, VDD, 0.0)
+    assert len(pairs) >= 128
+    assert ramp_codes.judge(pairs) == (0, 0)
+
+
+@pytest.mark.parametrize("shift", [0.030, -0.030])
+@pytest.mark.parametrize("comparator", [4, 7])
+def test_threshold_moved_30mv_counts_errors(tmp_path, shift, comparator):
+    path = tmp_path / "ramp.txt"
+    synthetic_record(path, ideal_thresholds(shift, comparator))
+    errors, missing = measure(path)
+    # 5 mV beyond half an LSB over a ramp of 2.6 mV per sample: one or two samples
+    assert 1 <= errors <= 3
+    assert missing == 0
+
+
+@pytest.mark.parametrize("shift", [0.020, -0.020])
+@pytest.mark.parametrize("comparator", [4, 7])
+def test_threshold_moved_20mv_counts_none(tmp_path, shift, comparator):
+    path = tmp_path / "ramp.txt"
+    synthetic_record(path, ideal_thresholds(shift, comparator))
+    assert measure(path) == (0, 0)
+
+
+def test_large_shift_counts_many_errors(tmp_path):
+    path = tmp_path / "ramp.txt"
+    synthetic_record(path, ideal_thresholds(-0.045, 4))
+    errors, _ = measure(path)
+    # 20 mV beyond the tolerance at 2.6 mV a sample
+    assert 7 <= errors <= 9
+
+
+def test_dead_comparator_misses_a_code(tmp_path):
+    path = tmp_path / "ramp.txt"
+    thresholds = ideal_thresholds()
+    thresholds[6] = 1.0
+    synthetic_record(path, thresholds)
+    errors, missing = measure(path)
+    assert missing == 1
+    assert errors > 10
+
+
+def test_each_code_is_paired_with_its_own_sample(tmp_path):
+    path = tmp_path / "ramp.txt"
+    synthetic_record(path, ideal_thresholds(), alternate=True)
+    rows = ramp_codes.read_record(str(path))
+    pairs = ramp_codes.samples(rows, VDD, 0.0)
+    assert len(pairs) >= 128
+    # a wrong edge or a pairing one period off reads every code against the other level
+    assert all(code == (6 if vin > 0 else 2) for vin, code in pairs)
+    assert {code for _, code in pairs} == {2, 6}
+    errors, missing = ramp_codes.judge(pairs)
+    assert errors == 0
+    assert missing == 6
+
+
+def test_accepted_codes_at_a_threshold():
+    assert list(ramp_codes.accepted_codes(0.0)) == [3, 4]
+    assert list(ramp_codes.accepted_codes(0.176)) == [7]
+    assert list(ramp_codes.accepted_codes(-0.176)) == [0]
+    assert list(ramp_codes.accepted_codes(0.074)) == [4, 5]
+
+
+def run_script(*arguments, environment=None):
+    return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True,
+                          text=True, env=environment)
+
+
+def test_script_prints_figures(tmp_path):
+    path = tmp_path / "ramp.txt"
+    synthetic_record(path, ideal_thresholds(0.03, 2))
+    result = run_script(str(path), "--vdd", "1.2")
+    assert result.returncode == 0
+    assert "code_errors = " in result.stdout
+    errors = int(result.stdout.split("code_errors = ")[1].split()[0])
+    assert errors >= 1
+
+
+def test_missing_record_fails(tmp_path):
+    result = run_script(str(tmp_path / "absent.txt"), "--vdd", "1.2")
+    assert result.returncode != 0
+    assert "code_errors" not in result.stdout
+
+
+def test_garbled_record_fails():
+    result = run_script(os.path.join(CASES, "ramp_garbled.txt"), "--vdd", "1.2")
+    assert result.returncode != 0
+    assert "code_errors" not in result.stdout
+
+
+def test_short_record_fails(tmp_path):
+    path = tmp_path / "ramp.txt"
+    synthetic_record(path, ideal_thresholds(), conversions=40)
+    result = run_script(str(path), "--vdd", "1.2")
+    assert result.returncode != 0
+
+
+def test_midlevel_output_fails(tmp_path):
+    path = tmp_path / "ramp.txt"
+    synthetic_record(path, ideal_thresholds())
+    lines = path.read_text().splitlines()
+    fields = lines[4000].split()
+    fields[-1] = "6.0e-01"
+    lines[4000] = " ".join(fields)
+    # spread the bad level over a whole read window
+    for index in range(3950, 4100):
+        parts = lines[index].split()
+        parts[-1] = "6.0e-01"
+        lines[index] = " ".join(parts)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ramp_codes.RecordError):
+        measure(path)
+
+
+def test_unset_folder_fails():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = run_script(environment=environment)
+    assert result.returncode != 0
