@@ -62,10 +62,10 @@ if tail_ua > 60
     let current_ratio = tail_ramp / tail_ref
     echo current_ratio = $&current_ratio
   else
-    echo startup: reference run above 100 uA, no ratio
+    echo startup: reference run above 100 uA so no ratio
   end
 else
-  echo startup: reference run below 60 uA, no ratio
+  echo startup: reference run below 60 uA so no ratio
 end
 .endc
 

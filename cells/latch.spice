@@ -1,6 +1,6 @@
 * Track-and-latch with capture
 
-.subckt latch XP XN VB LCN LE LEN RSTN CAP T VDDD VSS
+.subckt latch XP XN VB LCN LE LEN RSTN T VDDD VSS
 * latch connect: PMOS passes the 0.8 V common mode
 xslp XP LCN LP VDDD sg13_lv_pmos w=1u l=0.13u
 xsln XN LCN LN VDDD sg13_lv_pmos w=1u l=0.13u
@@ -19,10 +19,13 @@ xmp2 LN LP HEAD VDDD sg13_lv_pmos w=1u l=0.25u
 xmfoot FOOT LE VSS VSS sg13_lv_nmos w=4u l=0.13u
 xmhead HEAD LEN VDDD VDDD sg13_lv_pmos w=4u l=0.13u
 
-* capture on the rising edge of CAP
-xbp LPB LP VDDD VSS sg13g2_inv_1
-xbn LNB LN VDDD VSS sg13g2_inv_1
-xcap T CAP LNB VDDD VDDD VSS sg13g2_dfrbpq_1
+* capture the decision until the next one
+* A NAND set-reset latch gated by LE holds T through reset. Both inputs read
+* about 0.8 V as high at the latch edge, so T may pulse until the latch splits.
+xset SETN LP LE VDDD VSS sg13g2_nand2_1
+xreset RESETN LN LE VDDD VSS sg13g2_nand2_1
+xhold T SETN TN VDDD VSS sg13g2_nand2_1
+xholdn TN RESETN T VDDD VSS sg13g2_nand2_1
 
 * estimated wire loads
 xwlp LP VSS cparasitic c=2f

@@ -23,20 +23,29 @@ xszp4 VCM ZRON GD VDDA sg13_lv_pmos w=1u l=0.13u
 xszn4 VCM ZRO GD VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * pair A: HP against RA
-* 16/0.2 at 40 uA: gm/ID about 19, gain 2.6 with the loads, 8 fF on the hold node
-xma1 OUTN GA SA VSS sg13_lv_nmos w=16u l=0.2u ng=2
-xma2 OUTP GB SA VSS sg13_lv_nmos w=16u l=0.2u ng=2
+* 12/0.2 at 40 uA: gm/ID about 18, gain 2.2 with the loads, 6 fF on the hold node
+xma1 OUTN GA SA VSS sg13_lv_nmos w=12u l=0.2u ng=2
+xma2 OUTP GB SA VSS sg13_lv_nmos w=12u l=0.2u ng=2
 * pair B: RB against HN, crossed so each pair is balanced at its own threshold
-xmb1 OUTN GC SB VSS sg13_lv_nmos w=16u l=0.2u ng=2
-xmb2 OUTP GD SB VSS sg13_lv_nmos w=16u l=0.2u ng=2
+xmb1 OUTN GC SB VSS sg13_lv_nmos w=12u l=0.2u ng=2
+xmb2 OUTP GD SB VSS sg13_lv_nmos w=12u l=0.2u ng=2
+
+* neutralize the pair drains
+* A half-width device, drain and source on the opposite output, cancels each pair
+* device's drain overlap, so the output swing does not kick the hold capacitors.
+xna1 OUTP GA OUTP VSS sg13_lv_nmos w=6u l=0.2u
+xna2 OUTN GB OUTN VSS sg13_lv_nmos w=6u l=0.2u
+xnb1 OUTP GC OUTP VSS sg13_lv_nmos w=6u l=0.2u
+xnb2 OUTN GD OUTN VSS sg13_lv_nmos w=6u l=0.2u
 
 * tails: 80 uA each from VBN, no switch
 xmta SA VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 xmtb SB VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 
-* loads: 22 um of rppd, about 5.6 kohm, 0.45 V drop at 80 uA
-xrlp VDDA OUTP VSS rppd w=1u l=22u b=0
-xrln VDDA OUTN VSS rppd w=1u l=22u b=0
+* loads: 17 um of rppd, about 4.6 kohm, 0.37 V drop at 80 uA; larger drops leave
+* the pairs short of headroom at ss_hot once the trim raises the current
+xrlp VDDA OUTP VSS rppd w=1u l=17u b=0
+xrln VDDA OUTN VSS rppd w=1u l=17u b=0
 
 * offset storage: 54 fF series capacitors, far ends to VB while zeroing
 xcsp OUTP XP cap_cmim w=6u l=6u

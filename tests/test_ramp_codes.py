@@ -65,14 +65,14 @@ def ideal_thresholds(shift=0.0, comparator=None):
 
 
 def measure(path):
-    rows = ramp_codes.read_record(str(path))
+    rows = ramp_codes.read_ramp(str(path))
     return ramp_codes.judge(ramp_codes.samples(rows, VDD, 0.0))
 
 
 def test_ideal_ramp_has_no_errors(tmp_path):
     path = tmp_path / "ramp.txt"
     synthetic_record(path, ideal_thresholds())
-    rows = ramp_codes.read_record(str(path))
+    rows = ramp_codes.read_ramp(str(path))
     pairs = ramp_codes.samples(rows, VDD, 0.0)
     assert len(pairs) >= 128
     assert ramp_codes.judge(pairs) == (0, 0)
@@ -118,7 +118,7 @@ def test_dead_comparator_misses_a_code(tmp_path):
 def test_each_code_is_paired_with_its_own_sample(tmp_path):
     path = tmp_path / "ramp.txt"
     synthetic_record(path, ideal_thresholds(), alternate=True)
-    rows = ramp_codes.read_record(str(path))
+    rows = ramp_codes.read_ramp(str(path))
     pairs = ramp_codes.samples(rows, VDD, 0.0)
     assert len(pairs) >= 128
     # a wrong edge or a pairing one period off reads every code against the other level

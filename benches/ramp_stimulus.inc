@@ -1,0 +1,53 @@
+* Slow differential ramp through the converter, trim code 0
+.include $ROOT/cells/flash.spice
+
+.param settle=40n conversions=136 span=0.21
+.param ramp_end={settle + conversions*period}
+.csparam period={period}
+.csparam settle={settle}
+.csparam ramp_end={ramp_end}
+
+* supplies and references
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vrefp refp_source 0 {vrefp}
+rrefp refp_source refp 10
+vrefn refn_source 0 {vrefn}
+rrefn refn_source refn 10
+
+* clock, reset and trim
+vclk clk_source 0 pulse(0 {vdd} 0 50p 50p {period/2 - 50p} {period})
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 20n 0 20.05n {vdd})
+rrst rst_source rst_n 1k
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+
+* differential ramp through 50 ohm per side
+vdiff diff 0 pwl(0 {-span} {settle} {-span} {ramp_end} {span} {ramp_end + 10n} {span})
+binp inp_source 0 v = {vcm} + v(diff)/2
+binn inn_source 0 v = {vcm} - v(diff)/2
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+xadc inp inn refp refn clk trim0 trim1 trim2 rst_n d0 d1 d2 vdda vddd 0 flash
+cd0 d0 0 20f
+cd1 d1 0 20f
+cd2 d2 0 20f
+
+.control
+set num_threads=1
+save v(diff) v(xadc.trk) v(xadc.cko) v(d0) v(d1) v(d2) v(vdda) v(refp_source) v(refn_source) i(vdda) i(vddd) i(vrefp) i(vrefn)
+let stop = ramp_end + 2*period
+tran 10p $&stop
+
+* average the power over the ramp, references included
+let supply_power = -v(vdda)*(i(vdda) + i(vddd))
+let reference_power = -(v(refp_source)*i(vrefp) + v(refn_source)*i(vrefn))
+let total_power = supply_power + reference_power
+meas tran power_w avg total_power from=$&settle to=$&ramp_end > /dev/null
+let power_mw = power_w*1e3
+echo "power_mw = $&power_mw"
+wrdata ramp.txt v(diff) v(xadc.trk) v(xadc.cko) v(d0) v(d1) v(d2)
+.endc

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Comparator threshold from a ramp"""
+
+import argparse
+import os
+import sys
+
+from record import RecordError, read_record, sampled_words
+
+
+def threshold(pairs):
+    """Input at which the decision turns from 0 to 1, from the count of zeros.
+
+    Counting the zeros of a monotonic ramp tolerates a stray decision near the
+    threshold, where the first change of the output would not.
+    """
+    if len(pairs) < 4:
+        raise RecordError(f"{len(pairs)} samples, too few for a threshold")
+    ordered = sorted(pairs)
+    zeros = sum(1 for _, bit in ordered if bit == 0)
+    if zeros == 0 or zeros == len(ordered):
+        raise RecordError("the threshold lies outside the ramp")
+    return (ordered[zeros - 1][0] + ordered[zeros][0]) / 2
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", nargs="?", help="wrdata file of time vin trk cap t; "
+                        "default $SIGNOFF_DIR/threshold.txt")
+    parser.add_argument("--nominal", type=float, required=True, help="ideal threshold, V")
+    parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--start", type=float, default=0.0, help="first sampling edge judged, s")
+    parser.add_argument("--name", default="offset_mv")
+    arguments = parser.parse_args()
+
+    record = arguments.record
+    if record is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("threshold: no record given and SIGNOFF_DIR unset", file=sys.stderr)
+            return 2
+        record = os.path.join(folder, "threshold.txt")
+    vdd = arguments.vdd
+    if vdd is None:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+
+    try:
+        rows = read_record(record, 4)
+        pairs = sampled_words(rows, vdd, arguments.start, input_column=1, sample_column=2,
+                              load_column=3, bit_columns=(4,))
+        value = threshold(pairs)
+    except RecordError as error:
+        print(f"threshold: {error}", file=sys.stderr)
+        return 2
+    print(f"threshold: {len(pairs)} samples read from {record}", file=sys.stderr)
+    print(f"{arguments.name} = {(value - arguments.nominal) * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
