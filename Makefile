@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/flash.toml
 
-.PHONY: all test test-scripts test-encoder convert-tt signoff preamp-dc th-corners clean
+.PHONY: all test test-scripts test-encoder convert-tt signoff preamp-dc th-corners latch-gain clean
 
 all: build/encoder.vvp
 
@@ -26,9 +26,10 @@ test-scripts:
 test-encoder: build/encoder_tb.vvp
 	vvp -n build/encoder_tb.vvp
 
-# the converter at the typical corner
+# the converter at the typical corner, with its codes
 convert-tt: build/encoder.vvp
-	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt -j 1 --out build/convert-tt
+	$(PYTHON) scripts/ramp_codes.py build/convert-tt/spec/convert/tt/ramp.txt --start 42e-9 --list
 
 # sign-off, every configuration
 signoff: build/encoder.vvp
@@ -39,7 +40,15 @@ signoff: build/encoder.vvp
 
 # preamplifier gain at threshold, comparators 4 and 7
 preamp-dc:
-	$(SIGNOFF) sim $(CONFIG) preamp_dc --corner tt
+	$(SIGNOFF) sim $(CONFIG) preamp_dc --corner tt --out build/preamp-dc
+
+# track-and-hold settling with clocked comparators, every corner
+th-corners:
+	$(SIGNOFF) sim $(CONFIG) th_step --corner tt,ss_hot,ss_cold,ff_cold --out build/th-corners
+
+# gain from the hold nodes to the latch nodes, comparators 4 and 7
+latch-gain:
+	$(SIGNOFF) sim $(CONFIG) latch_gain --corner tt,ss_hot --out build/latch-gain
 
 clean:
 	rm -rf build

@@ -28,7 +28,7 @@ xload_eqn eqn 0 cparasitic c=100f
 .options method=gear reltol=1e-4
 
 .control
-save vddd clk trk trkn zrxn zro zron amp ampn rstn lcn le len xdut.capture cko eqn vddd#branch
+save vddd clk trk trkn zrxn zro zron amp ampn rstn lcn le len cko eqn vddd#branch
 echo "running five clock periods"
 tran 1p 25n 0 5p
 
@@ -52,11 +52,9 @@ meas tran at_le_rise when v(le)=$&half rise=1 td=$&clock_fall > /dev/null
 meas tran at_len_fall when v(len)=$&half fall=1 td=$&clock_fall > /dev/null
 meas tran at_trk_fall when v(trk)=$&half fall=1 td=$&clock_fall > /dev/null
 meas tran at_trkn_rise when v(trkn)=$&half rise=1 td=$&clock_fall > /dev/null
-meas tran at_cap_fall when v(xdut.capture)=$&half fall=1 td=$&clock_fall > /dev/null
 meas tran at_eqn_fall when v(eqn)=$&half fall=1 td=$&clock_fall > /dev/null
 
 * time the edges after CLK rises
-meas tran at_cap_rise when v(xdut.capture)=$&half rise=1 td=$&clock_rise > /dev/null
 meas tran at_amp_fall when v(amp)=$&half fall=1 td=$&clock_rise > /dev/null
 meas tran at_ampn_rise when v(ampn)=$&half rise=1 td=$&clock_rise > /dev/null
 meas tran at_zrxn_fall when v(zrxn)=$&half fall=1 td=$&clock_rise > /dev/null
@@ -88,8 +86,6 @@ let le_rise_ns = (at_le_rise - clock_fall)*1e9
 let len_fall_ns = (at_len_fall - clock_fall)*1e9
 let trk_fall_ns = (at_trk_fall - clock_fall)*1e9
 let trkn_rise_ns = (at_trkn_rise - clock_fall)*1e9
-let cap_fall_ns = (at_cap_fall - clock_fall)*1e9
-let cap_rise_ns = (at_cap_rise - clock_rise)*1e9
 let amp_fall_ns = (at_amp_fall - clock_rise)*1e9
 let ampn_rise_ns = (at_ampn_rise - clock_rise)*1e9
 let zrxn_fall_ns = (at_zrxn_fall - clock_rise)*1e9
@@ -136,6 +132,11 @@ if len_rise_ns < le_off
   let le_off = len_rise_ns
 end
 
+* the latch window, from LE on after CLK falls to LE off after CLK rises, and
+* the reset, from RSTN falling after CLK rises to its release after the next fall
+let le_window_ns = (clock_rise - clock_fall)*1e9 + le_off - le_on
+let reset_ns = (clock_next - clock_rise)*1e9 - rstn_fall_ns + rstn_rise_ns
+
 * take the margin of each required order, positive when it holds
 let zrx_zro_margin_ns = zro_start_open - zrxn_rise_ns
 let zro_amp_margin_ns = amp_close - zro_open
@@ -143,15 +144,14 @@ let rst_lc_margin_ns = lcn_fall_ns - rstn_rise_ns
 let amp_trk_margin_ns = trk_fall_ns - amp_close
 let lc_le_margin_ns = le_on - lcn_rise_ns
 let trk_le_margin_ns = le_on - trk_fall_ns
-let cap_le_margin_ns = le_off - cap_rise_ns
-let cap_rst_margin_ns = rstn_fall_ns - cap_rise_ns
+let le_rst_margin_ns = rstn_fall_ns - le_off
 let amp_zro_margin_ns = zro_close - amp_open
 let amp_zrx_margin_ns = zrxn_fall_ns - amp_open
-let cap_cko_margin_ns = cko_rise_ns - cap_rise_ns
+let le_cko_margin_ns = cko_rise_ns - le_off
 let lc_eq_margin_ns = eqn_fall_ns - lcn_rise_ns
 let zro_eq_margin_ns = eqn_rise_ns - zro_close
 let order_margin_ns = zrx_zro_margin_ns
-foreach margin zro_amp_margin_ns rst_lc_margin_ns amp_trk_margin_ns lc_le_margin_ns trk_le_margin_ns cap_le_margin_ns cap_rst_margin_ns amp_zro_margin_ns amp_zrx_margin_ns cap_cko_margin_ns lc_eq_margin_ns zro_eq_margin_ns
+foreach margin zro_amp_margin_ns rst_lc_margin_ns amp_trk_margin_ns lc_le_margin_ns trk_le_margin_ns le_rst_margin_ns amp_zro_margin_ns amp_zrx_margin_ns le_cko_margin_ns lc_eq_margin_ns zro_eq_margin_ns
   if $margin < order_margin_ns
     let order_margin_ns = $margin
   end
@@ -169,11 +169,12 @@ let power_mw = -supply_current*supply*1e3
 
 echo "edges of clock period 3 measured"
 print zrxn_rise_ns zro_fall_ns zron_rise_ns amp_rise_ns ampn_fall_ns rstn_rise_ns lcn_fall_ns
-print trk_fall_ns trkn_rise_ns lcn_rise_ns le_rise_ns len_fall_ns cap_fall_ns
-print cap_rise_ns amp_fall_ns ampn_rise_ns zrxn_fall_ns zro_rise_ns zron_fall_ns
+print trk_fall_ns trkn_rise_ns lcn_rise_ns le_rise_ns len_fall_ns
+print amp_fall_ns ampn_rise_ns zrxn_fall_ns zro_rise_ns zron_fall_ns
 print rstn_fall_ns le_fall_ns len_rise_ns trk_rise_ns trkn_fall_ns cko_rise_ns trk_high_ns
 print zrx_zro_margin_ns zro_amp_margin_ns rst_lc_margin_ns amp_trk_margin_ns lc_le_margin_ns trk_le_margin_ns
-print cap_le_margin_ns cap_rst_margin_ns amp_zro_margin_ns amp_zrx_margin_ns cap_cko_margin_ns
+print le_rst_margin_ns amp_zro_margin_ns amp_zrx_margin_ns le_cko_margin_ns
+print le_window_ns reset_ns
 print eqn_fall_ns eqn_rise_ns lc_eq_margin_ns zro_eq_margin_ns
 print order_margin_ns trk_skew_ps power_mw
 .endc

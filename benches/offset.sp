@@ -37,7 +37,7 @@ xwt7 t7 0 cparasitic c=10f
 .control
 set num_threads=1
 save v(diff) v(trk) v(cko) v(t7)
-tran 10p 385n
+tran 50p 385n
 wrdata threshold.txt v(diff) v(trk) v(cko) v(t7)
 .endc
 .end

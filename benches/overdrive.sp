@@ -46,11 +46,11 @@ let missed = 0
 
 * period 13 must decide 1: LP high and LN low
 let edge_up = 0
-meas tran edge_up when v(latch_enable)=$&half rise=14
+meas tran edge_up when v(latch_enable)=$&half rise=14 > /dev/null
 let lp_high = 0
 let ln_low = 0
-meas tran lp_high when v(xc7.xlat.lp)=$&high td=$&edge_up rise=1
-meas tran ln_low when v(xc7.xlat.ln)=$&low td=$&edge_up fall=1
+meas tran lp_high when v(xc7.xlat.lp)=$&high td=$&edge_up rise=1 > /dev/null
+meas tran ln_low when v(xc7.xlat.ln)=$&low td=$&edge_up fall=1 > /dev/null
 let resolve_up = 0
 if lp_high gt ln_low
   let resolve_up = (lp_high - edge_up)*1e9
@@ -69,11 +69,11 @@ end
 
 * period 15 must decide 0: LN high and LP low
 let edge_down = 0
-meas tran edge_down when v(latch_enable)=$&half rise=16
+meas tran edge_down when v(latch_enable)=$&half rise=16 > /dev/null
 let ln_high = 0
 let lp_low = 0
-meas tran ln_high when v(xc7.xlat.ln)=$&high td=$&edge_down rise=1
-meas tran lp_low when v(xc7.xlat.lp)=$&low td=$&edge_down fall=1
+meas tran ln_high when v(xc7.xlat.ln)=$&high td=$&edge_down rise=1 > /dev/null
+meas tran lp_low when v(xc7.xlat.lp)=$&low td=$&edge_down fall=1 > /dev/null
 let resolve_down = 0
 if ln_high gt lp_low
   let resolve_down = (ln_high - edge_down)*1e9

@@ -6,9 +6,8 @@
 * inv_4: drives the capture gate, three gates and the delay chain
 xinput hold CLK VDDD VSS sg13g2_inv_4
 
-* mark the capture edge
-* inv_2: two gate inputs; RSTN and LE fall only after this net has risen,
-* which leaves the latch its whole window
+* restore CLK's sense for the equalizer select
+* inv_2: one mux select input
 xcap capture hold VDDD VSS sg13g2_inv_2
 
 * sequence the zeroing and amplify switches
@@ -34,9 +33,10 @@ xzron ZRON zero_on_late VDDD VSS sg13g2_inv_8
 xamp AMP amp_off VDDD VSS sg13g2_inv_8
 xampn AMPN amp_on VDDD VSS sg13g2_inv_8
 
-* reset the latch until the capture net has risen
-* nor2b_2: one inv_8 and one nor2 input
-xrst_gate rst_drive hold capture VDDD VSS sg13g2_nor2b_2
+* reset the latch from the end of its window until shortly after CLK falls
+* nor3_2: on once LE is off and the delayed CLK is high, and off again when the
+* first delayed copy of CLK falls; one inv_8 and two gate inputs
+xrst_gate rst_drive latch_window hold_late1 le_true VDDD VSS sg13g2_nor3_2
 * inv_8: 150 fF
 xrst RSTN rst_drive VDDD VSS sg13g2_inv_8
 
@@ -70,20 +70,22 @@ xtrk_align2 trackn_drive track_drive VDDD VSS sg13g2_inv_1
 xtrk TRK track_drive VDDD VSS sg13g2_inv_8
 xtrkn TRKN trackn_drive VDDD VSS sg13g2_inv_8
 
-* open the latch connect window one stage after RSTN
-* nor2_2: one inv_8 and one inv_2 input
-xlc_gate lc_drive latch_window rst_drive VDDD VSS sg13g2_nor2_2
+* close the latch connect switches once the reset is off, until the latch window
+* nor3_2: closed only while the delayed CLK is still high, the first delayed
+* copy has fallen and the reset gate is off, so LC never meets RST or LE;
+* one inv_8 and one inv_2 input
+xlc_gate lc_drive latch_window clock_late1 rst_drive VDDD VSS sg13g2_nor3_2
 * inv_8: 150 fF
 xlc LCN lc_drive VDDD VSS sg13g2_inv_8
 
-* enable the latch two stages after LCN rises, until the capture net rises
-* nor2_1: one gate input; the chain node before latch_window saves a stage
-xle_window le_window capture clock_late3 VDDD VSS sg13g2_nor2_1
+* enable the latch once LCN is high, for the half period until the delayed CLK rises
+* The window runs from one delayed CLK edge to the next, so the latch has half
+* a period to resolve at every corner, past the rising edge of CLK.
 * inv_2: reads the LCN pre-driver back, one stage
 xlc_sense lc_done lc_drive VDDD VSS sg13g2_inv_2
 * nand2_2: the LCN sense on the input next to the output, as it arrives last
-xle_gate le_drive lc_done le_window VDDD VSS sg13g2_nand2_2
-* inv_2: pre-driver of the LEN inv_8
+xle_gate le_drive lc_done latch_window VDDD VSS sg13g2_nand2_2
+* inv_2: pre-driver of the LEN inv_8, also read back by the reset gate
 xlen_pre le_true le_drive VDDD VSS sg13g2_inv_2
 * inv_8: 150 fF
 xle LE le_drive VDDD VSS sg13g2_inv_8
@@ -91,17 +93,15 @@ xlen LEN le_true VDDD VSS sg13g2_inv_8
 
 * equalize the preamplifier outputs from LE until the zeroing switches close
 * EQN is held low after CLK rises until ZRON has fallen, because outputs
-* released while the gates still float at the held input run off again.
-* inv_1: CLK high, for the equalizer gate only
-xeq_clock clock_high hold VDDD VSS sg13g2_inv_1
-* a21oi_1: low while LE is high, or while CLK is high and ZRON is still high
-xeq_gate eq_drive clock_high ZRON le_true VDDD VSS sg13g2_a21oi_1
-* inv_2 and inv_8: 7 equalizer gates of about 10 fF and wire
-xeq_pre eq_true eq_drive VDDD VSS sg13g2_inv_2
+* released while the gates still float at the held input run off again; it
+* does not follow LE past that, so the outputs settle to their offset while ZRX holds.
+* mux2_2: LE while CLK is low, ZRON while CLK is high; into one inv_8
+xeq_gate eq_true le_true ZRON capture VDDD VSS sg13g2_mux2_2
+* inv_8: 7 equalizer gates of about 10 fF and wire
 xeq EQN eq_true VDDD VSS sg13g2_inv_8
 
-* clock the encoder register
-* inv_2: 20 fF
-xcko CKO latch_window VDDD VSS sg13g2_inv_2
+* clock the encoder register as the reset starts, when every capture stage holds
+* inv_2: 20 fF, reads RSTN back
+xcko CKO RSTN VDDD VSS sg13g2_inv_2
 
 .ends clockgen

@@ -6,9 +6,11 @@ xslp XP LCN LP VDDD sg13_lv_pmos w=1u l=0.13u
 xsln XN LCN LN VDDD sg13_lv_pmos w=1u l=0.13u
 
 * reset to VB with an equalizer
+* The 3/0.13 equalizer brings the nodes within 1 mV in the 0.74 ns reset at
+* ss_hot; with 1 um, 30 mV of the last decision reached the series capacitors.
 xsrp LP RSTN VB VDDD sg13_lv_pmos w=1u l=0.13u
 xsrn LN RSTN VB VDDD sg13_lv_pmos w=1u l=0.13u
-xsre LP RSTN LN VDDD sg13_lv_pmos w=1u l=0.13u
+xsre LP RSTN LN VDDD sg13_lv_pmos w=3u l=0.13u
 
 * regenerative pair: 2/0.25 NMOS sets the offset, the nodes start at 0.8 V
 xmn1 LP LN FOOT VSS sg13_lv_nmos w=2u l=0.25u

@@ -45,6 +45,7 @@ def main():
     parser.add_argument("--start", type=float, default=0.0, help="first sampling edge judged, s")
     parser.add_argument("--min-samples", type=int, default=128)
     parser.add_argument("--prefix", default="")
+    parser.add_argument("--list", action="store_true", help="print each sample's input and code")
     arguments = parser.parse_args()
 
     record = arguments.record
@@ -69,6 +70,10 @@ def main():
         return 2
 
     errors, missing = judge(pairs)
+    if arguments.list:
+        print("input_mv code ideal")
+        for vin, code in pairs:
+            print(f"{vin * 1e3:8.1f} {code:4d} {ideal_code(vin):5d}")
     print(f"ramp_codes: {len(pairs)} samples read from {record}", file=sys.stderr)
     print(f"{arguments.prefix}samples = {len(pairs)}")
     print(f"{arguments.prefix}code_errors = {errors}")

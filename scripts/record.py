@@ -64,12 +64,17 @@ def value_at(rows, column, time):
     return rows[low][column] + fraction * (rows[high][column] - rows[low][column])
 
 
-def sampled_words(rows, vdd, start, input_column, sample_column, load_column, bit_columns):
+def sampled_words(rows, vdd, start, input_column, sample_column, load_column, bit_columns,
+                  read="between"):
     """Pair the input at each falling sample edge with the word loaded for it.
 
-    The word is read halfway between the first rising load edge after the
-    sample and the next one, and every bit must be at a logic level there.
+    With read="between" the bits are register outputs, read halfway between
+    the first rising load edge after the sample and the next one. With
+    read="load" they are the register's inputs, read at that first load edge,
+    where the register takes them. Every bit must be at a logic level there.
     """
+    if read not in ("between", "load"):
+        raise ValueError(f"unknown read point {read!r}")
     level = vdd / 2
     sample_edges = [t for t in crossings(rows, sample_column, level, rising=False) if t >= start]
     load_edges = crossings(rows, load_column, level, rising=True)
@@ -78,7 +83,7 @@ def sampled_words(rows, vdd, start, input_column, sample_column, load_column, bi
         following = [t for t in load_edges if t > edge]
         if len(following) < 2:
             break
-        read_time = (following[0] + following[1]) / 2
+        read_time = (following[0] + following[1]) / 2 if read == "between" else following[0]
         vin = value_at(rows, input_column, edge)
         word = 0
         for index, column in enumerate(bit_columns):

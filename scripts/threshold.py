@@ -25,7 +25,8 @@ def threshold(pairs):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", nargs="?", help="wrdata file of time vin trk cap t; "
+    parser.add_argument("record", nargs="?", help="wrdata file of time vin trk cko t, where t is the "
+                        "capture stage that the CKO register loads; "
                         "default $SIGNOFF_DIR/threshold.txt")
     parser.add_argument("--nominal", type=float, required=True, help="ideal threshold, V")
     parser.add_argument("--vdd", type=float, default=None)
@@ -47,7 +48,7 @@ def main():
     try:
         rows = read_record(record, 4)
         pairs = sampled_words(rows, vdd, arguments.start, input_column=1, sample_column=2,
-                              load_column=3, bit_columns=(4,))
+                              load_column=3, bit_columns=(4,), read="load")
         value = threshold(pairs)
     except RecordError as error:
         print(f"threshold: {error}", file=sys.stderr)

@@ -151,6 +151,21 @@ def test_script_prints_figures(tmp_path):
     assert errors >= 1
 
 
+def test_list_prints_each_sample_with_its_code(tmp_path):
+    path = tmp_path / "ramp.txt"
+    synthetic_record(path, ideal_thresholds())
+    result = run_script(str(path), "--vdd", "1.2", "--list")
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    count = int(result.stdout.split("samples = ")[1].split()[0])
+    rows = [line.split() for line in lines[1:count + 1]]
+    assert lines[0].split() == ["input_mv", "code", "ideal"]
+    assert len(rows) == count
+    assert [int(row[1]) for row in rows] == [int(row[2]) for row in rows]
+    assert float(rows[0][0]) < -150 and float(rows[-1][0]) > 150
+    assert "=" not in "".join(lines[1:count + 1])
+
+
 def test_missing_record_fails(tmp_path):
     result = run_script(str(tmp_path / "absent.txt"), "--vdd", "1.2")
     assert result.returncode != 0

@@ -20,8 +20,11 @@ STEP = 0.05e-9
 def synthetic_record(path, trip, conversions=80, low=0.13, high=0.17, falling=False):
     """Write a record of an ideal comparator that trips at the given input.
 
-    Samples are taken where trk falls, 0.8 ns into each period, and the
-    decision is loaded where cap rises at the end of the period.
+    As in the converter, samples are taken where trk falls, 0.2 of a period
+    after CLK falls; the capture stage shows the decision of period n from
+    0.7 of period n until 0.3 of period n+1, where both of its outputs pulse
+    high while the next decision starts; the register loads it where cko rises,
+    at 0.86 of period n.
     """
     steps = int(round(PERIOD / STEP))
     total = (conversions + 3) * steps
@@ -35,12 +38,19 @@ def synthetic_record(path, trip, conversions=80, low=0.13, high=0.17, falling=Fa
             time = index * STEP
             period, phase = divmod(index, steps)
             phase /= steps
-            trk = VDD if (phase >= 0.66 or phase < 0.16) else 0.0
-            cap = VDD if 0.5 <= phase < 0.75 else 0.0
-            # the decision of period n shows from the cap edge of period n
-            decided = period if phase >= 0.5 else period - 1
-            bit = VDD if decided >= 0 and vin(decided) > trip else 0.0
-            values = [vin(period), trk, cap, bit]
+            trk = VDD if (phase >= 0.7 or phase < 0.2) else 0.0
+            cko = VDD if 0.86 <= phase or phase < 0.1 else 0.0
+            if phase >= 0.7:
+                decided = period
+            elif phase >= 0.3:
+                decided = None
+            else:
+                decided = period - 1
+            if decided is None:
+                bit = VDD
+            else:
+                bit = VDD if decided >= 0 and vin(decided) > trip else 0.0
+            values = [vin(period), trk, cko, bit]
             fields = []
             for value in values:
                 fields += [time, value]
@@ -50,7 +60,7 @@ def synthetic_record(path, trip, conversions=80, low=0.13, high=0.17, falling=Fa
 def measure(path, nominal=0.15):
     from record import read_record, sampled_words
     rows = read_record(str(path), 4)
-    pairs = sampled_words(rows, VDD, 0.0, 1, 2, 3, (4,))
+    pairs = sampled_words(rows, VDD, 0.0, 1, 2, 3, (4,), read="load")
     return (threshold.threshold(pairs) - nominal) * 1e3
 
 
@@ -103,3 +113,25 @@ def test_garbled_record_fails():
                              "--nominal", "0.15", "--vdd", "1.2"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "offset_mv" not in result.stdout
+
+
+def test_reading_between_loads_takes_the_next_decision(tmp_path):
+    """Read where a register output would be, the capture stage shows the next
+    period's pulse or decision, and the threshold moves or fails."""
+    from record import read_record, sampled_words
+    path = tmp_path / "threshold.txt"
+    synthetic_record(path, 0.1532)
+    rows = read_record(str(path), 4)
+    early = sampled_words(rows, VDD, 0.0, 1, 2, 3, (4,), read="load")
+    late = sampled_words(rows, VDD, 0.0, 1, 2, 3, (4,), read="between")
+    assert early != late
+    assert (threshold.threshold(early) - 0.15) * 1e3 == pytest.approx(3.2, abs=0.3)
+
+
+def test_unknown_read_point_fails(tmp_path):
+    from record import read_record, sampled_words
+    path = tmp_path / "threshold.txt"
+    synthetic_record(path, 0.15)
+    rows = read_record(str(path), 4)
+    with pytest.raises(ValueError):
+        sampled_words(rows, VDD, 0.0, 1, 2, 3, (4,), read="middle")

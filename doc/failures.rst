@@ -1,0 +1,95 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures are from the
+schematic, at the corner named.
+
+Preamplifier output memory
+--------------------------
+
+A full-scale decision left about 4 mV at the latch nodes in the next
+conversion. The preamplifier outputs start zeroing from the last swing, and
+the zeroing time constant leaves part of it on the series capacitors. A PMOS
+equalizer (EQN) now shorts the outputs while the latch resolves, so zeroing
+starts from a small difference.
+
+Equalizer released too early
+----------------------------
+
+With EQN released as soon as the latch window closed, the outputs ran off
+again before ZRO had shorted the gates to VCM, because the gates still held
+the last input. EQN is now held low after CLK rises until ZRON has fallen.
+
+Hold-node kick
+--------------
+
+th_step first missed its 12 mV limit. The output swing of the preamplifiers
+coupled back onto the hold capacitors through the drain overlap of the pairs,
+and the gate charge drawn when AMP closed had too little time to be replaced
+before the sample. Half-width neutralizing devices with drain and source on
+the opposite output now cancel the overlap, the pairs went down to 12/0.2 um,
+and TRK falls about 1.0 ns after CLK at tt. th_step then read 2.8 mV at tt and
+4.9 mV at ss_cold.
+
+Headroom at high trim codes
+---------------------------
+
+With 22 um loads (a 0.45 V drop at tt) the gain of preamplifier 7 at ss_hot
+fell to 0.54 of its code 0 value at code 7, because the pair drains came down
+to the common source. The loads are now 17 um (0.37 V at tt) and the trim
+steps are (32 + code)/32, so code 7 adds 22 % of current. The gain at code 7
+is now 1.03 times that at code 0 at ss_hot, and the drop is 0.47 V.
+
+Capture flip-flop
+-----------------
+
+A kit flip-flop as the capture stage made the converter too slow to
+simulate in the time allowed and added a clock edge that had to be ordered
+with the latch. The capture stage is now a NAND set-reset latch gated by LE.
+
+Latch window ended at the CLK edge
+----------------------------------
+
+The overdrive bench at ss_hot found no decision at full logic level. The
+latch window ran from the delayed falling edge of CLK to its rising edge,
+which leaves about 0.5 ns at ss_hot. LE now stays high for half a period,
+from the delayed falling edge to the delayed rising edge, so the window is
+2.25 ns at ss_hot. The reset follows LE, LC closes only once the reset is off,
+and CKO rises with the reset, when every capture stage holds. The threshold
+measurement therefore reads the capture stage at the CKO edge, where the
+register takes it, and not halfway to the next edge, which lands after the
+next latch edge.
+
+Reset residue
+-------------
+
+At ss_hot the 0.74 ns reset left 30 mV of the last decision between the latch
+nodes. When LC closed, charge sharing put about 10 mV of it on the series
+capacitor far ends, which outweighed a 5 mV input (6 mV at the far ends). The
+overdrive bench passed only because the nominal latch leaned the right way.
+The latch equalizer went from 1 to 3 um, which leaves under 1 mV.
+
+Larger latch devices
+--------------------
+
+Latch pair devices of 3/0.3 um (NMOS) and 1.5/0.3 um (PMOS), with 3 um ZRX
+switches, were tried to lower the offset. The gain from the hold nodes to the
+latch nodes fell from 1.52 to 1.41 at tt, and with the 1 um equalizer of the
+time the reset residue grew until the overdrive bench decided wrongly at
+ss_hot. The change was withdrawn. This is the first recorded attempt at the
+offset row.
+
+Bench traps
+-----------
+
+ngspice reads ``le`` as an operator, so a deck net of that name breaks the
+expressions that use it. The benches call the latch enable ``latch_enable``.
+In control blocks, ``>`` in an ``if`` is read as output redirection, so the
+benches compare with ``gt`` and ``lt``. Every ``meas`` line that is not a
+figure sends its output to ``/dev/null``, because the sign-off reads any
+printed ``name = value`` line as a figure.
+
+A print step of 10 ps in the ramp decks held the time step to 10 ps and made
+the converter run take about 20 minutes. With 50 ps the error control sets the
+step, the codes were the same on a short ramp, and the run is about
+0.7 times as long.
