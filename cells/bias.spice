@@ -40,9 +40,9 @@ xleg1 VBN PG LEG1 VDDA sg13_lv_pmos w=2u l=2u ng=2 ; 2 units
 xleg2 VBN PG LEG2 VDDA sg13_lv_pmos w=4u l=2u ng=4 ; 4 units
 
 * Divide VDDA for VB
-xrtop VDDA VB VSS rppd w=0.5u l=76u b=0 ; three equal segments of about 39 kohm, 10 uA
-xrmid VB VMID VSS rppd w=0.5u l=76u b=0 ; same as xrtop
-xrbottom VMID VSS VSS rppd w=0.5u l=76u b=0 ; same as xrtop
+xrtop VDDA VB VSS rppd w=0.5u l=44u b=0 ; about 23 kohm, VB at 0.78 of VDDA, 12 uA
+xrmid VB VMID VSS rppd w=0.5u l=76u b=0 ; about 39 kohm
+xrbottom VMID VSS VSS rppd w=0.5u l=76u b=0 ; same as xrmid
 xcvb VB VSS cap_cmim w=36.5u l=36.5u ; about 2 pF for the reset and zeroing charge
 
 * Estimate wire loads

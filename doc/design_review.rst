@@ -37,7 +37,7 @@ part of ``signoff run signoff/flash.toml``; "waits" names what is missing.
      - Pairs near gm/ID of 14, a 0.45 V load drop, C_S of 50 to 55 fF,
        latch nodes of 15 fF or less.
      - Now: ``make latch-gain`` (rows latch_gain_4 and latch_gain_7). Unmet:
-       1.47 and 1.45 at tt, 1.17 and 0.93 at ss_hot, listed in
+       1.48 and 1.46 at tt, 1.42 and 1.35 at ss_hot, listed in
        signoff/pending. Waits: the extracted slice.
    * - DR3 bias-temperature
      - A constant-gm bias lets the overdrive fall by a third at -40 C and
@@ -71,9 +71,12 @@ part of ``signoff run signoff/flash.toml``; "waits" names what is missing.
        decision leaks into the next.
      - blocks function at ss_cold
      - VB of about 0.8 V through PMOS switches for ZRX, LC and RST, and a
-       T/H PMOS sized for ss_cold.
-     - Now: th_settle at every corner (worst 2.7 mV at ss_cold) and the
-       overdrive bench after a full opposite decision (0.80 ns at ss_hot).
+       T/H PMOS sized for ss_cold. VB was later raised to 0.78 of the supply
+       (0.94 V at tt) because the latch reset still left 20 to 30 mV at the
+       slow corners.
+     - Now: th_settle at every corner (worst 2.7 mV at ss_cold), the
+       overdrive bench after a full opposite decision (0.80 ns at ss_hot) and
+       the function row at every corner.
    * - DR7 hold-load
      - Comparator gates of 0.39 pF on each hold node give 25 mV of error
        after a full-scale step.
@@ -101,10 +104,12 @@ part of ``signoff run signoff/flash.toml``; "waits" names what is missing.
 Changes after the review
 ------------------------
 
-The latch window was moved after the review. In the plan it ended when CLK
+The latch window and VB were changed after the review. In the plan it ended when CLK
 rose, which left about 0.5 ns to resolve at ss_hot, and the overdrive bench
 found no full-level decision there. LE now stays high from the delayed
 falling edge of CLK to its delayed rising edge, half a period at every
 corner. The reset, the latch connect and CKO follow it, and the
-clockgen_phases bench holds their order (row clock_order). This change has not
-had a review of its own; that stands in signoff/pending.
+clockgen_phases bench holds their order (row clock_order). VB went from two
+thirds to 0.78 of the supply so that the reset switches have drive at the slow
+corners. These changes have not had a review of their own, which stands in
+signoff/pending.

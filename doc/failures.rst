@@ -67,7 +67,15 @@ At ss_hot the 0.74 ns reset left 30 mV of the last decision between the latch
 nodes. When LC closed, charge sharing put about 10 mV of it on the series
 capacitor far ends, which outweighed a 5 mV input (6 mV at the far ends). The
 overdrive bench passed only because the nominal latch leaned the right way.
-The latch equalizer went from 1 to 3 um, which leaves under 1 mV.
+The latch equalizer went from 1 to 3 um.
+
+The whole sign-off run then found 109 code errors and one missing code at
+ss_cold, with every threshold moved about 90 mV towards the last decision.
+With VB at two thirds of 1.08 V the reset switches pass 0.72 V, where a cold
+PMOS has about 0.2 V of overdrive, and the nodes still differed by 20 to 30 mV
+when LC closed. The VB divider now sets 0.78 of the supply, which leaves about
+1 mV at both slow corners, and the next run converted with no error at every
+corner.
 
 Larger latch devices
 --------------------

@@ -2,10 +2,9 @@
 """Ramp codes"""
 
 import argparse
-import os
 import sys
 
-from record import RecordError, read_record, sampled_words
+from record import RecordError, read_record, record_path, sampled_words, supply
 
 LSB = 0.05
 HALF_LSB = 0.025
@@ -48,20 +47,10 @@ def main():
     parser.add_argument("--list", action="store_true", help="print each sample's input and code")
     arguments = parser.parse_args()
 
-    record = arguments.record
-    if record is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("ramp_codes: no record given and SIGNOFF_DIR unset", file=sys.stderr)
-            return 2
-        record = os.path.join(folder, "ramp.txt")
-    vdd = arguments.vdd
-    if vdd is None:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-
     try:
+        record = record_path(arguments.record, "ramp.txt")
         rows = read_ramp(record)
-        pairs = samples(rows, vdd, arguments.start)
+        pairs = samples(rows, supply(arguments.vdd), arguments.start)
     except RecordError as error:
         print(f"ramp_codes: {error}", file=sys.stderr)
         return 2

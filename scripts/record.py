@@ -7,6 +7,23 @@ class RecordError(Exception):
     pass
 
 
+def record_path(given, name):
+    """Return the record given, or the one of that name in the sign-off run folder."""
+    if given is not None:
+        return given
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RecordError("no record given and SIGNOFF_DIR unset")
+    return os.path.join(folder, name)
+
+
+def supply(given):
+    """Return the supply given, or the run's corner supply."""
+    if given is not None:
+        return given
+    return float(os.environ.get("SIGNOFF_VDD", "1.2"))
+
+
 def read_record(path, columns):
     """Return rows of time followed by the given number of signal columns."""
     if not os.path.isfile(path):

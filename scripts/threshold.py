@@ -2,10 +2,9 @@
 """Comparator threshold from a ramp"""
 
 import argparse
-import os
 import sys
 
-from record import RecordError, read_record, sampled_words
+from record import RecordError, read_record, record_path, sampled_words, supply
 
 
 def threshold(pairs):
@@ -34,21 +33,11 @@ def main():
     parser.add_argument("--name", default="offset_mv")
     arguments = parser.parse_args()
 
-    record = arguments.record
-    if record is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("threshold: no record given and SIGNOFF_DIR unset", file=sys.stderr)
-            return 2
-        record = os.path.join(folder, "threshold.txt")
-    vdd = arguments.vdd
-    if vdd is None:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-
     try:
+        record = record_path(arguments.record, "threshold.txt")
         rows = read_record(record, 4)
-        pairs = sampled_words(rows, vdd, arguments.start, input_column=1, sample_column=2,
-                              load_column=3, bit_columns=(4,), read="load")
+        pairs = sampled_words(rows, supply(arguments.vdd), arguments.start, input_column=1,
+                              sample_column=2, load_column=3, bit_columns=(4,), read="load")
         value = threshold(pairs)
     except RecordError as error:
         print(f"threshold: {error}", file=sys.stderr)

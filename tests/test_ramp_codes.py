@@ -6,11 +6,11 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
-import ramp_codes  # noqa: E402
+import ramp_codes
 
-SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "ramp_codes.py")
-CASES = os.path.join(os.path.dirname(__file__), "cases")
+from conftest import CASES, SCRIPTS
+
+SCRIPT = os.path.join(SCRIPTS, "ramp_codes.py")
 VDD = 1.2
 PERIOD = 5e-9
 STEP = 0.05e-9

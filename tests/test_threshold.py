@@ -6,12 +6,12 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
-import threshold  # noqa: E402
-from record import RecordError  # noqa: E402
+import threshold
+from record import RecordError
 
-SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "threshold.py")
-CASES = os.path.join(os.path.dirname(__file__), "cases")
+from conftest import CASES, SCRIPTS
+
+SCRIPT = os.path.join(SCRIPTS, "threshold.py")
 VDD = 1.2
 PERIOD = 5e-9
 STEP = 0.05e-9
