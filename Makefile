@@ -31,7 +31,7 @@ convert-tt: build/encoder.vvp
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt -j 1 --out build/convert-tt
 	$(PYTHON) scripts/ramp_codes.py build/convert-tt/spec/convert/tt/ramp.txt --start 42e-9 --list
 
-# sign-off, every configuration
+# sign-off, every configuration; fails on SIGNOFF FAIL (exit 1) or ERROR (exit 2)
 signoff: build/encoder.vvp
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

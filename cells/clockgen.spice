@@ -3,7 +3,7 @@
 .subckt clockgen CLK TRK TRKN ZRXN ZRO ZRON AMP AMPN RSTN LCN LE LEN CKO EQN VDDD VSS
 
 * buffer the clock input
-* inv_4: drives the capture gate, three gates and the delay chain
+* inv_4: drives the capture inverter, two gates and the delay chain
 xinput hold CLK VDDD VSS sg13g2_inv_4
 
 * restore CLK's sense for the equalizer select
@@ -50,7 +50,7 @@ xdelay_flip clock_late1 hold_late1 VDDD VSS sg13g2_inv_1
 * dlygate4sd3_1: sets d1 near 1.0 ns, so the hold nodes recover from the
 * comparator gate charge for 0.55 ns after AMP closes
 xdelay2 clock_late2 clock_late1 VDDD VSS sg13g2_dlygate4sd3_1
-* dlygate4sd3_1: about 0.36 ns to the end of the latch connect window
+* dlygate4sd3_1: about 0.36 ns; its edges open LC and end LE
 xdelay3 clock_late3 clock_late2 VDDD VSS sg13g2_dlygate4sd3_1
 * inv_2: drives three gate inputs
 xdelay_out latch_window clock_late3 VDDD VSS sg13g2_inv_2

@@ -50,7 +50,7 @@ xrln VDDA OUTN VSS rppd w=1u l=17u b=0
 * offset storage: 54 fF series capacitors, far ends to VB while zeroing
 xcsp OUTP XP cap_cmim w=6u l=6u
 xcsn OUTN XN cap_cmim w=6u l=6u
-* 6/0.13 PMOS: under 1 kohm at VB of 0.94 V, so the zeroing time constant stays near 0.35 ns
+* 6/0.13 PMOS: under 1 kohm at VB of 0.93 V, so the zeroing time constant stays near 0.35 ns
 xszxp XP ZRXN VB VDDA sg13_lv_pmos w=6u l=0.13u ng=2
 xszxn XN ZRXN VB VDDA sg13_lv_pmos w=6u l=0.13u ng=2
 

@@ -6,8 +6,11 @@ through it at the worst corner. The table keeps each fault that could be
 shown, its severity, the fix and the run that covers it. A second review of
 the plan, made by reading alone, added the trim headroom case at the end.
 
-All figures below are from the schematic. "Now" means the run exists and is
-part of ``signoff run signoff/flash.toml``; "waits" names what is missing.
+All figures below are from the schematic, in the ``signoff run
+signoff/flash.toml`` of the results table in README.md unless another run is
+named. "Now" means the run exists and is part of that sign-off run. "Waits"
+names what is missing. The failing cases are the review's hand calculations,
+not bench figures.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +75,7 @@ part of ``signoff run signoff/flash.toml``; "waits" names what is missing.
      - blocks function at ss_cold
      - VB of about 0.8 V through PMOS switches for ZRX, LC and RST, and a
        T/H PMOS sized for ss_cold. VB was later raised to 0.78 of the supply
-       (0.94 V at tt) because the latch reset still left 20 to 30 mV at the
+       (0.93 V at tt in the sign-off run, from the startup bench) because the latch reset still left 20 to 30 mV at the
        slow corners.
      - Now: th_settle at every corner (worst 2.7 mV at ss_cold), the
        overdrive bench after a full opposite decision (0.80 ns at ss_hot) and
@@ -83,7 +86,8 @@ part of ``signoff run signoff/flash.toml``; "waits" names what is missing.
      - blocks th_settle
      - C_H of about 1 pF, comparator load under 12 % of it, and the
        sampling edge late enough for the source to restore the charge.
-     - Now: th_step with the seven comparators clocked, every corner.
+     - Now: th_step with the seven comparators clocked, every corner: 1.5 mV
+       at tt, 1.0 mV at ss_hot, 2.7 mV at ss_cold, 1.4 mV at ff_cold.
    * - DR8 ci-time
      - The CI run was estimated at 28 to 60 minutes on 8 cores.
      - loses margin
@@ -98,14 +102,15 @@ part of ``signoff run signoff/flash.toml``; "waits" names what is missing.
      - blocks function at ss_hot
      - Trim steps of (32 + code)/32 and a 0.37 V drop at tt.
      - Now: with 22 um loads the gain ratio from code 0 to 7 at ss_hot was
-       0.54, which confirmed the case. After the fix it is 1.03 (row
+       0.54 (preamp_dc, ``signoff sim`` on that design), which confirmed the case. After the fix it is 1.03 (row
        trim_gain at every corner), with a 0.47 V drop (row load_drop).
 
 Changes after the review
 ------------------------
 
 The latch window and VB were changed after the review. In the plan it ended when CLK
-rose, which left about 0.5 ns to resolve at ss_hot, and the overdrive bench
+rose, which left about 0.5 ns to resolve at ss_hot (clockgen_phases,
+``signoff sim`` on that design), and the overdrive bench
 found no full-level decision there. LE now stays high from the delayed
 falling edge of CLK to its delayed rising edge, half a period at every
 corner. The reset, the latch connect and CKO follow it, and the

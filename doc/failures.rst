@@ -1,14 +1,16 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. Figures are from the
-schematic, at the corner named.
+Each note gives what failed, its cause and the fix. Every figure is from the
+schematic, at the corner named, and names its bench. A ``signoff sim`` run of a
+bench was made on the design as it stood at the time; "the sign-off run" is the
+``signoff run signoff/flash.toml`` of the results table in README.md.
 
 Preamplifier output memory
 --------------------------
 
 A full-scale decision left about 4 mV at the latch nodes in the next
-conversion. The preamplifier outputs start zeroing from the last swing, and
+conversion, in a schematic run of one slice at tt whose deck was not kept. The preamplifier outputs start zeroing from the last swing, and
 the zeroing time constant leaves part of it on the series capacitors. A PMOS
 equalizer (EQN) now shorts the outputs while the latch resolves, so zeroing
 starts from a small difference.
@@ -23,22 +25,24 @@ the last input. EQN is now held low after CLK rises until ZRON has fallen.
 Hold-node kick
 --------------
 
-th_step first missed its 12 mV limit. The output swing of the preamplifiers
+The th_step bench first missed its 12 mV limit. The output swing of the preamplifiers
 coupled back onto the hold capacitors through the drain overlap of the pairs,
 and the gate charge drawn when AMP closed had too little time to be replaced
 before the sample. Half-width neutralizing devices with drain and source on
 the opposite output now cancel the overlap, the pairs went down to 12/0.2 um,
-and TRK falls about 1.0 ns after CLK at tt. th_step then read 2.8 mV at tt and
-4.9 mV at ss_cold.
+and TRK falls about 1.0 ns after CLK at tt. ``signoff sim`` of th_step then
+read 2.8 mV at tt and 4.9 mV at ss_cold, and the sign-off run reads 1.5 mV and
+2.7 mV.
 
 Headroom at high trim codes
 ---------------------------
 
-With 22 um loads (a 0.45 V drop at tt) the gain of preamplifier 7 at ss_hot
-fell to 0.54 of its code 0 value at code 7, because the pair drains came down
+With 22 um loads (a 0.45 V drop at tt) the preamp_dc bench (``signoff sim``)
+showed the gain of preamplifier 7 at ss_hot fall to 0.54 of its code 0 value at code 7, because the pair drains came down
 to the common source. The loads are now 17 um (0.37 V at tt) and the trim
-steps are (32 + code)/32, so code 7 adds 22 % of current. The gain at code 7
-is now 1.03 times that at code 0 at ss_hot, and the drop is 0.47 V.
+steps are (32 + code)/32, so code 7 adds 22 % of current. In the sign-off
+run the gain at code 7 is 1.03 times that at code 0 at ss_hot, and the drop
+is 0.47 V.
 
 Capture flip-flop
 -----------------
@@ -52,9 +56,9 @@ Latch window ended at the CLK edge
 
 The overdrive bench at ss_hot found no decision at full logic level. The
 latch window ran from the delayed falling edge of CLK to its rising edge,
-which leaves about 0.5 ns at ss_hot. LE now stays high for half a period,
-from the delayed falling edge to the delayed rising edge, so the window is
-2.25 ns at ss_hot. The reset follows LE, LC closes only once the reset is off,
+which leaves about 0.5 ns at ss_hot (clockgen_phases, ``signoff sim``). LE
+now stays high for half a period, from the delayed falling edge to the delayed
+rising edge, so the window is 2.25 ns at ss_hot in the sign-off run. The reset follows LE, LC closes only once the reset is off,
 and CKO rises with the reset, when every capture stage holds. The threshold
 measurement therefore reads the capture stage at the CKO edge, where the
 register takes it, and not halfway to the next edge, which lands after the
@@ -63,26 +67,27 @@ next latch edge.
 Reset residue
 -------------
 
-At ss_hot the 0.74 ns reset left 30 mV of the last decision between the latch
-nodes. When LC closed, charge sharing put about 10 mV of it on the series
+In an overdrive bench run at ss_hot, with the latch nodes and the series
+capacitor far ends written out, the 0.74 ns reset left 30 mV of the last
+decision between the latch nodes. When LC closed, charge sharing put about 10 mV of it on the series
 capacitor far ends, which outweighed a 5 mV input (6 mV at the far ends). The
 overdrive bench passed only because the nominal latch leaned the right way.
 The latch equalizer went from 1 to 3 um.
 
-The whole sign-off run then found 109 code errors and one missing code at
-ss_cold, with every threshold moved about 90 mV towards the last decision.
+The first whole sign-off run then found 109 code errors and one missing code
+in the convert bench at ss_cold, with every threshold moved about 90 mV towards the last decision.
 With VB at two thirds of 1.08 V the reset switches pass 0.72 V, where a cold
 PMOS has about 0.2 V of overdrive, and the nodes still differed by 20 to 30 mV
 when LC closed. The VB divider now sets 0.78 of the supply, which leaves about
-1 mV at both slow corners, and the next run converted with no error at every
-corner.
+1 mV at both slow corners in the same overdrive runs, and the sign-off run
+converts with no error at every corner.
 
 Larger latch devices
 --------------------
 
 Latch pair devices of 3/0.3 um (NMOS) and 1.5/0.3 um (PMOS), with 3 um ZRX
 switches, were tried to lower the offset. The gain from the hold nodes to the
-latch nodes fell from 1.52 to 1.41 at tt, and with the 1 um equalizer of the
+latch nodes (latch_gain, ``signoff sim``) fell from 1.52 to 1.41 at tt, and with the 1 um equalizer of the
 time the reset residue grew until the overdrive bench decided wrongly at
 ss_hot. The change was withdrawn. This is the first recorded attempt at the
 offset row.
@@ -98,6 +103,6 @@ figure sends its output to ``/dev/null``, because the sign-off reads any
 printed ``name = value`` line as a figure.
 
 A print step of 10 ps in the ramp decks held the time step to 10 ps and made
-the converter run take about 20 minutes. With 50 ps the error control sets the
-step, the codes were the same on a short ramp, and the run is about
-0.7 times as long.
+the converter run take about 20 minutes. A copy of the convert deck cut to 12
+conversions, run directly in ngspice at tt, gave the same codes with a 50 ps
+print step, where the error control sets the step, in 0.7 times the time.

@@ -43,7 +43,6 @@ def main():
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--start", type=float, default=0.0, help="first sampling edge judged, s")
     parser.add_argument("--min-samples", type=int, default=128)
-    parser.add_argument("--prefix", default="")
     parser.add_argument("--list", action="store_true", help="print each sample's input and code")
     arguments = parser.parse_args()
 
@@ -64,9 +63,9 @@ def main():
         for vin, code in pairs:
             print(f"{vin * 1e3:8.1f} {code:4d} {ideal_code(vin):5d}")
     print(f"ramp_codes: {len(pairs)} samples read from {record}", file=sys.stderr)
-    print(f"{arguments.prefix}samples = {len(pairs)}")
-    print(f"{arguments.prefix}code_errors = {errors}")
-    print(f"{arguments.prefix}missing_codes = {missing}")
+    print(f"samples = {len(pairs)}")
+    print(f"code_errors = {errors}")
+    print(f"missing_codes = {missing}")
     return 0
 
 

@@ -115,16 +115,17 @@ def test_garbled_record_fails():
     assert "offset_mv" not in result.stdout
 
 
-def test_reading_between_loads_takes_the_next_decision(tmp_path):
-    """Read where a register output would be, the capture stage shows the next
-    period's pulse or decision, and the threshold moves or fails."""
+def test_reading_between_loads_takes_the_next_pulse(tmp_path):
+    """Read halfway to the next load edge, where a register output would be
+    read, the capture stage already shows the next period's pulse."""
     from record import read_record, sampled_words
     path = tmp_path / "threshold.txt"
     synthetic_record(path, 0.1532)
     rows = read_record(str(path), 4)
     early = sampled_words(rows, VDD, 0.0, 1, 2, 3, (4,), read="load")
     late = sampled_words(rows, VDD, 0.0, 1, 2, 3, (4,), read="between")
-    assert early != late
+    assert {word for _, word in late} == {1}
+    assert {word for _, word in early} == {0, 1}
     assert (threshold.threshold(early) - 0.15) * 1e3 == pytest.approx(3.2, abs=0.3)
 
 

@@ -10,7 +10,7 @@ gwalia-flash is a 3-bit, 200 MS/s differential flash ADC hard macro for IHP SG13
                             +--------> preamp 7 --C_S--> latch 7 -- T7 --+    (bubble
  REFP --[8 x rppd ladder]-- R1..R7, VCM = R4                                  correction,
  REFN --'                                                                     register on CKO)
- TRIM[2:0] --> bias --> VBN (tails), VB (0.94 V, switch level)
+ TRIM[2:0] --> bias --> VBN (tails), VB (0.93 V, switch level)
  CLK --> clockgen --> TRK TRKN ZRXN ZRO ZRON AMP AMPN EQN LCN LE LEN RSTN CKO
 ```
 
@@ -41,7 +41,7 @@ Every phase is made by kit-cell delays from an edge of CLK, so the order of even
 | CLK rises | 2.50 | AMP opens, ZRO and ZRX close, the preamplifiers zero |
 | LE falls, RST on, CKO rises | 3.93, 4.21, 4.30 | the capture stages hold, the encoder register loads |
 
-The latch has half a period to resolve at every corner (2.25 ns at ss_hot).
+The latch has half a period to resolve at every corner (2.25 ns at ss_hot in the same run).
 
 ## Results
 
@@ -80,7 +80,7 @@ Run the unit tests of the measurement scripts and the encoder testbench (CI runs
 
     make test
 
-CI (`.ci/run`) builds the encoder image from source, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending. Other targets record design runs: `make preamp-dc` (preamplifier 7 against 4, DC), `make latch-gain` and `make th-corners`.
+CI (`.ci/run`) builds the encoder image from source, runs `make test`, then `make signoff` (`signoff run` on each configuration in signoff/), and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. Other targets record design runs: `make preamp-dc` (preamplifier 7 against 4, DC), `make latch-gain` and `make th-corners`.
 
 ## Run time
 
