@@ -84,7 +84,7 @@ CI (`.ci/run`) builds the encoder image from source, runs `make test`, then `mak
 
 ## Run time
 
-The sign-off run of the table above took 16.7 minutes on 8 cores, and the whole of `.ci/run` on a clean clone 18.5 minutes, with the same figures. Each run's time is read from its run folder, and the budget is the plan's, in core-minutes.
+The sign-off run of the table above took 16.7 minutes on 8 cores, and the whole of `.ci/run` on a clean clone about 18.5 minutes, with the same figures. Each run's time is read from its run folder, and the budget is the plan's, in core-minutes.
 
 | Bench | Runs | Core-minutes | Budget |
 |---|---|---|---|
