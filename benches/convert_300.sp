@@ -1,4 +1,4 @@
 convert_300: slow differential ramp at 300 MS/s, trim code 0
-.param period=3.333n
+.param direction=1 period=3.333n
 .include $ROOT/benches/ramp_stimulus.inc
 .end

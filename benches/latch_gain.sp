@@ -1,4 +1,4 @@
-latch_gain: gain from the hold nodes to the latch nodes, comparators 4 and 7
+latch_gain: gain from the hold nodes to the latch inputs, comparators 4 and 7
 .include $ROOT/cells/flash.spice
 .param period=5n
 
@@ -34,18 +34,18 @@ cd2 d2 0 20f
 
 .control
 set num_threads=1
-save v(vdda) v(xadc.lcn) v(xadc.hp) v(xadc.hn) v(xadc.xc4.xlat.lp) v(xadc.xc4.xlat.ln) v(xadc.xc7.xlat.lp) v(xadc.xc7.xlat.ln)
+save v(vdda) v(xadc.le) v(xadc.hp) v(xadc.hn) v(xadc.xc4.xp) v(xadc.xc4.xn) v(xadc.xc7.xp) v(xadc.xc7.xn)
 tran 10p 61n
-let half = 0.5*v(vdda)[length(v(vdda)) - 1]
+let start = 0.3*v(vdda)[length(v(vdda)) - 1]
 let hold = v(xadc.hp) - v(xadc.hn)
-let latch4 = v(xadc.xc4.xlat.lp) - v(xadc.xc4.xlat.ln)
-let latch7 = v(xadc.xc7.xlat.lp) - v(xadc.xc7.xlat.ln)
+let latch4 = v(xadc.xc4.xp) - v(xadc.xc4.xn)
+let latch7 = v(xadc.xc7.xp) - v(xadc.xc7.xn)
 
-* read both at the latch-connect opening of periods 8 to 11
-meas tran open8 when v(xadc.lcn)=$&half rise=9 > /dev/null
-meas tran open9 when v(xadc.lcn)=$&half rise=10 > /dev/null
-meas tran open10 when v(xadc.lcn)=$&half rise=11 > /dev/null
-meas tran open11 when v(xadc.lcn)=$&half rise=12 > /dev/null
+* read both as LE starts to rise in periods 8 to 11, before the tail conducts
+meas tran open8 when v(xadc.le)=$&start rise=9 > /dev/null
+meas tran open9 when v(xadc.le)=$&start rise=10 > /dev/null
+meas tran open10 when v(xadc.le)=$&start rise=11 > /dev/null
+meas tran open11 when v(xadc.le)=$&start rise=12 > /dev/null
 meas tran hold8 find hold at=$&open8 > /dev/null
 meas tran hold9 find hold at=$&open9 > /dev/null
 meas tran hold10 find hold at=$&open10 > /dev/null

@@ -28,8 +28,8 @@ rinn inn_source inn 50
 xth inp inn hp hn trk trkn vdda 0 th
 xladder refp refn r1 r2 r3 r4 r5 r6 r7 0 ladder
 xbias trim0 trim1 trim2 vbn vb vdda 0 bias
-xclock clk trk trkn zrxn zro zron amp ampn rstn lcn latch_enable len cko eqn vddd 0 clockgen
-xc7 hp hn r7 r1 r4 vb vbn amp ampn zro zron zrxn eqn lcn latch_enable len rstn t7 vdda vddd 0 comparator
+xclock clk trk trkn zrxn zro zron amp ampn latch_enable cko eqn vddd 0 clockgen
+xc7 hp hn r7 r1 r4 vb vbn amp ampn zro zron zrxn eqn latch_enable t7 vdda vddd 0 comparator
 xwhp hp 0 cparasitic c=110f
 xwhn hn 0 cparasitic c=110f
 xwt7 t7 0 cparasitic c=10f
@@ -40,53 +40,37 @@ save v(latch_enable) v(xc7.xlat.lp) v(xc7.xlat.ln) v(vddd)
 tran 10p 85n
 let supply = v(vddd)[length(v(vddd)) - 1]
 let half = 0.5*supply
-let high = 0.9*supply
-let low = 0.1*supply
+let full = 0.9*supply
+let decided_up = v(xc7.xlat.lp) - v(xc7.xlat.ln)
+let decided_down = v(xc7.xlat.ln) - v(xc7.xlat.lp)
 let missed = 0
+
+* time full level as the two nodes 0.9 of the supply apart, which puts the
+* high one above 0.9 and the low one below 0.1 of the supply at once
 
 * period 13 must decide 1: LP high and LN low
 let edge_up = 0
 meas tran edge_up when v(latch_enable)=$&half rise=14 > /dev/null
-let lp_high = 0
-let ln_low = 0
-meas tran lp_high when v(xc7.xlat.lp)=$&high td=$&edge_up rise=1 > /dev/null
-meas tran ln_low when v(xc7.xlat.ln)=$&low td=$&edge_up fall=1 > /dev/null
-let resolve_up = 0
-if lp_high gt ln_low
-  let resolve_up = (lp_high - edge_up)*1e9
-else
-  let resolve_up = (ln_low - edge_up)*1e9
-end
+let full_up = 0
+meas tran full_up when decided_up=$&full td=$&edge_up rise=1 > /dev/null
+let resolve_up = (full_up - edge_up)*1e9
 if edge_up lt 1e-9
   let missed = 1
 end
-if lp_high lt edge_up
-  let missed = 1
-end
-if ln_low lt edge_up
+if full_up lt edge_up
   let missed = 1
 end
 
 * period 15 must decide 0: LN high and LP low
 let edge_down = 0
 meas tran edge_down when v(latch_enable)=$&half rise=16 > /dev/null
-let ln_high = 0
-let lp_low = 0
-meas tran ln_high when v(xc7.xlat.ln)=$&high td=$&edge_down rise=1 > /dev/null
-meas tran lp_low when v(xc7.xlat.lp)=$&low td=$&edge_down fall=1 > /dev/null
-let resolve_down = 0
-if ln_high gt lp_low
-  let resolve_down = (ln_high - edge_down)*1e9
-else
-  let resolve_down = (lp_low - edge_down)*1e9
-end
+let full_down = 0
+meas tran full_down when decided_down=$&full td=$&edge_down rise=1 > /dev/null
+let resolve_down = (full_down - edge_down)*1e9
 if edge_down lt 1e-9
   let missed = 1
 end
-if ln_high lt edge_down
-  let missed = 1
-end
-if lp_low lt edge_down
+if full_down lt edge_down
   let missed = 1
 end
 

@@ -12,7 +12,7 @@ vcode7 code7 0 {vdd}
 xbias0 code0 code0 code0 vbn0 vb0 vdda 0 bias
 xbias7 code7 code7 code7 vbn7 vb7 vdda 0 bias
 
-* amplify phase held static; the latch stays reset
+* amplify phase held static; the latch stays precharged
 vamp amp 0 {vdd}
 vampn ampn 0 0
 vzro zro 0 0
@@ -26,9 +26,9 @@ binp hp 0 v = {vcm} + v(diff)/2
 binn hn 0 v = {vcm} - v(diff)/2
 
 * comparators 4 and 7 at code 0, comparator 7 at code 7
-xc4 hp hn r4 r4 r4 vb0 vbn0 amp ampn zro zron off off off on on off t4 vdda vdda 0 comparator
-xc7 hp hn r7 r1 r4 vb0 vbn0 amp ampn zro zron off off off on on off t7 vdda vdda 0 comparator
-xc7t hp hn r7 r1 r4 vb7 vbn7 amp ampn zro zron off off off on on off t7t vdda vdda 0 comparator
+xc4 hp hn r4 r4 r4 vb0 vbn0 amp ampn zro zron off off on t4 vdda vdda 0 comparator
+xc7 hp hn r7 r1 r4 vb0 vbn0 amp ampn zro zron off off on t7 vdda vdda 0 comparator
+xc7t hp hn r7 r1 r4 vb7 vbn7 amp ampn zro zron off off on t7t vdda vdda 0 comparator
 
 .control
 set num_threads=1

@@ -25,7 +25,7 @@ rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 
 * differential ramp through 50 ohm per side
-vdiff diff 0 pwl(0 {-span} {settle} {-span} {ramp_end} {span} {ramp_end + 10n} {span})
+vdiff diff 0 pwl(0 {-direction*span} {settle} {-direction*span} {ramp_end} {direction*span} {ramp_end + 10n} {direction*span})
 binp inp_source 0 v = {vcm} + v(diff)/2
 binn inn_source 0 v = {vcm} - v(diff)/2
 rinp inp_source inp 50
@@ -38,7 +38,7 @@ cd2 d2 0 20f
 
 .control
 set num_threads=1
-save v(diff) v(xadc.trk) v(xadc.cko) v(d0) v(d1) v(d2) v(vdda) v(refp_source) v(refn_source) i(vdda) i(vddd) i(vrefp) i(vrefn)
+save v(diff) v(xadc.trk) v(xadc.cko) v(xadc.vb) v(d0) v(d1) v(d2) v(vdda) v(refp_source) v(refn_source) i(vdda) i(vddd) i(vrefp) i(vrefn)
 * a 50 ps print step leaves the step to the error control; 10 ps gave the
 * same codes at two thirds of the speed
 let stop = ramp_end + 2*period
@@ -51,5 +51,8 @@ let total_power = supply_power + reference_power
 meas tran power_w avg total_power from=$&settle to=$&ramp_end > /dev/null
 let power_mw = power_w*1e3
 echo "power_mw = $&power_mw"
+* read the shared VB line under the load of seven slices
+meas tran vb_mean_v avg v(xadc.vb) from=$&settle to=$&ramp_end
+meas tran vb_min_v min v(xadc.vb) from=$&settle to=$&ramp_end
 wrdata ramp.txt v(diff) v(xadc.trk) v(xadc.cko) v(d0) v(d1) v(d2)
 .endc

@@ -41,7 +41,7 @@ vload_ref drain_ref 0 0.3
 xmeasure_ref sense_ref vbn_ref 0 0 sg13_lv_nmos w=8u l=1u ng=2
 vsense_ref sense_ref 0 0.3
 xwirevb_ref vb_ref 0 cparasitic c=200f
-.ic v(xbias_ref.X)=0.52 v(xbias_ref.Y)=0.39 v(xbias_ref.PG)=0.65 v(xbias_ref.S)=0
+.ic v(xbias_ref.xcore.X)=0.52 v(xbias_ref.xcore.Y)=0.39 v(xbias_ref.PG)=0.65 v(xbias_ref.xcore.S)=0
 
 .control
 set num_threads=1

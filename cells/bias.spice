@@ -1,10 +1,17 @@
 * Trimmed current bias
 
 .subckt bias TRIM0 TRIM1 TRIM2 VBN VB VDDA VSS
+* Join the mirror gate line
+xcore TRIM0 TRIM1 TRIM2 VBN VB VDDA VSS PG PG bias_core
+.ends bias
+
+* The gates of xpa and xpb (PGM) have their own port so that a testbench can break the
+* loop there. The cell above joins them to PG, and nothing else differs.
+.subckt bias_core TRIM0 TRIM1 TRIM2 VBN VB VDDA VSS PG PGM
 
 * Mirror the core current
-xpa X PG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=16 ; 16 units of 1u/2u at about 1.3 uA, long for matching
-xpb Y PG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=16 ; same as xpa
+xpa X PGM VDDA VDDA sg13_lv_pmos w=16u l=2u ng=16 ; 16 units of 1u/2u at about 1.3 uA, long for matching
+xpb Y PGM VDDA VDDA sg13_lv_pmos w=16u l=2u ng=16 ; same as xpa
 xpc PG PG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=16 ; same as xpa
 
 * Set the core current by VGS over R
@@ -13,8 +20,9 @@ xm1 Y X VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ; 10 uA/um at 1u length, near the ta
 
 * Close the loop
 * M2 takes the difference between xpb and M1, and M3 returns twice that to the mirror,
-* so M1 runs at half the leg current with a loop gain of about -2. Y stays near one VGS,
-* which keeps M1 and xpb in saturation at 1.08 V where a follower loop has no room.
+* so M1 runs at half the leg current, with a loop gain of 1.3 to 2.6 over the corners.
+* Y stays near one VGS, which keeps M1 and xpb in saturation at 1.08 V where a follower
+* loop has no room.
 xm2 Y Y VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ; 5 uA/um, Y near 0.4 V
 xm3 PG Y VSS VSS sg13_lv_nmos w=4u l=1u ng=2 ; twice xm2 for the loop ratio of 2
 
@@ -28,16 +36,17 @@ xpo VBN PG VDDA VDDA sg13_lv_pmos w=32u l=2u ng=32 ; 32 units, 40 uA base curren
 xdiode VBN VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 ; one 4u finger of a tail, so each tail gets twice xpo
 
 * Add the trim legs
-* Each leg adds 1/32 of the base current per code step, so code 7 gives 39/32.
+* Each leg adds 1/64 of the base current per code step, so code 7 gives 71/64.
 xinv0 TRIMN0 TRIM0 VDDA VSS sg13g2_inv_1
 xinv1 TRIMN1 TRIM1 VDDA VSS sg13g2_inv_1
 xinv2 TRIMN2 TRIM2 VDDA VSS sg13g2_inv_1
-xswitch0 LEG0 TRIMN0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ; full gate drive, mV drop at 1.3 uA
-xswitch1 LEG1 TRIMN1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ; same at 2.5 uA
-xswitch2 LEG2 TRIMN2 VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ; doubled for 5 uA
-xleg0 VBN PG LEG0 VDDA sg13_lv_pmos w=1u l=2u ng=1 ; 1 unit
-xleg1 VBN PG LEG1 VDDA sg13_lv_pmos w=2u l=2u ng=2 ; 2 units
-xleg2 VBN PG LEG2 VDDA sg13_lv_pmos w=4u l=2u ng=4 ; 4 units
+xswitch0 LEG0 TRIMN0 VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ; width follows the leg current, so every leg drops the same 0.7 mV
+xswitch1 LEG1 TRIMN1 VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=2 ; twice xswitch0 for twice the current
+xswitch2 LEG2 TRIMN2 VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=4 ; four times xswitch0 for four times the current
+xleg0upper STACK0 PG LEG0 VDDA sg13_lv_pmos w=1u l=2u ng=1 ; half a unit as two units in series, so it keeps the mirror's drawn device
+xleg0lower VBN PG STACK0 VDDA sg13_lv_pmos w=1u l=2u ng=1 ; lower unit of the same series pair
+xleg1 VBN PG LEG1 VDDA sg13_lv_pmos w=1u l=2u ng=1 ; 1 unit
+xleg2 VBN PG LEG2 VDDA sg13_lv_pmos w=2u l=2u ng=2 ; 2 units
 
 * Divide VDDA for VB
 xrtop VDDA VB VSS rppd w=0.5u l=44u b=0 ; about 23 kohm, VB at 0.78 of VDDA, 12 uA
@@ -51,4 +60,4 @@ xwirey Y VSS cparasitic c=5f
 xwirepg PG VSS cparasitic c=10f
 xwires S VSS cparasitic c=3f
 
-.ends bias
+.ends bias_core

@@ -1,6 +1,6 @@
 * Clock phase generator
 
-.subckt clockgen CLK TRK TRKN ZRXN ZRO ZRON AMP AMPN RSTN LCN LE LEN CKO EQN VDDD VSS
+.subckt clockgen CLK TRK TRKN ZRXN ZRO ZRON AMP AMPN LE CKO EQN VDDD VSS
 
 * buffer the clock input
 * inv_4: drives the capture inverter, two gates and the delay chain
@@ -33,13 +33,6 @@ xzron ZRON zero_on_late VDDD VSS sg13g2_inv_8
 xamp AMP amp_off VDDD VSS sg13g2_inv_8
 xampn AMPN amp_on VDDD VSS sg13g2_inv_8
 
-* reset the latch from the end of its window until shortly after CLK falls
-* nor3_2: on once LE is off and the delayed CLK is high, and off again when the
-* first delayed copy of CLK falls; one inv_8 and two gate inputs
-xrst_gate rst_drive latch_window hold_late1 le_true VDDD VSS sg13g2_nor3_2
-* inv_8: 150 fF
-xrst RSTN rst_drive VDDD VSS sg13g2_inv_8
-
 * delay both edges of CLK
 * The inverter between the first two delay gates sends each CLK edge through
 * one rising and one falling delay gate, so TRK keeps half a period at every corner.
@@ -50,9 +43,9 @@ xdelay_flip clock_late1 hold_late1 VDDD VSS sg13g2_inv_1
 * dlygate4sd3_1: sets d1 near 1.0 ns, so the hold nodes recover from the
 * comparator gate charge for 0.55 ns after AMP closes
 xdelay2 clock_late2 clock_late1 VDDD VSS sg13g2_dlygate4sd3_1
-* dlygate4sd3_1: about 0.36 ns; its edges open LC and end LE
+* dlygate4sd3_1: about 0.36 ns; its edges start and end LE
 xdelay3 clock_late3 clock_late2 VDDD VSS sg13g2_dlygate4sd3_1
-* inv_2: drives three gate inputs
+* inv_2: one gate input
 xdelay_out latch_window clock_late3 VDDD VSS sg13g2_inv_2
 
 * drive the track-and-hold clocks
@@ -70,38 +63,25 @@ xtrk_align2 trackn_drive track_drive VDDD VSS sg13g2_inv_1
 xtrk TRK track_drive VDDD VSS sg13g2_inv_8
 xtrkn TRKN trackn_drive VDDD VSS sg13g2_inv_8
 
-* close the latch connect switches once the reset is off, until the latch window
-* nor3_2: closed only while the delayed CLK is still high, the first delayed
-* copy has fallen and the reset gate is off, so LC never meets RST or LE;
-* one inv_8 and one inv_2 input
-xlc_gate lc_drive latch_window clock_late1 rst_drive VDDD VSS sg13g2_nor3_2
-* inv_8: 150 fF
-xlc LCN lc_drive VDDD VSS sg13g2_inv_8
-
-* enable the latch once LCN is high, for the half period until the delayed CLK rises
-* The window runs from one delayed CLK edge to the next, so the latch has half
-* a period to resolve at every corner, past the rising edge of CLK.
-* inv_2: reads the LCN pre-driver back, one stage
-xlc_sense lc_done lc_drive VDDD VSS sg13g2_inv_2
-* nand2_2: the LCN sense on the input next to the output, as it arrives last
-xle_gate le_drive lc_done latch_window VDDD VSS sg13g2_nand2_2
-* inv_2: pre-driver of the LEN inv_8, also read back by the reset gate
-xlen_pre le_true le_drive VDDD VSS sg13g2_inv_2
-* inv_8: 150 fF
+* enable the latch for the half period from one delayed CLK edge to the next
+* The latch precharges while LE is low, for as long as CLK is high, and needs
+* no separate reset pulse.
+* inv_2: drives the LE inv_8
+xle_pre le_drive latch_window VDDD VSS sg13g2_inv_2
+* inv_8: 150 fF of seven latch tails and precharge gates
 xle LE le_drive VDDD VSS sg13g2_inv_8
-xlen LEN le_true VDDD VSS sg13g2_inv_8
 
-* equalize the preamplifier outputs from LE until the zeroing switches close
+* equalize the preamplifier outputs from CLK rise until the zeroing switches close
 * EQN is held low after CLK rises until ZRON has fallen, because outputs
-* released while the gates still float at the held input run off again; it
-* does not follow LE past that, so the outputs settle to their offset while ZRX holds.
-* mux2_2: LE while CLK is low, ZRON while CLK is high; into one inv_8
-xeq_gate eq_true le_true ZRON capture VDDD VSS sg13g2_mux2_2
+* released while the gates still float at the held input run off again. It
+* stays off while CLK is low, so the latch input is never shorted while it resolves.
+* and2_2: into one inv_8
+xeq_gate eq_true capture ZRON VDDD VSS sg13g2_and2_2
 * inv_8: 7 equalizer gates of about 10 fF and wire
 xeq EQN eq_true VDDD VSS sg13g2_inv_8
 
-* clock the encoder register as the reset starts, when every capture stage holds
-* inv_2: 20 fF, reads RSTN back
-xcko CKO RSTN VDDD VSS sg13g2_inv_2
+* clock the encoder register as LE falls, when every capture stage holds
+* inv_2: 20 fF, reads LE back so that CKO always follows it
+xcko CKO LE VDDD VSS sg13g2_inv_2
 
 .ends clockgen

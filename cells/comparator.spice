@@ -1,6 +1,6 @@
 * Comparator slice
 
-.subckt comparator HP HN RA RB VCM VB VBN AMP AMPN ZRO ZRON ZRXN EQN LCN LE LEN RSTN T VDDA VDDD VSS
+.subckt comparator HP HN RA RB VCM VB VBN AMP AMPN ZRO ZRON ZRXN EQN LE T VDDA VDDD VSS
 xpre HP HN RA RB VCM XP XN VB VBN AMP AMPN ZRO ZRON ZRXN EQN VDDA VSS preamp
-xlat XP XN VB LCN LE LEN RSTN T VDDD VSS latch
+xlat XP XN LE T VDDD VSS latch
 .ends comparator

@@ -7,16 +7,16 @@
 xth VINP VINN HP HN TRK TRKN VDDA VSS th
 xladder REFP REFN R1 R2 R3 R4 R5 R6 R7 VSS ladder
 xbias TRIM0 TRIM1 TRIM2 VBN VB VDDA VSS bias
-xclock CLK TRK TRKN ZRXN ZRO ZRON AMP AMPN RSTN LCN LE LEN CKO EQN VDDD VSS clockgen
+xclock CLK TRK TRKN ZRXN ZRO ZRON AMP AMPN LE CKO EQN VDDD VSS clockgen
 
 * comparator k compares HP - HN with Rk - R(8-k); R4 is the common mode
-xc1 HP HN R1 R7 R4 VB VBN AMP AMPN ZRO ZRON ZRXN EQN LCN LE LEN RSTN T1 VDDA VDDD VSS comparator
-xc2 HP HN R2 R6 R4 VB VBN AMP AMPN ZRO ZRON ZRXN EQN LCN LE LEN RSTN T2 VDDA VDDD VSS comparator
-xc3 HP HN R3 R5 R4 VB VBN AMP AMPN ZRO ZRON ZRXN EQN LCN LE LEN RSTN T3 VDDA VDDD VSS comparator
-xc4 HP HN R4 R4 R4 VB VBN AMP AMPN ZRO ZRON ZRXN EQN LCN LE LEN RSTN T4 VDDA VDDD VSS comparator
-xc5 HP HN R5 R3 R4 VB VBN AMP AMPN ZRO ZRON ZRXN EQN LCN LE LEN RSTN T5 VDDA VDDD VSS comparator
-xc6 HP HN R6 R2 R4 VB VBN AMP AMPN ZRO ZRON ZRXN EQN LCN LE LEN RSTN T6 VDDA VDDD VSS comparator
-xc7 HP HN R7 R1 R4 VB VBN AMP AMPN ZRO ZRON ZRXN EQN LCN LE LEN RSTN T7 VDDA VDDD VSS comparator
+xc1 HP HN R1 R7 R4 VB VBN AMP AMPN ZRO ZRON ZRXN EQN LE T1 VDDA VDDD VSS comparator
+xc2 HP HN R2 R6 R4 VB VBN AMP AMPN ZRO ZRON ZRXN EQN LE T2 VDDA VDDD VSS comparator
+xc3 HP HN R3 R5 R4 VB VBN AMP AMPN ZRO ZRON ZRXN EQN LE T3 VDDA VDDD VSS comparator
+xc4 HP HN R4 R4 R4 VB VBN AMP AMPN ZRO ZRON ZRXN EQN LE T4 VDDA VDDD VSS comparator
+xc5 HP HN R5 R3 R4 VB VBN AMP AMPN ZRO ZRON ZRXN EQN LE T5 VDDA VDDD VSS comparator
+xc6 HP HN R6 R2 R4 VB VBN AMP AMPN ZRO ZRON ZRXN EQN LE T6 VDDA VDDD VSS comparator
+xc7 HP HN R7 R1 R4 VB VBN AMP AMPN ZRO ZRON ZRXN EQN LE T7 VDDA VDDD VSS comparator
 
 * encoder, co-simulated
 xencoder T1 T2 T3 T4 T5 T6 T7 CKO RST_N D0 D1 D2 VDDD VSS encoder

@@ -2,7 +2,7 @@
 
 .subckt preamp HP HN RA RB VCM XP XN VB VBN AMP AMPN ZRO ZRON ZRXN EQN VDDA VSS
 * input switches: gates to the signal and taps while amplifying
-* TG 1/0.13 PMOS with 0.5/0.13 NMOS: under 2 kohm at 0.75 to 0.95 V, a few fF on the hold node
+* TG 1/0.13 PMOS with 0.5/0.13 NMOS: 5 to 9 kohm at 0.75 to 0.95 V, a few fF on the hold node
 xsap1 HP AMPN GA VDDA sg13_lv_pmos w=1u l=0.13u
 xsan1 HP AMP GA VSS sg13_lv_nmos w=0.5u l=0.13u
 xsap2 RA AMPN GB VDDA sg13_lv_pmos w=1u l=0.13u
@@ -23,7 +23,7 @@ xszp4 VCM ZRON GD VDDA sg13_lv_pmos w=1u l=0.13u
 xszn4 VCM ZRO GD VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * pair A: HP against RA
-* 12/0.2 at 40 uA: gm/ID about 18, gain 2.2 with the loads, 6 fF on the hold node
+* 12/0.2 at 40 uA: gm/ID about 11, a few fF on the hold node
 xma1 OUTN GA SA VSS sg13_lv_nmos w=12u l=0.2u ng=2
 xma2 OUTP GB SA VSS sg13_lv_nmos w=12u l=0.2u ng=2
 * pair B: RB against HN, crossed so each pair is balanced at its own threshold
@@ -42,26 +42,25 @@ xnb2 OUTN GD OUTN VSS sg13_lv_nmos w=6u l=0.2u
 xmta SA VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 xmtb SB VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 
-* loads: 17 um of rppd, about 4.6 kohm, 0.37 V drop at 80 uA; larger drops leave
-* the pairs short of headroom at ss_hot once the trim raises the current
-xrlp VDDA OUTP VSS rppd w=1u l=17u b=0
-xrln VDDA OUTN VSS rppd w=1u l=17u b=0
+* loads: 18 um of rppd, about 4.9 kohm, 0.39 V drop at 80 uA
+* The upper pair of an outer comparator has its gate at 0.925 V, so at 1.08 V
+* and 85 C a longer load takes it out of saturation (22 um left it 20 mV short
+* of VDSAT at code 0).
+xrlp VDDA OUTP VSS rppd w=1u l=18u b=0
+xrln VDDA OUTN VSS rppd w=1u l=18u b=0
 
 * offset storage: 54 fF series capacitors, far ends to VB while zeroing
 xcsp OUTP XP cap_cmim w=6u l=6u
 xcsn OUTN XN cap_cmim w=6u l=6u
-* 6/0.13 PMOS: under 1 kohm at VB of 0.93 V, so the zeroing time constant stays near 0.35 ns
-xszxp XP ZRXN VB VDDA sg13_lv_pmos w=6u l=0.13u ng=2
-xszxn XN ZRXN VB VDDA sg13_lv_pmos w=6u l=0.13u ng=2
+* 4/0.13 PMOS: about 1.5 kohm at VB, small beside the loads in the zeroing time
+* constant, and little junction on the latch input
+xszxp XP ZRXN VB VDDA sg13_lv_pmos w=4u l=0.13u ng=2
+xszxn XN ZRXN VB VDDA sg13_lv_pmos w=4u l=0.13u ng=2
 
-* output equalizer while the latch resolves
-* The outputs are shorted once LC has opened, so zeroing starts from a small
-* difference; without it a full-scale swing leaves 4 mV of memory at the latch.
-xseq OUTP EQN OUTN VDDA sg13_lv_pmos w=6u l=0.13u ng=2
+* output equalizer from CLK rise until zeroing
+* The outputs are shorted while the gates still float at the held input, so
+* zeroing starts from a small difference after a full-scale swing.
+xseq OUTP EQN OUTN VDDA sg13_lv_pmos w=3u l=0.13u
 
 * estimated wire loads
-xwop OUTP VSS cparasitic c=3f
-xwon OUTN VSS cparasitic c=3f
-xwxp XP VSS cparasitic c=2f
-xwxn XN VSS cparasitic c=2f
 .ends preamp

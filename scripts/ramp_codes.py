@@ -37,6 +37,19 @@ def judge(pairs):
     return errors, missing
 
 
+def transitions(pairs):
+    """Input at each code transition k, the mean of the crossings' midpoints."""
+    levels = {}
+    for (vin_before, code_before), (vin_after, code_after) in zip(pairs, pairs[1:]):
+        for k in range(1, CODES):
+            if (code_before < k) != (code_after < k):
+                levels.setdefault(k, []).append((vin_before + vin_after) / 2)
+    missing = [k for k in range(1, CODES) if k not in levels]
+    if missing:
+        raise RecordError(f"no transition at threshold {', '.join(map(str, missing))}")
+    return {k: sum(values) / len(values) for k, values in levels.items()}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("record", nargs="?", help="wrdata file; default $SIGNOFF_DIR/ramp.txt")
@@ -44,6 +57,7 @@ def main():
     parser.add_argument("--start", type=float, default=0.0, help="first sampling edge judged, s")
     parser.add_argument("--min-samples", type=int, default=128)
     parser.add_argument("--list", action="store_true", help="print each sample's input and code")
+    parser.add_argument("--transitions", action="store_true", help="print the input at each code transition")
     arguments = parser.parse_args()
 
     try:
@@ -58,6 +72,13 @@ def main():
         return 2
 
     errors, missing = judge(pairs)
+    levels = None
+    if arguments.transitions:
+        try:
+            levels = transitions(pairs)
+        except RecordError as error:
+            print(f"ramp_codes: {error}", file=sys.stderr)
+            return 2
     if arguments.list:
         print("input_mv code ideal")
         for vin, code in pairs:
@@ -66,6 +87,9 @@ def main():
     print(f"samples = {len(pairs)}")
     print(f"code_errors = {errors}")
     print(f"missing_codes = {missing}")
+    if levels is not None:
+        for k, level in sorted(levels.items()):
+            print(f"transition{k}_mv = {level * 1e3:.2f}")
     return 0
 
 

@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from record import RecordError, read_record, record_path, sampled_words, supply
+from record import RecordError, crossings, read_record, record_path, sampled_words, supply, value_at
 
 
 def threshold(pairs):
@@ -22,12 +22,22 @@ def threshold(pairs):
     return (ordered[zeros - 1][0] + ordered[zeros][0]) / 2
 
 
+def tap_difference(rows, times):
+    """Mean of the comparator's own tap difference at the given times."""
+    if not times:
+        raise RecordError("no sample to read the taps at")
+    return sum(value_at(rows, 5, time) - value_at(rows, 6, time) for time in times) / len(times)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("record", nargs="?", help="wrdata file of time vin trk cko t, where t is the "
-                        "capture stage that the CKO register loads; "
-                        "default $SIGNOFF_DIR/threshold.txt")
-    parser.add_argument("--nominal", type=float, required=True, help="ideal threshold, V")
+                        "capture stage that the CKO register loads, and with --taps the "
+                        "comparator's two ladder taps; default $SIGNOFF_DIR/threshold.txt")
+    reference = parser.add_mutually_exclusive_group(required=True)
+    reference.add_argument("--nominal", type=float, help="ideal threshold, V")
+    reference.add_argument("--taps", action="store_true",
+                           help="refer the threshold to the difference of the two tap columns")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--start", type=float, default=0.0, help="first sampling edge judged, s")
     parser.add_argument("--name", default="offset_mv")
@@ -35,15 +45,22 @@ def main():
 
     try:
         record = record_path(arguments.record, "threshold.txt")
-        rows = read_record(record, 4)
-        pairs = sampled_words(rows, supply(arguments.vdd), arguments.start, input_column=1,
+        rows = read_record(record, 6 if arguments.taps else 4)
+        vdd = supply(arguments.vdd)
+        pairs = sampled_words(rows, vdd, arguments.start, input_column=1,
                               sample_column=2, load_column=3, bit_columns=(4,), read="load")
         value = threshold(pairs)
+        if arguments.taps:
+            edges = [t for t in crossings(rows, 2, vdd / 2, rising=False) if t >= arguments.start]
+            nominal = tap_difference(rows, edges)
+        else:
+            nominal = arguments.nominal
     except RecordError as error:
         print(f"threshold: {error}", file=sys.stderr)
         return 2
     print(f"threshold: {len(pairs)} samples read from {record}", file=sys.stderr)
-    print(f"{arguments.name} = {(value - arguments.nominal) * 1e3:.3f}")
+    print(f"threshold: taken against {nominal * 1e3:.3f} mV", file=sys.stderr)
+    print(f"{arguments.name} = {(value - nominal) * 1e3:.3f}")
     return 0
 
 

@@ -16,7 +16,7 @@ PERIOD = 5e-9
 STEP = 0.05e-9
 
 
-def synthetic_record(path, thresholds, conversions=160, span=0.21, alternate=False):
+def synthetic_record(path, thresholds, conversions=160, span=0.21, alternate=False, falling=False):
     """Write a wrdata-style record of an ideal flash with the given thresholds.
 
     The clock is low for the first half of each period (hold); the sample is
@@ -35,6 +35,8 @@ def synthetic_record(path, thresholds, conversions=160, span=0.21, alternate=Fal
             # a new level each period, changing while the track-and-hold tracks
             period = int((time + PERIOD / 2) // PERIOD)
             return 0.12 if period % 2 else -0.07
+        if falling:
+            return span - 2 * span * time / duration
         return -span + 2 * span * time / duration
 
     for time in sample_times:
@@ -206,3 +208,47 @@ def test_unset_folder_fails():
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     result = run_script(environment=environment)
     assert result.returncode != 0
+
+
+def transition_levels(path):
+    result = run_script(str(path), "--vdd", str(VDD), "--transitions")
+    assert result.returncode == 0, result.stderr
+    levels = {}
+    for line in result.stdout.splitlines():
+        if line.startswith("transition"):
+            name, value = line.split(" = ")
+            levels[int(name[len("transition"):-len("_mv")])] = float(value)
+    return levels
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_transitions_of_an_ideal_ramp(tmp_path, falling):
+    path = tmp_path / "ramp.txt"
+    synthetic_record(path, ideal_thresholds(), falling=falling)
+    levels = transition_levels(path)
+    assert sorted(levels) == list(range(1, 8))
+    step_mv = 2 * 210 / 163
+    for k, level in levels.items():
+        assert abs(level - (k - 4) * 50) <= step_mv
+
+
+@pytest.mark.parametrize("falling", [False, True])
+@pytest.mark.parametrize("shift", [0.012, -0.012])
+def test_transition_follows_a_moved_threshold(tmp_path, falling, shift):
+    path = tmp_path / "ramp.txt"
+    synthetic_record(path, ideal_thresholds(shift, comparator=4), falling=falling)
+    levels = transition_levels(path)
+    step_mv = 2 * 210 / 163
+    assert abs(levels[4] - shift * 1e3) <= step_mv
+    assert abs(levels[3] + 50) <= step_mv
+
+
+def test_missing_transition_fails(tmp_path):
+    path = tmp_path / "ramp.txt"
+    thresholds = ideal_thresholds()
+    thresholds[6] = 1.0
+    synthetic_record(path, thresholds)
+    result = run_script(str(path), "--vdd", str(VDD), "--transitions")
+    assert result.returncode != 0
+    assert "threshold 7" in result.stderr
+    assert "transition" not in result.stdout

@@ -17,7 +17,7 @@ PERIOD = 5e-9
 STEP = 0.05e-9
 
 
-def synthetic_record(path, trip, conversions=80, low=0.13, high=0.17, falling=False):
+def synthetic_record(path, trip, conversions=80, low=0.13, high=0.17, falling=False, taps=None):
     """Write a record of an ideal comparator that trips at the given input.
 
     As in the converter, samples are taken where trk falls, 0.2 of a period
@@ -51,6 +51,8 @@ def synthetic_record(path, trip, conversions=80, low=0.13, high=0.17, falling=Fa
             else:
                 bit = VDD if decided >= 0 and vin(decided) > trip else 0.0
             values = [vin(period), trk, cko, bit]
+            if taps is not None:
+                values += list(taps)
             fields = []
             for value in values:
                 fields += [time, value]
@@ -136,3 +138,38 @@ def test_unknown_read_point_fails(tmp_path):
     rows = read_record(str(path), 4)
     with pytest.raises(ValueError):
         sampled_words(rows, VDD, 0.0, 1, 2, 3, (4,), read="middle")
+
+
+def run_taps(path):
+    return subprocess.run([sys.executable, SCRIPT, str(path), "--taps", "--vdd", "1.2"],
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("taps, expected_mv", [((0.924, 0.776), 4.0), ((0.926, 0.774), 0.0),
+                                               ((0.776, 0.924), 300.0)])
+def test_offset_against_the_taps(tmp_path, taps, expected_mv):
+    """A comparator tripping at 152 mV sits 4 mV above taps 148 mV apart, and
+    the taps taken in the wrong order read as a 300 mV offset."""
+    path = tmp_path / "threshold.txt"
+    synthetic_record(path, 0.152, taps=taps)
+    result = run_taps(path)
+    assert result.returncode == 0, result.stderr
+    value = float(result.stdout.split("offset_mv = ")[1])
+    assert value == pytest.approx(expected_mv, abs=0.6)
+
+
+def test_taps_without_their_columns_fail(tmp_path):
+    path = tmp_path / "threshold.txt"
+    synthetic_record(path, 0.152)
+    result = run_taps(path)
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
+
+
+def test_nominal_or_taps_is_required(tmp_path):
+    path = tmp_path / "threshold.txt"
+    synthetic_record(path, 0.152, taps=(0.925, 0.775))
+    result = subprocess.run([sys.executable, SCRIPT, str(path), "--vdd", "1.2"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
