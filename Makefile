@@ -4,9 +4,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/flash.toml
 
-.PHONY: all test test-scripts test-encoder convert-tt signoff preamp-dc th-corners latch-gain clean
+STUDIES := signoff/studies/studies.toml
 
-all: build/encoder.vvp
+.PHONY: all test test-scripts test-encoder convert-tt signoff preamp-dc th-corners latch-gain clean
+.PHONY: convert-falling offset-k1-k4 crossings headroom offset-budget layout
+
+all: build/encoder.vvp layout
 
 # encoder images
 build/encoder.vvp: rtl/encoder_cosim.sv rtl/encoder.sv
@@ -16,6 +19,14 @@ build/encoder.vvp: rtl/encoder_cosim.sv rtl/encoder.sv
 build/encoder_tb.vvp: tests/encoder_tb.sv rtl/encoder.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -Wno-timescale -s encoder_tb -o $@ tests/encoder_tb.sv rtl/encoder.sv
+
+# comparator slice layout
+PYTHON_EXE ?= python3
+
+layout: build/gds/comparator.gds
+
+build/gds/comparator.gds: layout/comparator.py
+	$(PYTHON_EXE) layout/comparator.py $@
 
 # unit tests
 test: test-scripts test-encoder
@@ -27,8 +38,11 @@ test-encoder: build/encoder_tb.vvp
 	vvp -n build/encoder_tb.vvp
 
 # the converter at the typical corner, with its codes
+# signoff sim exits non-zero while a row of the bench is not measured yet, so
+# the codes are read from the ramp record, which only a finished run writes
 convert-tt: build/encoder.vvp
-	$(SIGNOFF) sim $(CONFIG) convert --corner tt -j 1 --out build/convert-tt
+	rm -f build/convert-tt/spec/convert/tt/ramp.txt
+	-$(SIGNOFF) sim $(CONFIG) convert --corner tt -j 1 --out build/convert-tt
 	$(PYTHON) scripts/ramp_codes.py build/convert-tt/spec/convert/tt/ramp.txt --start 42e-9 --list
 
 # sign-off, every configuration; fails on SIGNOFF FAIL (exit 1) or ERROR (exit 2)
@@ -46,9 +60,30 @@ preamp-dc:
 th-corners:
 	$(SIGNOFF) sim $(CONFIG) th_step --corner tt,ss_hot,ss_cold,ff_cold --out build/th-corners
 
-# gain from the hold nodes to the latch nodes, comparators 4 and 7
+# gain from the hold nodes to the latch inputs, comparators 4 and 7
 latch-gain:
 	$(SIGNOFF) sim $(CONFIG) latch_gain --corner tt,ss_hot --out build/latch-gain
+
+# thresholds of a falling against a rising ramp, tt and ss_cold
+convert-falling: build/encoder.vvp
+	-$(SIGNOFF) sim $(STUDIES) convert_rising convert_falling --corner tt,ss_cold -j 4 --out build/convert-falling
+
+# one-off mismatch runs at comparators 1 and 4
+offset-k1-k4: build/encoder.vvp
+	$(SIGNOFF) sim $(STUDIES) offset_k1 offset_k4 --corner tt -j 6 --out build/offset-k1-k4
+
+# block benches at the crossings of the ranges that the locked corners leave out
+crossings: build/encoder.vvp
+	-$(SIGNOFF) sim $(STUDIES) th_step preamp_dc overdrive memory bias_trim bias_loop startup clockgen_phases \
+	  --corner ff_hot_low,ss_bcs,ff_wcs -j 6 --out build/crossings
+
+# comparator 7's offset with the mismatch of one group of devices at a time
+offset-budget:
+	CORES=6 scripts/offset_budget.sh build/offset-budget
+
+# VDS over VDSAT of every preamplifier pair and tail device
+headroom:
+	-$(SIGNOFF) sim $(STUDIES) headroom --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/headroom
 
 clean:
 	rm -rf build

@@ -5,16 +5,17 @@
 * 4/0.5 in two fingers: 3.9 mV sigma across the pair, the largest latch term
 xmip DN XP FOOT VSS sg13_lv_nmos w=4u l=0.5u ng=2
 xmin DP XN FOOT VSS sg13_lv_nmos w=4u l=0.5u ng=2
-* 4/0.13 tail: fully on while LE is high
-xmtail FOOT LE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* 2/1 tail in two fingers: limits the current, so the input pair runs near gm/ID of 10 and
+* its integration gain divides the regenerative pair's mismatch
+xmtail FOOT LE VSS VSS sg13_lv_nmos w=2u l=1u ng=2
 
 * regenerative pair
-* 3/0.5 NMOS and 1.5/0.5 PMOS: their mismatch reaches the input divided by the
-* input pair's gain, and it still set most of the offset at 2/0.25 and 1/0.25.
-xmn1 LN LP DN VSS sg13_lv_nmos w=3u l=0.5u
-xmn2 LP LN DP VSS sg13_lv_nmos w=3u l=0.5u
-xmp1 LN LP VDDD VDDD sg13_lv_pmos w=1.5u l=0.5u
-xmp2 LP LN VDDD VDDD sg13_lv_pmos w=1.5u l=0.5u
+* 4/0.25 NMOS: short for speed, wide for matching, because its mismatch
+* reaches the input divided only by the input pair's integration gain
+xmn1 LN LP DN VSS sg13_lv_nmos w=4u l=0.25u
+xmn2 LP LN DP VSS sg13_lv_nmos w=4u l=0.25u
+xmp1 LN LP VDDD VDDD sg13_lv_pmos w=2u l=0.25u
+xmp2 LP LN VDDD VDDD sg13_lv_pmos w=2u l=0.25u
 
 * precharge to the rail while LE is low
 * Every inner node starts from VDDD, so no decision is remembered and no
@@ -32,6 +33,4 @@ xbufp LPB LP VDDD VSS sg13g2_inv_1
 xbufn LNB LN VDDD VSS sg13g2_inv_1
 xhold T LPB TN VDDD VSS sg13g2_nor2_1
 xholdn TN LNB T VDDD VSS sg13g2_nor2_1
-
-* estimated wire loads
 .ends latch

@@ -61,6 +61,4 @@ xszxn XN ZRXN VB VDDA sg13_lv_pmos w=4u l=0.13u ng=2
 * The outputs are shorted while the gates still float at the held input, so
 * zeroing starts from a small difference after a full-scale swing.
 xseq OUTP EQN OUTN VDDA sg13_lv_pmos w=3u l=0.13u
-
-* estimated wire loads
 .ends preamp

@@ -82,15 +82,16 @@ when LC closed. The VB divider now sets 0.78 of the supply, which leaves about
 1 mV at both slow corners in the same overdrive runs, and the sign-off run
 converts with no error at every corner.
 
-Larger latch devices
---------------------
+Latch offset with regenerative latch nodes
+------------------------------------------
 
 Latch pair devices of 3/0.3 um (NMOS) and 1.5/0.3 um (PMOS), with 3 um ZRX
 switches, were tried to lower the offset. The gain from the hold nodes to the
 latch nodes (latch_gain, ``signoff sim``) fell from 1.52 to 1.41 at tt, and with the 1 um equalizer of the
 time the reset residue grew until the overdrive bench decided wrongly at
 ss_hot. The change was withdrawn. This is the first recorded attempt at the
-offset row.
+offset row. The latch was then replaced by one whose input pair takes the
+series capacitors at its gates (see below).
 
 Bench traps
 -----------
@@ -106,3 +107,44 @@ A print step of 10 ps in the ramp decks held the time step to 10 ps and made
 the converter run take about 20 minutes. A copy of the convert deck cut to 12
 conversions, run directly in ngspice at tt, gave the same codes with a 50 ps
 print step, where the error control sets the step, in 0.7 times the time.
+
+Set-reset capture loaded the latch unequally
+--------------------------------------------
+
+The first precharged latch decided wrongly on both 5 mV inputs of the
+overdrive bench at tt (``signoff sim``, schematic): with 14 mV at its inputs it
+repeated the previous decision. The NAND set-reset latch that captured the
+decision loaded LP and LN by amounts that depend on its stored state, so the
+node that had won last time was the lighter one. Two equal inverters now buffer
+the latch nodes into a NOR set-reset latch, and the same bench resolves both
+inputs in 0.52 ns.
+
+Wider preamplifier pairs
+------------------------
+
+Pairs of 20/0.2 um (from 12/0.2 um) raised the DC gain of preamplifier 4 from
+2.47 to 2.66 (preamp_dc, tt) but the gain to the latch inputs only from 2.05 to
+2.07 (latch_gain, tt), because the larger drains slowed the outputs in the
+0.85 ns between AMP closing and the latch edge. The hold-node kick grew with
+the gates, and th_step read 9.1 mV at ss_cold against 2.7 mV before. The change
+was withdrawn. This is the second recorded attempt at the latch_gain rows.
+
+Loads of 22 um out of saturation at ss_hot
+------------------------------------------
+
+With 22 um loads the headroom bench (``signoff sim``, schematic) found the
+upper pair of comparators 1 and 7, whose gates sit at 0.925 V, 20 mV below
+VDSAT at code 0 and 62 mV below at code 7, at ss_hot. At 1.08 V the drains sit
+0.12 V lower than at tt while the sources follow the gates. The loads are now
+18 um, which leaves 54 mV at code 0 and 28 mV at code 7 there, and costs about
+9 % of the preamplifier gain.
+
+First offset run of the precharged latch
+----------------------------------------
+
+With 2/0.25 um NMOS and 1/0.25 um PMOS in the regenerative pair, the offset
+bench at tt (30 samples, schematic, 22 um loads) read a sigma of 4.11 mV and
+-15.06 mV at the mean less three sigma, just outside the limit. Runs with the
+mismatch of one group of devices at a time showed the latch at 3.7 mV of the
+total. The regenerative devices went to 3/0.5 um and 1.5/0.5 um (sigma 3.68 mV
+in the same bench).
