@@ -52,7 +52,7 @@ xleg2 VBN PG LEG2 VDDA sg13_lv_pmos w=2u l=2u ng=2 ; 2 units
 xrtop VDDA VB VSS rppd w=0.5u l=44u b=0 ; about 23 kohm, VB at 0.78 of VDDA, 12 uA
 xrmid VB VMID VSS rppd w=0.5u l=76u b=0 ; about 39 kohm
 xrbottom VMID VSS VSS rppd w=0.5u l=76u b=0 ; same as xrmid
-xcvb VB VSS cap_cmim w=36.5u l=36.5u ; about 2 pF for the reset and zeroing charge
+xcvb VB VSS cap_cmim w=52u l=52u ; about 4 pF, so the charge of 14 latch inputs returning to VB as ZRX closes dips it by under 50 mV
 
 * Estimate wire loads
 xwirex X VSS cparasitic c=5f

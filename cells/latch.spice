@@ -2,10 +2,10 @@
 
 .subckt latch XP XN LE T VDDD VSS
 * input pair on the series capacitor far ends
-* 4/0.5 in two fingers: 3.9 mV sigma across the pair, the largest latch term
+* 4/0.5 in two fingers: 3.9 mV sigma across the pair
 xmip DN XP FOOT VSS sg13_lv_nmos w=4u l=0.5u ng=2
 xmin DP XN FOOT VSS sg13_lv_nmos w=4u l=0.5u ng=2
-* 2/1 tail in two fingers: limits the current, so the input pair runs near gm/ID of 10 and
+* 2/1 tail in two fingers: limits the current, so the input pair stays out of strong inversion and
 * its integration gain divides the regenerative pair's mismatch
 xmtail FOOT LE VSS VSS sg13_lv_nmos w=2u l=1u ng=2
 
