@@ -58,3 +58,40 @@ sg13_lv_pmos) give 3.9 mV across the 4/0.5 um input pair and 2.8 mV across the
 4/0.25 um NMOS pair, at the latch inputs. The gain from the hold nodes to the
 latch inputs is 1.9 at tt (latch_gain), so the input pair alone is 2.0 mV at
 the converter input.
+
+Offset of comparators 1, 4 and 7
+--------------------------------
+
+The outer comparators have one pair at the top and one at the bottom of the
+input range, so they are where the crossed pairs must still cancel their own
+offset. Comparators 1 and 4 run the same deck as the offset row at comparator
+7, with 30 samples at tt on the extracted slice (``make offset-k1-k4``,
+build/offset-k1-k4, 2026-12-25). Comparator 7 is from the sign-off run of the
+results table in README.md.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean less and plus three sigma (mV)
+   * - 1
+     - -1.53
+     - 3.70
+     - -12.65, +9.58
+   * - 4
+     - -1.72
+     - 3.79
+     - -13.10, +9.66
+   * - 7
+     - -1.96
+     - 3.71
+     - -13.09, +9.17
+
+The sigma is the same at the three comparators, so the crossed pairs leave no
+extra offset at the outer thresholds. The extracted slice shows a systematic
+offset of about -2 mV, which the schematic does not (-0.36 mV in the latch-only
+budget run). The extracted wiring gives XP 6.51 fF against 5.87 fF on XN, and
+OUTP 14.02 fF against 13.44 fF on OUTN (comparator sign-off run, summed from
+its extracted netlist), so the two sides of the slice are not loaded alike.

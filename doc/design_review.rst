@@ -6,9 +6,9 @@ through it at the worst corner. The table keeps each fault that could be
 shown, its severity, the fix and the run that covers it. A second review of
 the plan, made by reading alone, added the trim headroom case at the end.
 
-All figures below are from the schematic, in the ``signoff run
-signoff/flash.toml`` of the results table in README.md unless another run is
-named. "Now" means the run exists and is part of that sign-off run. "Waits"
+Figures in the last column are from the ``signoff run signoff/flash.toml`` of
+the results table in README.md, with the comparator slices extracted from
+their layout and the other blocks as schematics, unless another run is named. "Now" means the run exists and is part of that sign-off run. "Waits"
 names what is missing. The failing cases are the review's hand calculations,
 not bench figures.
 
@@ -30,18 +30,20 @@ not bench figures.
        pair B compares R(8-k) with HN, so each pair is balanced at its own
        threshold.
      - Now: ``make preamp-dc`` gives a gain ratio of preamplifier 7 to 4 of
-       0.999 at tt and at least 0.995 at every corner (row
-       preamp_gain_match). The offset row at comparator 7 runs 30 seeds.
-       Waits: the one-off offset runs at k = 1 and k = 4.
+       0.999 at tt and at least 0.992 at every corner (row
+       preamp_gain_match). The offset row at comparator 7 runs 30 samples,
+       and ``make offset-k1-k4`` gives the same sigma at comparators 1 and 4
+       (doc/characterization.rst).
    * - DR2 latch-gain
      - The gain from the hold nodes to the latch nodes is 1.75 to 2.0, short
        of the 2.3 that the offset budget needs.
      - loses margin
      - Pairs near gm/ID of 14, a 0.45 V load drop, C_S of 50 to 55 fF,
        latch nodes of 15 fF or less.
-     - Now: ``make latch-gain`` (rows latch_gain_4 and latch_gain_7). Unmet:
-       1.48 and 1.46 at tt, 1.42 and 1.35 at ss_hot, listed in
-       signoff/pending. Waits: the extracted slice.
+     - Now: ``make latch-gain`` (rows latch_gain_4 and latch_gain_7), read
+       at the inputs of the new latch (DR10). Unmet on the extracted slice:
+       1.68 and 1.62 at tt, 1.58 and 1.34 at ss_hot, listed in
+       signoff/pending.
    * - DR3 bias-temperature
      - A constant-gm bias lets the overdrive fall by a third at -40 C and
        pushes the pairs out of saturation at ss_hot above code 3.
@@ -49,8 +51,10 @@ not bench figures.
      - A VGS-over-resistor reference, with the drop under 0.6 V at code 7 at
        ss_hot.
      - Now: preamp_dc at every corner, codes 0 and 7 (rows trim_gain and
-       load_drop). The drop at code 7 is at most 0.47 V (ss_hot). Not run:
-       the check that every device keeps VDSAT + 50 mV.
+       load_drop). The drop at code 7 is at most 0.45 V (ss_hot).
+       ``make headroom`` finds every pair and tail at VDSAT + 50 mV or more
+       except the upper pair of comparators 1 and 7 at ss_hot and code 7
+       (28 mV), listed in signoff/pending.
    * - DR4 code-errors
      - Judging a sample against the nearest threshold within 25 mV let a
        40 mV offset on comparator 4 pass.
@@ -73,21 +77,22 @@ not bench figures.
      - Switches passing a 0.54 V VB have no drive at ss_cold, so the last
        decision leaks into the next.
      - blocks function at ss_cold
-     - VB of about 0.8 V through PMOS switches for ZRX, LC and RST, and a
-       T/H PMOS sized for ss_cold. VB was later raised to 0.78 of the supply
-       (0.93 V at tt in the sign-off run, from the startup bench) because the latch reset still left 20 to 30 mV at the
-       slow corners.
-     - Now: th_settle at every corner (worst 2.7 mV at ss_cold), the
-       overdrive bench after a full opposite decision (0.80 ns at ss_hot) and
-       the function row at every corner.
+     - VB of about 0.8 V through PMOS switches, and a T/H PMOS sized for
+       ss_cold. VB was later raised to 0.78 of the supply because the latch
+       reset still left 20 to 30 mV at the slow corners. The latch now
+       precharges to VDDD, and only the ZRX switches pass VB (DR9).
+     - Now: th_settle at every corner (worst 5.3 mV at ss_cold), the
+       overdrive bench after a full opposite decision (1.49 ns at ss_hot),
+       the memory bench and the function row at every corner.
    * - DR7 hold-load
      - Comparator gates of 0.39 pF on each hold node give 25 mV of error
        after a full-scale step.
      - blocks th_settle
      - C_H of about 1 pF, comparator load under 12 % of it, and the
        sampling edge late enough for the source to restore the charge.
-     - Now: th_step with the seven comparators clocked, every corner: 1.5 mV
-       at tt, 1.0 mV at ss_hot, 2.7 mV at ss_cold, 1.4 mV at ff_cold.
+     - Now: th_step with the seven extracted comparators clocked, every
+       corner: 3.6 mV at tt, 2.6 mV at ss_hot, 5.3 mV at ss_cold, 3.8 mV at
+       ff_cold.
    * - DR8 ci-time
      - The CI run was estimated at 28 to 60 minutes on 8 cores.
      - loses margin
@@ -100,21 +105,165 @@ not bench figures.
        0.6 V from code 3 at ss_hot, so the dice that need trim lose gain as
        the code rises.
      - blocks function at ss_hot
-     - Trim steps of (32 + code)/32 and a 0.37 V drop at tt.
+     - Trim steps of (32 + code)/32 and a 0.37 V drop at tt, later
+       (64 + code)/64 and 0.39 V (DR12).
      - Now: with 22 um loads the gain ratio from code 0 to 7 at ss_hot was
-       0.54 (preamp_dc, ``signoff sim`` on that design), which confirmed the case. After the fix it is 1.03 (row
-       trim_gain at every corner), with a 0.47 V drop (row load_drop).
+       0.54 (preamp_dc, ``signoff sim`` on that design), which confirmed the
+       case. It is now at least 1.012 (row trim_gain at every corner), with
+       at most 0.45 V of drop (row load_drop).
 
 Changes after the review
 ------------------------
 
-The latch window and VB were changed after the review. In the plan it ended when CLK
-rose, which left about 0.5 ns to resolve at ss_hot (clockgen_phases,
-``signoff sim`` on that design), and the overdrive bench
-found no full-level decision there. LE now stays high from the delayed
-falling edge of CLK to its delayed rising edge, half a period at every
-corner. The reset, the latch connect and CKO follow it, and the
-clockgen_phases bench holds their order (row clock_order). VB went from two
-thirds to 0.78 of the supply so that the reset switches have drive at the slow
-corners. These changes have not had a review of their own, which stands in
-signoff/pending.
+The latch window and VB were changed after the review. In the plan the window
+ended when CLK rose, which left about 0.5 ns to resolve at ss_hot
+(clockgen_phases, ``signoff sim`` on that design), and the overdrive bench
+found no full-level decision there. LE now stays high from the delayed falling
+edge of CLK to its delayed rising edge, half a period at every corner. VB went
+from two thirds to 0.78 of the supply so that the reset switches of that latch
+had drive at the slow corners. These changes were reviewed with the built
+converter below.
+
+Review of the built converter
+-----------------------------
+
+The first complete converter was reviewed by reading its netlists and by runs
+of the project's decks with more nodes saved. The five faults below led to a
+new latch, a new trim split and a new clock generator. Figures in the last
+column are from the sign-off run of the results table in README.md (extracted
+comparator slices) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 10 24 24
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR9 vb-load
+     - VB came from a 17.6 kohm divider and the seven latch resets drew
+       about 18 uA from it. Saved in the latch_gain stimulus at tt, it
+       averaged 0.824 V and swung from 0.779 to 0.873 V, not the 0.93 V
+       that the startup deck shows with 200 fF on VB.
+     - voids the reset-residue evidence
+     - The latch no longer resets to VB, and VB only sets the latch input
+       common mode through the ZRX switches. Its capacitor went from 2 to
+       4 pF because the latch inputs return to VB as ZRX closes.
+     - The convert deck prints VB's mean and minimum over the ramp at every
+       corner (row vb_min, at least 0.75 V). VB's lowest level is 0.833 V at tt, 0.797 V at ss_hot, 0.756 V at
+       ss_cold and 0.908 V at ff_cold, around means of 0.922, 0.835, 0.828
+       and 1.016 V.
+   * - DR10 latch-offset
+     - The 2/0.25 um latch pair alone is 7.8 mV across the pair, 5.3 mV at
+       the input through a gain of 1.46. Scaling it loads the series
+       capacitors, so sigma bottoms out near 4.9 mV at tt.
+     - blocks offset
+     - A precharged latch whose 4/0.5 um NMOS input pair takes the series
+       capacitor far ends at its gates, with a current-limiting 2/1 um tail
+       and a 4/0.25 um regenerative NMOS pair.
+     - The offset row on the extracted slice, 30 samples at tt: a mean of -1.96 mV and a sigma of 3.71 mV, -13.09
+       to +9.17 mV at three sigma.
+       The budget by device group is in doc/characterization.rst. The rows
+       latch_gain_4 and latch_gain_7 keep their 2.3 limit at the latch
+       inputs and stay unmet (1.68 and 1.62 at tt, 1.58 and 1.34 at ss_hot), listed with three attempts.
+   * - DR11 hidden-memory
+     - Every ramp rises, so decision memory moves every threshold the same
+       way and hides inside the 25 mV tolerance. A falling ramp at ss_cold
+       put the transitions 7.8 to 11.0 mV below those of the rising one.
+     - voids the memory evidence
+     - The precharged latch starts every decision from VDDD. A memory bench
+       on the whole converter follows each full-scale decision with a 5 mV
+       one of the opposite sign at thresholds 1, 4 and 7.
+     - Row memory_errors at every corner: 0 errors at all four corners. ``make convert-falling``
+       compares a falling with a rising ramp at tt and ss_cold
+       (doc/characterization.rst).
+   * - DR12 trim-range
+     - Steps of (32 + code)/32 moved the gain by 3 %, so the procedure could
+       only pick code 0, and the 17 um loads it needed cost about 18 % of
+       the gain.
+     - loses margin on offset
+     - Steps of (64 + code)/64 with 18 um loads. The suggested 22 um loads
+       left the upper pair of comparators 1 and 7 below VDSAT at ss_hot
+       (headroom bench, doc/failures.rst), so the loads were set by that
+       headroom and not by the gain.
+     - Rows trim_gain (at least 1.012, at ss_hot) and load_drop (at most 0.454 V, at ss_hot) at every corner, and
+       ``make headroom``. The trim moves the tail current by up to 11 % and
+       the preamplifier gain by 1 to 4 %.
+   * - DR13 reset-length
+     - The reset lasted what CLK high left after fixed delays. At 3.333 ns
+       RSTN never pulsed at ss_hot and ss_cold, and at 200 MS/s a 45 % duty
+       cycle cut it short.
+     - blocks 300 MS/s beyond tt
+     - The precharged latch needs no reset pulse. It precharges while LE is
+       low, which lasts as long as CLK is high.
+     - clockgen_phases, clockgen_duty45, clockgen_duty55 and clockgen_300
+       hold the phase order with the precharge length (at least 0.3 ns)
+       inside order_margin_ns: the smallest margin is 0.041 ns, at ff_cold, in all three 200 MS/s
+       runs, and 0.071 ns at 300 MS/s at tt. The precharge lasts 2.26 ns at
+       45 % duty and 1.68 ns at 300 MS/s (tt).
+
+The review also found two wrong comments (the preamplifier input gates are 5 to
+9 kohm, and the pairs run near gm/ID 12), which were corrected, and asked for
+the stability of the bias loop to be shown. bias_loop breaks the loop at the
+mirror gates with a Tian probe, and row bias_phase_margin reads at least 61.2 degrees (ss_cold) at codes 0 and 7.
+
+Review of the revised comparator
+--------------------------------
+
+The new latch, clock generator and trim were reviewed in turn, by reading the
+netlists and by runs of the project's benches (``signoff sim``, extracted
+slice of the time unless marked).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 10 24 24
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14 slow-regeneration
+     - With a 3/0.5 um NMOS and a 1.5/0.5 um PMOS regenerative pair, LP and
+       LN fell together to about 0.45 V and stalled near threshold. The
+       overdrive bench read 1.90 ns at ss_hot against 2.0 ns.
+     - loses margin on overdrive
+     - A 4/0.25 um NMOS and a 2/0.25 um PMOS pair, at the same gate area.
+     - Row overdrive at ss_hot: 1.49 ns on the extracted slice.
+   * - DR15 latch-budget
+     - The regenerative NMOS reached the input with 0.70 of its own
+       mismatch against 0.52 for the input pair (20 mV on one gate at a time,
+       tt), so the latch budget that assumed the input pair divided the rest
+       was wrong. The 3/0.5 um latch gave 4.23 mV sigma on the extracted
+       slice and missed the offset row.
+     - blocks offset
+     - The 2/1 um tail limits the latch current, which raised the input
+       pair's integration gain and cut the NMOS weight to 0.42.
+     - The offset row (DR10) and the budget in doc/characterization.rst.
+   * - DR16 trim-headroom
+     - At ss_hot and code 7 the upper pair of comparator 7 keeps 28 mV over
+       VDSAT against 50 mV, so code 7 adds 10 % of current but only 1.2 % of
+       gain there.
+     - loses margin
+     - None in this revision. The miss is listed in signoff/pending, and the
+       trim's reach is stated in README.md.
+     - ``make headroom`` (doc/characterization.rst).
+   * - DR17 no-wire-loads
+     - Between the drawn slice and its use in the converter, preamp.spice
+       and latch.spice had lost their estimated wire loads while the
+       converter still simulated the schematic.
+     - voids those figures
+     - The converter benches simulate the extracted slice.
+     - Every converter bench of the sign-off run.
+
+Checked and found sound in this review: the phase order at every corner and at
+45 % and 55 % duty, the latch input time (0.73 ns at ss_hot, 0.48 ns at 55 %
+duty, with both 5 mV decisions right in a run with 10 mV of added
+preamplifier offset), the kickback of the latch onto the series capacitors
+(about 190 mV of common mode, the same in every cycle), the precharge kick and
+the zeroing residue (about 2 mV at the input, under the 5 mV memory test), VB
+under seven slices (no net charge per cycle), the capture stage and CKO, the
+precharge length, the charge injection of the ZRX and precharge devices (under
+0.05 mV per mV of their threshold mismatch), and the bias loop.

@@ -1,20 +1,20 @@
 # gwalia-flash
 
-gwalia-flash is a 3-bit, 200 MS/s differential flash ADC hard macro for IHP SG13G2 at 1.2 V, made as the IF digitizer of a low-IF receiver. Full scale is 0.4 V peak-to-peak differential at 0.85 V common mode, so one LSB is 50 mV. The seven comparators are differential-difference preamplifiers with output offset storage on series capacitors, each followed by a track-and-latch. A 3-bit trim on pins sets the preamplifier current.
+gwalia-flash is a 3-bit, 200 MS/s differential flash ADC hard macro for IHP SG13G2 at 1.2 V, made as the IF digitizer of a low-IF receiver. Full scale is 0.4 V peak-to-peak differential at 0.85 V common mode, so one LSB is 50 mV. The seven comparators are differential-difference preamplifiers with output offset storage on series capacitors, each followed by a precharged track-and-latch whose input pair takes the series capacitors at its gates. A 3-bit trim on pins sets the preamplifier current.
 
 ```
-            TRK/TRKN                        AMP ZRO ZRX EQN      LC LE RST
+            TRK/TRKN                        AMP ZRO ZRX EQN        LE
                |                                  |                 |
  VINP ---+-[T/H, 1 pF]--HP--+--------> preamp 1 --C_S--> latch 1 -- T1 --+
  VINN ---+-[T/H, 1 pF]--HN--+--------> ...                 ...          +--> encoder --> D[2:0]
                             +--------> preamp 7 --C_S--> latch 7 -- T7 --+    (bubble
  REFP --[8 x rppd ladder]-- R1..R7, VCM = R4                                  correction,
  REFN --'                                                                     register on CKO)
- TRIM[2:0] --> bias --> VBN (tails), VB (0.93 V, switch level)
- CLK --> clockgen --> TRK TRKN ZRXN ZRO ZRON AMP AMPN EQN LCN LE LEN RSTN CKO
+ TRIM[2:0] --> bias --> VBN (tails), VB (latch input common mode)
+ CLK --> clockgen --> TRK TRKN ZRXN ZRO ZRON AMP AMPN EQN LE CKO
 ```
 
-Comparator k compares HP - HN with Rk - R(8-k). Its two input pairs are crossed (pair A takes HP and Rk, pair B takes R(8-k) and HN), so each pair is balanced at the comparator's own threshold, as it was while zeroing.
+Comparator k compares HP - HN with Rk - R(8-k). Its two input pairs are crossed (pair A takes HP and Rk, pair B takes R(8-k) and HN), so each pair is balanced at the comparator's own threshold, as it was while zeroing. While the preamplifiers zero, the far ends of the series capacitors are held at VB, and the latch input pair sees the amplified difference from there. The latch precharges every inner node to VDDD while LE is low, so it keeps no trace of its last decision.
 
 ## Pins
 
@@ -22,88 +22,104 @@ Comparator k compares HP - HN with Rk - R(8-k). Its two input pairs are crossed 
 |---|---|---|
 | VINP, VINN | analog in | differential input, 0.85 V common mode |
 | REFP, REFN | analog in | ladder references, 0.95 V and 0.75 V |
-| CLK | in | sampling clock; the input is sampled after CLK falls |
-| TRIM2..TRIM0 | in | preamplifier current trim, (32 + code)/32 |
+| CLK | in | sampling clock, 50 % duty; the input is sampled after CLK falls |
+| TRIM2..TRIM0 | in | preamplifier current trim, (64 + code)/64 |
 | RST_N | in | asynchronous reset of the output register, active low |
-| D2..D0 | out | binary code of the sample taken after the previous CLK fall, changes about 1.9 ns after CLK rises (tt) |
+| D2..D0 | out | binary code of the sample taken after the previous CLK fall, changes about 1.6 ns after CLK rises (tt) |
 | VDDA, VDDD, VSS | supply | analog and digital 1.2 V, ground |
 
 ## Timing
 
-Every phase is made by kit-cell delays from an edge of CLK, so the order of events does not depend on the clock period. Times are at tt, from the falling edge of CLK, as printed by the clockgen_phases bench in the sign-off run of the results table (schematic).
+Every phase is made by kit-cell delays from an edge of CLK, so the order of events does not depend on the clock period. Times are at tt, from the falling edge of CLK, as printed by the clockgen_phases bench in the sign-off run of the results table.
 
 | Event | Time (ns) | What happens |
 |---|---|---|
 | ZRX, ZRO open, AMP closes | 0.19 to 0.48 | series capacitor far ends released, gates to the held input and taps |
-| RST released, LC closes | 0.57, 0.80 | latch nodes follow the series capacitor far ends |
-| TRK falls | 1.05 | track-and-hold samples |
-| LC opens, LE rises | 1.46, 1.59 | the latch regenerates |
-| CLK rises | 2.50 | AMP opens, ZRO and ZRX close, the preamplifiers zero |
-| LE falls, RST on, CKO rises | 3.93, 4.21, 4.30 | the capture stages hold, the encoder register loads |
+| TRK falls | 1.00 | track-and-hold samples |
+| LE rises | 1.36 | the latch decides and the capture stage takes the decision |
+| CLK rises | 2.50 | EQN shorts the preamplifier outputs, AMP opens, ZRO and ZRX close, the preamplifiers zero |
+| LE falls, CKO rises | 3.84, 3.91 | the latch precharges, the capture stages hold, the encoder register loads |
 
-The latch has half a period to resolve at every corner (2.25 ns at ss_hot in the same run).
+The latch keeps its input from LE until EQN, AMP or ZRX changes after CLK rises: 1.34 ns at tt and 0.73 ns at ss_hot. It precharges for as long as CLK is high. The clock generator keeps its phase order with CLK high for 45 % and 55 % of the period and at 300 MS/s (rows clock_order_duty45, clock_order_duty55 and clock_order_300), but the converter's rows are taken with a 50 % clock. With 55 % the latch input lasts 0.48 ns at ss_hot, where a 5 mV decision needs 0.44 to 0.71 ns to separate the latch nodes by 50 mV (overdrive bench, extracted slice).
+
+## Trim
+
+The trim adds (64 + code)/64 of the base tail current, up to 11 % at code 7. Because the load drop must leave the upper input pair in saturation at ss_hot, the drop is about 0.39 V at tt, and the extra current raises the preamplifier gain by only 1 to 4 % (row trim_gain). The trim therefore moves the small-signal resolve time and the latch's share of the offset a little. It does not move the thresholds, the zeroing time or the track-and-hold. Every figure below is at code 0, where the converter is designed to convert at every corner.
 
 ## Results
 
-All figures in this table come from one run of `signoff run signoff/flash.toml` (signoff 1.6c, 2026-12-25) on the schematic, at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The figure is the worst over the corners the row names. Schematic means the transistor netlists of cells/ with estimated wire loads and the kit's models. No figure comes from an extracted layout or from the model yet.
+All figures in this table come from one run of `signoff run signoff/flash.toml` (signoff 1.6c, 2026-12-25) at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In that run every converter bench simulates the seven comparator slices as extracted from their layout (capacitance only), and the track-and-hold, ladder, bias and clock generator as schematics, which the sign-off report labels "on the schematic". Where a row reads only a block that stays schematic (preamp_dc, clockgen, bias), the Netlist column says so. No figure comes from the model yet. The figure is the worst over the corners the row names.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| function_tt: code errors on a 136-sample ramp, 200 MS/s | 0 | 0 | tt | met |
-| function: the same at every corner | 0 | 0 | all four | met |
-| missing_codes | 0 | 0 | all four | met |
-| th_settle: error after a full-scale step (mV) | 12 | 2.71 | ss_cold | met |
-| offset: comparator 7, 3 sigma of 30 samples (mV) | +-15 | -25.5 to +23.4 | tt | missed, pending (the row asks for the extracted slice) |
-| overdrive: 5 mV resolved to full level (ns) | 2.0 | 0.80 | ss_hot | met on the schematic; the extracted slice is pending |
-| power at 200 MS/s (mW) | 4.0 | 2.09 | tt | met |
-| startup: current after a slow ramp over the reference | 0.95 to 1.05 | 1.00 | all four | met |
-| enob, model_agreement | | not built | | pending |
-| rate_300: code errors at 300 MS/s (stretch) | 0 | 0 | tt | met |
-| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | not built | | pending |
-| preamp_gain_match: gain of preamplifier 7 over 4 | 0.9 to 1.1 | 0.995 | ss_hot | met |
-| trim_gain: gain at code 7 over code 0 | at least 1 | 1.028 | ss_hot | met |
-| load_drop at code 7 (V) | 0.6 | 0.465 | ss_hot | met |
-| latch_gain_4, latch_gain_7: hold nodes to latch nodes | at least 2.3 | 1.42, 1.35 | ss_hot | missed, pending (1.48 and 1.46 at tt) |
-| clock_order: smallest phase-order margin (ns) | at least 0 | 0.050 | ff_cold | met |
+| Row | Limit | Figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_tt: code errors on a 136-sample ramp, 200 MS/s | 0 | 0 | tt | extracted slices | met |
+| function: the same at every corner | 0 | 0 | all four | extracted slices | met |
+| missing_codes | 0 | 0 | all four | extracted slices | met |
+| th_settle: error after a full-scale step (mV) | 12 | 5.25 | ss_cold | extracted slices | met |
+| offset: comparator 7, mean and 3 sigma of 30 samples (mV) | +-15 | -13.09 to +9.17 | tt | extracted slices | met |
+| overdrive: 5 mV resolved to full level (ns) | 2.0 | 1.49 | ss_hot | extracted slice | met |
+| power at 200 MS/s (mW) | 4.0 | 2.17 | tt | extracted slices | met |
+| startup: current after a slow ramp over the reference | 0.95 to 1.05 | 1.00 | all four | schematic | met |
+| enob, model_agreement | | not built | | | pending |
+| rate_300: code errors at 300 MS/s (stretch) | 0 | 0 | tt | extracted slices | met |
+| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | not built | | | pending |
+| preamp_gain_match: gain of preamplifier 7 over 4 | 0.9 to 1.1 | 0.992 | ss_hot | extracted slice, DC | met |
+| trim_gain: gain at code 7 over code 0 | at least 1 | 1.012 | ss_hot | extracted slice, DC | met |
+| load_drop at code 7 (V) | 0.6 | 0.454 | ss_hot | extracted slice, DC | met |
+| latch_gain_4, latch_gain_7: hold nodes to latch inputs | at least 2.3 | 1.58, 1.34 | ss_hot | extracted slices | unmet, pending (1.68 and 1.62 at tt) |
+| clock_order, clock_order_duty45, clock_order_duty55 (ns) | at least 0 | 0.041 | ff_cold | schematic | met |
+| clock_order_300 (ns, stretch) | at least 0 | 0.071 | tt | schematic | met |
+| memory_errors: 5 mV after a full-scale opposite decision | 0 | 0 | all four | extracted slices | met |
+| vb_min: lowest VB over the ramp (V) | at least 0.75 | 0.756 | ss_cold | extracted slices | met |
+| bias_phase_margin (degrees) | at least 45 | 61.2 | ss_cold | schematic | met |
+| tie_distance, wide_space: violations on the slice's GDS | 0 | 0, 0 | | layout | met |
 
-The first eight rows and rate_300 are the specification's; the last five are the project's own, from its design review (doc/design_review.rst). What is open, with its reason, is in signoff/pending, which CI prints. The run ends SIGNOFF OPEN.
+The first eight rows and rate_300 are the specification's; the others are the project's own, from its design reviews (doc/design_review.rst). The comparator's own configuration, `signoff run signoff/comparator.toml`, ends SIGNOFF PASS in the same CI run: DRC clean in the kit's deck, LVS matched, 1433 um2, 131 fF of extracted wiring, and its row slice_resolve (the slice alone, with its phases from bench sources) at 0.89, 1.38 and 0.58 ns at tt, ss_hot and ff_cold. What is open, with its reason, is in signoff/pending, which CI prints. The flash run ends SIGNOFF OPEN.
+
+Runs made outside CI, with their make targets, are recorded in doc/characterization.rst: the offset budget by device group, one-off offset runs at comparators 1 and 4, the headroom of every preamplifier device, a falling against a rising ramp, and the block benches at the crossings of the ranges.
 
 ## Running it
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Python 3 with pytest, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Python 3 with pytest and the klayout module, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-Convert a slow ramp at the typical corner and print each sample's input, code and ideal code:
+Convert a slow ramp at the typical corner and print each sample's input, code and ideal code (about 13 minutes on one core):
 
     make convert-tt
+
+`signoff sim` exits non-zero while the bench has a row it cannot measure yet (model_agreement), so the target reads the codes from the ramp record, which only a finished simulation writes.
 
 Run the unit tests of the measurement scripts and the encoder testbench (CI runs this):
 
     make test
 
-CI (`.ci/run`) builds the encoder image from source, runs `make test`, then `make signoff` (`signoff run` on each configuration in signoff/), and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. Other targets record design runs: `make preamp-dc` (preamplifier 7 against 4, DC), `make latch-gain` and `make th-corners`.
+CI (`.ci/run`) builds the encoder image and the slice's GDS from source, runs `make test`, then `make signoff` (`signoff run` on each configuration in signoff/), and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. Other targets record design runs: `make preamp-dc`, `make latch-gain`, `make th-corners`, `make headroom`, `make offset-k1-k4`, `make offset-budget`, `make convert-falling` and `make crossings` (signoff/studies/studies.toml holds their extra corners and benches).
 
 ## Run time
 
-The sign-off run of the table above took 16.7 minutes on 8 cores, and the whole of `.ci/run` on a clean clone about 18.5 minutes, with the same figures. Each run's time is read from its run folder, and the budget is the plan's, in core-minutes.
+The flash sign-off run of the table above took 19.3 minutes on 8 cores (103 core-minutes). @CI@ The convert bench sets the wall time, at about 12 minutes for each corner. Each run's time is read from its run folder, and the budget is the plan's, in core-minutes.
 
 | Bench | Runs | Core-minutes | Budget |
 |---|---|---|---|
-| convert | 4 | 44.1 (longest 14.5) | 48 |
-| convert_300 | 1 | 8.1 | 8 |
-| offset | 30 | 27.0 | 30 |
-| th_step and startup | 8 | 8.1 | 8 |
-| overdrive | 1 | 0.4 | 1 |
-| preamp_dc, latch_gain, clockgen_phases | 10 | 2.5 | none |
-| total | 54 | 90 | about 200 with the model, logic, flow and layout |
+| convert | 4 | 46.5 (longest 12.1) | 48 |
+| convert_300 | 1 | 10.7 | 8 |
+| offset | 30 | 26.1 | 30 |
+| th_step and startup | 8 | 8.2 | 8 |
+| memory | 4 | 7.3 | none |
+| overdrive | 1 | 0.5 | 1 |
+| preamp_dc, latch_gain, clockgen benches, bias_loop, layout_rules | 26 | 4.0 | none |
+| total | 74 | 103 | about 200 with the model, logic and flow |
+
+convert_300 is a third over its budget of 8 core-minutes, inside the half that the plan allows before a bench counts as a design problem.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block; flash.spice is the top level |
+| layout/ | the comparator slice's KLayout script and its plot |
 | rtl/ | encoder and its co-simulation wrapper |
 | benches/ | ngspice decks, one per figure |
-| scripts/ | ramp code and threshold measurements |
+| scripts/ | ramp code, threshold and layout rule measurements, the offset budget runs |
 | tests/ | unit tests, encoder testbench, cases, planted faults |
-| signoff/ | configuration, the locked limits, open items |
-| doc/ | design review and design failures |
+| signoff/ | configurations, the locked limits, open items, studies outside CI |
+| doc/ | design review, design failures, characterization, the layout plot |
