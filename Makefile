@@ -76,6 +76,7 @@ offset-k1-k4: build/encoder.vvp
 crossings: build/encoder.vvp
 	-$(SIGNOFF) sim $(STUDIES) th_step preamp_dc overdrive memory bias_trim bias_loop startup clockgen_phases \
 	  --corner ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/crossings
+	-$(SIGNOFF) sim $(STUDIES) headroom --schematic --corner ff_hot_low,ss_bcs,ff_wcs -j 3 --out build/headroom-crossings
 
 # comparator 7's offset with the mismatch of one group of devices at a time
 offset-budget:

@@ -95,3 +95,211 @@ offset of about -2 mV, which the schematic does not (-0.36 mV in the latch-only
 budget run). The extracted wiring gives XP 6.51 fF against 5.87 fF on XN, and
 OUTP 14.02 fF against 13.44 fF on OUTN (comparator sign-off run, summed from
 its extracted netlist), so the two sides of the slice are not loaded alike.
+
+Headroom
+--------
+
+The headroom bench holds comparators 1 and 7 at their thresholds in the
+amplify phase (DC) and prints, for each pair device and tail, VDS less the
+VDSAT that the kit's model reports. The smallest margin at each code is below
+(``make headroom``, schematic, 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 (mV)
+     - Code 7 (mV)
+   * - tt
+     - 114
+     - 98
+   * - ss_hot
+     - 54
+     - 28
+   * - ss_cold
+     - 72
+     - 58
+   * - ff_cold
+     - 169
+     - 155
+
+The limiting device is the upper pair of comparator 7 (xma1, gate at
+0.925 V) and its mirror in comparator 1 (xmb2). At 1.08 V and 85 C its drain
+sits 0.12 V lower than at tt while its source follows the gate. The 50 mV
+target is missed at ss_hot and code 7 only, which is listed in signoff/pending.
+It is why the loads are 18 um and not the 22 um that the gain would favour
+(doc/failures.rst).
+
+Range crossings
+---------------
+
+The locked corners leave out three crossings of the specification's ranges:
+fast transistors at 85 C and 1.08 V with bcs passives (ff_hot_low), slow
+transistors at 85 C and 1.08 V with bcs passives (ss_bcs), and fast
+transistors at -40 C and 1.32 V with wcs passives (ff_wcs). ``make crossings``
+runs each block's shortest bench there (extracted comparator slices,
+2026-12-25, build/crossings and build/headroom-crossings).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (row)
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - th_step (th_settle, mV)
+     - 2.21
+     - 2.31
+     - 4.36
+   * - overdrive (ns)
+     - 1.25
+     - 1.53
+     - 0.69
+   * - memory (memory_errors)
+     - 0
+     - 0
+     - 0
+   * - startup (current ratio)
+     - 1
+     - 1
+     - 1
+   * - bias_trim (tail current at code 0, uA)
+     - 81.4
+     - 99.7
+     - 65.5
+   * - bias_loop (phase margin, degrees)
+     - no crossover
+     - 168
+     - 49.2
+   * - clockgen_phases (order margin, ns)
+     - 0.063
+     - 0.108
+     - 0.048
+   * - preamp_dc (gain of preamplifier 4)
+     - 1.78
+     - 2.01
+     - 2.65
+   * - preamp_dc (trim_gain)
+     - 0.984
+     - 0.996
+     - 1.036
+   * - preamp_dc (load_drop at code 7, V)
+     - 0.40
+     - 0.48
+     - 0.39
+   * - headroom (code 0 and code 7, mV)
+     - 12, -19
+     - 11, -10
+     - 196, 184
+
+Every block keeps working at the three crossings. Two rows are missed there,
+and both stand in signoff/pending. At the two hot corners with a low supply
+the upper pair of the outer comparators has little or no headroom, so code 7
+lowers the gain a little instead of raising it (trim_gain 0.984 and 0.996).
+At ff_hot_low the bias loop gain is 0.96 at 10 Hz and stays below unity at
+every frequency, so the loop cannot oscillate, but bias_loop prints no phase
+margin because there is no crossover.
+
+Falling against rising ramp
+---------------------------
+
+A rising ramp hides decision memory, because residue from the last decision
+moves every threshold the same way. ``make convert-falling`` runs the convert
+deck with the ramp rising and falling at tt and ss_cold (extracted slices,
+2026-12-25, build/convert-falling) and prints the input at each code
+transition. The ramp steps 3.09 mV a conversion, so a transition is known to
+within that step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transition
+     - tt rising (mV)
+     - tt falling (mV)
+     - ss_cold rising (mV)
+     - ss_cold falling (mV)
+   * - 1
+     - -153.80
+     - -155.02
+     - -153.60
+     - -155.22
+   * - 2
+     - -101.30
+     - -102.52
+     - -101.10
+     - -102.72
+   * - 3
+     - -51.89
+     - -53.11
+     - -51.69
+     - -53.31
+   * - 4
+     - -2.48
+     - -0.61
+     - -2.28
+     - -0.81
+   * - 5
+     - 50.02
+     - 48.80
+     - 50.22
+     - 48.60
+   * - 6
+     - 99.44
+     - 98.21
+     - 99.63
+     - 101.10
+   * - 7
+     - 151.94
+     - 150.71
+     - 152.13
+     - 150.51
+
+The largest difference between the two directions is 1.87 mV at tt and
+1.62 mV at ss_cold, both under one ramp step, with no code error and no
+missing code either way. The latch that was replaced showed 7.8 to 11.0 mV at
+ss_cold in the same comparison.
+
+Clock duty cycle
+----------------
+
+The clock generator benches at 45 % and 55 % duty and at 300 MS/s hold the
+phase order at every corner except 300 MS/s at ss_hot and ss_cold, where LE
+rises after CLK and the stretch row, held at tt, does not apply. The latch
+precharges for 2.26 ns or more at 200 MS/s and 1.67 ns or more at 300 MS/s.
+The time the latch keeps its input, from LE until the first of EQN, AMP and
+ZRX after CLK rises, is the quantity that shrinks (``signoff sim`` of the
+four clock generator benches, schematic, 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 50 % (ns)
+     - 45 % (ns)
+     - 55 % (ns)
+     - 300 MS/s (ns)
+   * - tt
+     - 1.34
+     - 1.59
+     - 1.09
+     - 0.50
+   * - ss_hot
+     - 0.73
+     - 0.98
+     - 0.48
+     - none
+   * - ss_cold
+     - 0.99
+     - 1.24
+     - 0.74
+     - 0.16
+   * - ff_cold
+     - 1.71
+     - 1.96
+     - 1.46
+     - 0.88
+
+A 5 mV decision at ss_hot separates the latch nodes by 50 mV within 0.44 ns of
+LE in one direction and 0.71 ns in the other (a run of the overdrive deck at
+ss_hot with the latch nodes written out, extracted slice). No bench runs the
+converter at 55 % duty, so the converter's rows hold for a 50 % clock.

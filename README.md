@@ -40,7 +40,7 @@ Every phase is made by kit-cell delays from an edge of CLK, so the order of even
 | CLK rises | 2.50 | EQN shorts the preamplifier outputs, AMP opens, ZRO and ZRX close, the preamplifiers zero |
 | LE falls, CKO rises | 3.84, 3.91 | the latch precharges, the capture stages hold, the encoder register loads |
 
-The latch keeps its input from LE until EQN, AMP or ZRX changes after CLK rises: 1.34 ns at tt and 0.73 ns at ss_hot. It precharges for as long as CLK is high. The clock generator keeps its phase order with CLK high for 45 % and 55 % of the period and at 300 MS/s (rows clock_order_duty45, clock_order_duty55 and clock_order_300), but the converter's rows are taken with a 50 % clock. With 55 % the latch input lasts 0.48 ns at ss_hot, where a 5 mV decision needs 0.44 to 0.71 ns to separate the latch nodes by 50 mV (overdrive bench, extracted slice).
+The latch keeps its input from LE until EQN, AMP or ZRX changes after CLK rises: 1.34 ns at tt and 0.73 ns at ss_hot. It precharges for as long as CLK is high. The clock generator keeps its phase order with CLK high for 45 % and 55 % of the period and at 300 MS/s (rows clock_order_duty45, clock_order_duty55 and clock_order_300), but the converter's rows are taken with a 50 % clock. With 55 % the latch input lasts 0.48 ns at ss_hot, where a 5 mV decision needs 0.44 to 0.71 ns to separate the latch nodes by 50 mV (a run of the overdrive deck at ss_hot with the latch nodes written out, extracted slice).
 
 ## Trim
 
@@ -48,7 +48,7 @@ The trim adds (64 + code)/64 of the base tail current, up to 11 % at code 7. Bec
 
 ## Results
 
-All figures in this table come from one run of `signoff run signoff/flash.toml` (signoff 1.6c, 2026-12-25) at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In that run every converter bench simulates the seven comparator slices as extracted from their layout (capacitance only), and the track-and-hold, ladder, bias and clock generator as schematics, which the sign-off report labels "on the schematic". Where a row reads only a block that stays schematic (preamp_dc, clockgen, bias), the Netlist column says so. No figure comes from the model yet. The figure is the worst over the corners the row names.
+All figures in this table come from one run of `signoff run signoff/flash.toml` (signoff 1.6c, 2026-12-25) at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In that run every converter bench simulates the seven comparator slices as extracted from their layout (capacitance only), and the track-and-hold, ladder, bias and clock generator as schematics, which the sign-off report labels "on the schematic". Where a row reads only blocks that stay schematic (the clock generator and bias benches), the Netlist column says so. No figure comes from the model yet. The figure is the worst over the corners the row names.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ All figures in this table come from one run of `signoff run signoff/flash.toml` 
 | bias_phase_margin (degrees) | at least 45 | 61.2 | ss_cold | schematic | met |
 | tie_distance, wide_space: violations on the slice's GDS | 0 | 0, 0 | | layout | met |
 
-The first eight rows and rate_300 are the specification's; the others are the project's own, from its design reviews (doc/design_review.rst). The comparator's own configuration, `signoff run signoff/comparator.toml`, ends SIGNOFF PASS in the same CI run: DRC clean in the kit's deck, LVS matched, 1433 um2, 131 fF of extracted wiring, and its row slice_resolve (the slice alone, with its phases from bench sources) at 0.89, 1.38 and 0.58 ns at tt, ss_hot and ff_cold. What is open, with its reason, is in signoff/pending, which CI prints. The flash run ends SIGNOFF OPEN.
+The first eight rows and rate_300 are the specification's; the others are the project's own, from its design reviews (doc/design_review.rst). The comparator's own configuration ends SIGNOFF PASS (`signoff run signoff/comparator.toml`, 2026-12-25): DRC clean in the kit's deck, LVS matched, 1433 um2, 131 fF of extracted wiring, and its row slice_resolve (the slice alone, with its phases from bench sources) at 0.89, 1.38 and 0.58 ns at tt, ss_hot and ff_cold. What is open, with its reason, is in signoff/pending, which CI prints. The flash run ends SIGNOFF OPEN.
 
 Runs made outside CI, with their make targets, are recorded in doc/characterization.rst: the offset budget by device group, one-off offset runs at comparators 1 and 4, the headroom of every preamplifier device, a falling against a rising ramp, and the block benches at the crossings of the ranges.
 
