@@ -90,7 +90,7 @@ switches, were tried to lower the offset. The gain from the hold nodes to the
 latch nodes (latch_gain, ``signoff sim``) fell from 1.52 to 1.41 at tt, and with the 1 um equalizer of the
 time the reset residue grew until the overdrive bench decided wrongly at
 ss_hot. The change was withdrawn. This is the first recorded attempt at the
-offset row. The latch was then replaced by one whose input pair takes the
+offset row and at the latch_gain rows. The latch was then replaced by one whose input pair takes the
 series capacitors at its gates (see below).
 
 Bench traps
@@ -144,7 +144,28 @@ First offset run of the precharged latch
 
 With 2/0.25 um NMOS and 1/0.25 um PMOS in the regenerative pair, the offset
 bench at tt (30 samples, schematic, 22 um loads) read a sigma of 4.11 mV and
--15.06 mV at the mean less three sigma, just outside the limit. Runs with the
+-15.06 mV at the mean less three sigma, just outside the limit. That run took
+the offset against the ideal 150 mV, which includes 1.7 mV of ladder error
+from the 10 ohm reference sources; the bench now takes it against the
+comparator's own taps. Runs with the
 mismatch of one group of devices at a time showed the latch at 3.7 mV of the
 total. The regenerative devices went to 3/0.5 um and 1.5/0.5 um (sigma 3.68 mV
-in the same bench).
+in the same bench), which made the latch too slow at ss_hot (1.90 ns against
+2.0 ns in the overdrive bench on the extracted slice). They are now 4/0.25 um
+and 2/0.25 um, with a 2/1 um tail that limits the latch current (sigma 3.71 mV
+on the extracted slice in the sign-off run, 1.49 ns at ss_hot).
+
+Gain to the latch inputs
+------------------------
+
+The precharged latch takes the series capacitors at its gates, so the divider
+at the latch inputs improved from about 0.68 to 0.87. With 22 um loads the gain
+from the hold nodes to the latch inputs read 2.05 and 2.01 at tt (latch_gain,
+``signoff sim``, schematic), still short of 2.3. The loads then went to 18 um
+for headroom, and the extracted slice adds about 6.5 fF to each latch input,
+so the sign-off run reads 1.68 and 1.62 at tt and 1.58 and 1.34 at ss_hot. This
+is the third recorded attempt at the latch_gain rows. With the drop held near
+0.4 V by the headroom of the upper pair, the preamplifier gain is about
+(gm/ID) x drop / 2, or 2.25 at tt, before the divider and the settling in the
+0.85 ns before the latch edge, so 2.3 at the latch inputs is out of reach for
+this preamplifier.
