@@ -40,40 +40,40 @@ test-encoder: build/encoder_tb.vvp
 # the converter at the typical corner, with its codes
 # signoff sim exits non-zero while a row of the bench is not measured yet, so
 # the codes are read from the ramp record, which only a finished run writes
-convert-tt: build/encoder.vvp
+convert-tt: build/encoder.vvp build/gds/comparator.gds
 	rm -f build/convert-tt/spec/convert/tt/ramp.txt
 	-$(SIGNOFF) sim $(CONFIG) convert --corner tt -j 1 --out build/convert-tt
 	$(PYTHON) scripts/ramp_codes.py build/convert-tt/spec/convert/tt/ramp.txt --start 42e-9 --list
 
 # sign-off, every configuration; fails on SIGNOFF FAIL (exit 1) or ERROR (exit 2)
-signoff: build/encoder.vvp
+signoff: build/encoder.vvp build/gds/comparator.gds
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
 # preamplifier gain at threshold, comparators 4 and 7
-preamp-dc:
+preamp-dc: build/gds/comparator.gds
 	$(SIGNOFF) sim $(CONFIG) preamp_dc --corner tt --out build/preamp-dc
 
 # track-and-hold settling with clocked comparators, every corner
-th-corners:
+th-corners: build/encoder.vvp build/gds/comparator.gds
 	$(SIGNOFF) sim $(CONFIG) th_step --corner tt,ss_hot,ss_cold,ff_cold --out build/th-corners
 
 # gain from the hold nodes to the latch inputs, comparators 4 and 7
-latch-gain:
+latch-gain: build/encoder.vvp build/gds/comparator.gds
 	$(SIGNOFF) sim $(CONFIG) latch_gain --corner tt,ss_hot --out build/latch-gain
 
 # thresholds of a falling against a rising ramp, tt and ss_cold
-convert-falling: build/encoder.vvp
+convert-falling: build/encoder.vvp build/gds/comparator.gds
 	-$(SIGNOFF) sim $(STUDIES) convert_rising convert_falling --corner tt,ss_cold -j 4 --out build/convert-falling
 
 # one-off mismatch runs at comparators 1 and 4
-offset-k1-k4: build/encoder.vvp
+offset-k1-k4: build/gds/comparator.gds
 	$(SIGNOFF) sim $(STUDIES) offset_k1 offset_k4 --corner tt -j 6 --out build/offset-k1-k4
 
 # block benches at the crossings of the ranges that the locked corners leave out
-crossings: build/encoder.vvp
+crossings: build/encoder.vvp build/gds/comparator.gds
 	-$(SIGNOFF) sim $(STUDIES) th_step preamp_dc overdrive memory bias_trim bias_loop startup clockgen_phases \
 	  --corner ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/crossings
 	-$(SIGNOFF) sim $(STUDIES) headroom --schematic --corner ff_hot_low,ss_bcs,ff_wcs -j 3 --out build/headroom-crossings

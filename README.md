@@ -82,7 +82,7 @@ Runs made outside CI, with their make targets, are recorded in doc/characterizat
 
 You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Python 3 with pytest and the klayout module, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-Convert a slow ramp at the typical corner and print each sample's input, code and ideal code (about 13 minutes on one core):
+Convert a slow ramp at the typical corner and print each sample's input, code and ideal code (12.8 minutes on one core in a fresh clone):
 
     make convert-tt
 
@@ -96,7 +96,7 @@ CI (`.ci/run`) builds the encoder image and the slice's GDS from source, runs `m
 
 ## Run time
 
-The flash sign-off run of the table above took 19.3 minutes on 8 cores (103 core-minutes). @CI@ The convert bench sets the wall time, at about 12 minutes for each corner. Each run's time is read from its run folder, and the budget is the plan's, in core-minutes.
+The flash sign-off run of the table above took 19.3 minutes on 8 cores (103 core-minutes). The whole of `.ci/run` on a clean clone with an empty HOME took 20.8 minutes on 8 cores against the 30 minutes that CI aims at, with the same figures, while one more simulation ran beside it. The convert bench sets the wall time, at about 12 minutes for each corner. Each run's time is read from its run folder, and the budget is the plan's, in core-minutes.
 
 | Bench | Runs | Core-minutes | Budget |
 |---|---|---|---|
