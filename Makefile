@@ -66,7 +66,7 @@ latch-gain: build/encoder.vvp build/gds/comparator.gds
 
 # thresholds of a falling against a rising ramp, tt and ss_cold
 convert-falling: build/encoder.vvp build/gds/comparator.gds
-	-$(SIGNOFF) sim $(STUDIES) convert_rising convert_falling --corner tt,ss_cold -j 4 --out build/convert-falling
+	-$(SIGNOFF) sim $(STUDIES) convert convert_falling --corner tt,ss_cold -j 4 --out build/convert-falling
 
 # one-off mismatch runs at comparators 1 and 4
 offset-k1-k4: build/gds/comparator.gds

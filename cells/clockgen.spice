@@ -6,8 +6,8 @@
 * inv_4: drives the capture inverter, two gates and the delay chain
 xinput hold CLK VDDD VSS sg13g2_inv_4
 
-* restore CLK's sense for the equalizer select
-* inv_2: one mux select input
+* restore CLK's sense for the equalizer gate
+* inv_2: one and2 input
 xcap capture hold VDDD VSS sg13g2_inv_2
 
 * sequence the zeroing and amplify switches

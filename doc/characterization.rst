@@ -56,8 +56,9 @@ with it that gain.
 The kit's mismatch coefficients (3.9 mV um for sg13_lv_nmos and 2.2 mV um for
 sg13_lv_pmos) give 3.9 mV across the 4/0.5 um input pair and 2.8 mV across the
 4/0.25 um NMOS pair, at the latch inputs. The gain from the hold nodes to the
-latch inputs is 1.9 at tt (latch_gain), so the input pair alone is 2.0 mV at
-the converter input.
+latch inputs is 1.92 at tt on the schematic (latch_gain, ``signoff sim``) and
+1.68 on the extracted slice (sign-off run), so the input pair alone is 2.0 to
+2.3 mV at the converter input.
 
 Offset of comparators 1, 4 and 7
 --------------------------------
@@ -137,8 +138,8 @@ The locked corners leave out three crossings of the specification's ranges:
 fast transistors at 85 C and 1.08 V with bcs passives (ff_hot_low), slow
 transistors at 85 C and 1.08 V with bcs passives (ss_bcs), and fast
 transistors at -40 C and 1.32 V with wcs passives (ff_wcs). ``make crossings``
-runs each block's shortest bench there (extracted comparator slices,
-2026-12-25, build/crossings and build/headroom-crossings).
+runs each block's shortest bench there (2026-12-25, build/crossings with
+extracted comparator slices, and build/headroom-crossings on the schematic).
 
 .. list-table::
    :header-rows: 1

@@ -108,8 +108,8 @@ not bench figures.
      - Trim steps of (32 + code)/32 and a 0.37 V drop at tt, later
        (64 + code)/64 and 0.39 V (DR12).
      - Now: with 22 um loads the gain ratio from code 0 to 7 at ss_hot was
-       0.54 (preamp_dc, ``signoff sim`` on that design), which confirmed the
-       case. It is now at least 1.012 (row trim_gain at every corner), with
+       0.54 (preamp_dc, ``signoff sim`` on the schematic of that design), which
+       confirmed the case. It is now at least 1.012 (row trim_gain at every corner), with
        at most 0.45 V of drop (row load_drop).
 
 Changes after the review
@@ -213,8 +213,10 @@ Review of the revised comparator
 --------------------------------
 
 The new latch, clock generator and trim were reviewed in turn, by reading the
-netlists and by runs of the project's benches (``signoff sim``, extracted
-slice of the time unless marked).
+netlists and by runs of the project's benches (``signoff sim``). The failing
+cases of DR14 and DR15 name their netlist. DR16 is from ``make headroom`` on
+the schematic, and the figures of the closing paragraph are from runs on the
+schematic of the first precharged latch unless marked.
 
 .. list-table::
    :header-rows: 1
@@ -228,19 +230,20 @@ slice of the time unless marked).
    * - DR14 slow-regeneration
      - With a 3/0.5 um NMOS and a 1.5/0.5 um PMOS regenerative pair, LP and
        LN fell together to about 0.45 V and stalled near threshold. The
-       overdrive bench read 1.90 ns at ss_hot against 2.0 ns.
+       overdrive bench read 1.90 ns at ss_hot against 2.0 ns on the extracted
+       slice (1.69 ns on the schematic).
      - loses margin on overdrive
      - A 4/0.25 um NMOS and a 2/0.25 um PMOS pair, at the same gate area.
      - Row overdrive at ss_hot: 1.49 ns on the extracted slice.
    * - DR15 latch-budget
      - The regenerative NMOS reached the input with 0.70 of its own
        mismatch against 0.52 for the input pair (20 mV on one gate at a time,
-       tt), so the latch budget that assumed the input pair divided the rest
-       was wrong. The 3/0.5 um latch gave 4.23 mV sigma on the extracted
-       slice and missed the offset row.
+       tt, schematic), so the latch budget that assumed the input pair divided
+       the rest was wrong. The 3/0.5 um latch gave 4.23 mV sigma on the
+       extracted slice and missed the offset row.
      - blocks offset
      - The 2/1 um tail limits the latch current, which raised the input
-       pair's integration gain and cut the NMOS weight to 0.42.
+       pair's integration gain and cut the NMOS weight to 0.42 (schematic).
      - The offset row (DR10) and the budget in doc/characterization.rst.
    * - DR16 trim-headroom
      - At ss_hot and code 7 the upper pair of comparator 7 keeps 28 mV over
@@ -260,7 +263,7 @@ slice of the time unless marked).
 
 Checked and found sound in this review: the phase order at every corner and at
 45 % and 55 % duty, the latch input time (0.73 ns at ss_hot, 0.48 ns at 55 %
-duty, with both 5 mV decisions right in a run with 10 mV of added
+duty, from the clock generator benches on the schematic, with both 5 mV decisions right in a run with 10 mV of added
 preamplifier offset), the kickback of the latch onto the series capacitors
 (about 190 mV of common mode, the same in every cycle), the precharge kick and
 the zeroing residue (about 2 mV at the input, under the 5 mV memory test), VB

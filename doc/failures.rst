@@ -169,3 +169,40 @@ is the third recorded attempt at the latch_gain rows. With the drop held near
 (gm/ID) x drop / 2, or 2.25 at tt, before the divider and the settling in the
 0.85 ns before the latch edge, so 2.3 at the latch inputs is out of reach for
 this preamplifier.
+
+VB dip at ss_cold
+-----------------
+
+With the precharged latch the convert bench at ss_cold (``signoff sim``,
+extracted slices) found VB dipping to 0.725 V, under the 0.75 V of row vb_min,
+around a mean of 0.830 V. The fourteen latch inputs return to VB each time
+ZRX closes, and the 2 pF capacitor gave up about 0.1 V to them. The capacitor
+is now 4 pF, and the sign-off run reads 0.756 V there.
+
+Slice layout
+------------
+
+The first extraction of the drawn slice decided the -5 mV step of its own
+resolve bench wrongly, because XP coupled 0.73 fF to LE against 0.12 fF for
+XN, and LP more than LN. Grounded tracks now lie between the lines, the second
+latch row is mirrored and LE runs up both sides, so the latch node pairs match
+within 0.05 fF. When the latch tail later grew to 2/1 um, the substrate tie
+columns, placed from the first row's dummies only, landed on the second row's
+dummies and the kit's deck reported contact and extension errors there. Each
+tie column is now placed beyond the outer dummy of its side.
+
+Converter command in a fresh clone
+----------------------------------
+
+Once the comparator was simulated from its layout, ``make convert-tt`` in a
+fresh clone stopped at once, because nothing had built the slice's GDS. The
+targets that simulate the converter now depend on build/gds/comparator.gds.
+
+Bench traps of this revision
+----------------------------
+
+In a control block, ``@n.$slice.xpre...`` does not expand the variable inside
+a device parameter, so the headroom deck writes out one line per device. A
+command bench of kind analog must read the extracted netlist, so the layout
+rule measurement, which reads only the GDS, is a bench of the models
+configuration with no corners.

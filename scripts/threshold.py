@@ -31,13 +31,9 @@ def tap_difference(rows, times):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", nargs="?", help="wrdata file of time vin trk cko t, where t is the "
-                        "capture stage that the CKO register loads, and with --taps the "
+    parser.add_argument("record", nargs="?", help="wrdata file of time vin trk cko t high low, where t is "
+                        "the capture stage that the CKO register loads and high and low are the "
                         "comparator's two ladder taps; default $SIGNOFF_DIR/threshold.txt")
-    reference = parser.add_mutually_exclusive_group(required=True)
-    reference.add_argument("--nominal", type=float, help="ideal threshold, V")
-    reference.add_argument("--taps", action="store_true",
-                           help="refer the threshold to the difference of the two tap columns")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--start", type=float, default=0.0, help="first sampling edge judged, s")
     parser.add_argument("--name", default="offset_mv")
@@ -45,16 +41,13 @@ def main():
 
     try:
         record = record_path(arguments.record, "threshold.txt")
-        rows = read_record(record, 6 if arguments.taps else 4)
+        rows = read_record(record, 6)
         vdd = supply(arguments.vdd)
         pairs = sampled_words(rows, vdd, arguments.start, input_column=1,
                               sample_column=2, load_column=3, bit_columns=(4,), read="load")
         value = threshold(pairs)
-        if arguments.taps:
-            edges = [t for t in crossings(rows, 2, vdd / 2, rising=False) if t >= arguments.start]
-            nominal = tap_difference(rows, edges)
-        else:
-            nominal = arguments.nominal
+        edges = [t for t in crossings(rows, 2, vdd / 2, rising=False) if t >= arguments.start]
+        nominal = tap_difference(rows, edges)
     except RecordError as error:
         print(f"threshold: {error}", file=sys.stderr)
         return 2

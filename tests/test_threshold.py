@@ -95,24 +95,24 @@ def test_stray_decision_moves_the_estimate_by_one_step():
 
 def test_script_prints_offset(tmp_path):
     path = tmp_path / "threshold.txt"
-    synthetic_record(path, 0.147)
-    result = subprocess.run([sys.executable, SCRIPT, str(path), "--nominal", "0.15",
-                             "--vdd", "1.2"], capture_output=True, text=True)
+    synthetic_record(path, 0.147, taps=(0.925, 0.775))
+    result = subprocess.run([sys.executable, SCRIPT, str(path), "--vdd", "1.2"],
+                            capture_output=True, text=True)
     assert result.returncode == 0
     value = float(result.stdout.split("offset_mv = ")[1])
     assert value == pytest.approx(-3.0, abs=0.3)
 
 
 def test_missing_record_fails(tmp_path):
-    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "none.txt"), "--nominal",
-                             "0.15", "--vdd", "1.2"], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "none.txt"), "--vdd", "1.2"],
+                            capture_output=True, text=True)
     assert result.returncode != 0
     assert "offset_mv" not in result.stdout
 
 
 def test_garbled_record_fails():
     result = subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, "threshold_garbled.txt"),
-                             "--nominal", "0.15", "--vdd", "1.2"], capture_output=True, text=True)
+                             "--vdd", "1.2"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "offset_mv" not in result.stdout
 
@@ -140,8 +140,8 @@ def test_unknown_read_point_fails(tmp_path):
         sampled_words(rows, VDD, 0.0, 1, 2, 3, (4,), read="middle")
 
 
-def run_taps(path):
-    return subprocess.run([sys.executable, SCRIPT, str(path), "--taps", "--vdd", "1.2"],
+def run_script(path):
+    return subprocess.run([sys.executable, SCRIPT, str(path), "--vdd", "1.2"],
                           capture_output=True, text=True)
 
 
@@ -152,7 +152,7 @@ def test_offset_against_the_taps(tmp_path, taps, expected_mv):
     the taps taken in the wrong order read as a 300 mV offset."""
     path = tmp_path / "threshold.txt"
     synthetic_record(path, 0.152, taps=taps)
-    result = run_taps(path)
+    result = run_script(path)
     assert result.returncode == 0, result.stderr
     value = float(result.stdout.split("offset_mv = ")[1])
     assert value == pytest.approx(expected_mv, abs=0.6)
@@ -161,15 +161,6 @@ def test_offset_against_the_taps(tmp_path, taps, expected_mv):
 def test_taps_without_their_columns_fail(tmp_path):
     path = tmp_path / "threshold.txt"
     synthetic_record(path, 0.152)
-    result = run_taps(path)
-    assert result.returncode != 0
-    assert "offset_mv" not in result.stdout
-
-
-def test_nominal_or_taps_is_required(tmp_path):
-    path = tmp_path / "threshold.txt"
-    synthetic_record(path, 0.152, taps=(0.925, 0.775))
-    result = subprocess.run([sys.executable, SCRIPT, str(path), "--vdd", "1.2"],
-                            capture_output=True, text=True)
+    result = run_script(path)
     assert result.returncode != 0
     assert "offset_mv" not in result.stdout

@@ -30,7 +30,7 @@ Comparator k compares HP - HN with Rk - R(8-k). Its two input pairs are crossed 
 
 ## Timing
 
-Every phase is made by kit-cell delays from an edge of CLK, so the order of events does not depend on the clock period. Times are at tt, from the falling edge of CLK, as printed by the clockgen_phases bench in the sign-off run of the results table.
+Every phase is made by kit-cell delays from an edge of CLK, so the order of events does not depend on the clock period. Times are at tt, from the falling edge of CLK, as printed by the clockgen_phases bench (schematic) in the sign-off run of the results table.
 
 | Event | Time (ns) | What happens |
 |---|---|---|
@@ -40,11 +40,11 @@ Every phase is made by kit-cell delays from an edge of CLK, so the order of even
 | CLK rises | 2.50 | EQN shorts the preamplifier outputs, AMP opens, ZRO and ZRX close, the preamplifiers zero |
 | LE falls, CKO rises | 3.84, 3.91 | the latch precharges, the capture stages hold, the encoder register loads |
 
-The latch keeps its input from LE until EQN, AMP or ZRX changes after CLK rises: 1.34 ns at tt and 0.73 ns at ss_hot. It precharges for as long as CLK is high. The clock generator keeps its phase order with CLK high for 45 % and 55 % of the period and at 300 MS/s (rows clock_order_duty45, clock_order_duty55 and clock_order_300), but the converter's rows are taken with a 50 % clock. With 55 % the latch input lasts 0.48 ns at ss_hot, where a 5 mV decision needs 0.44 to 0.71 ns to separate the latch nodes by 50 mV (a run of the overdrive deck at ss_hot with the latch nodes written out, extracted slice).
+The latch keeps its input from LE until EQN, AMP or ZRX changes after CLK rises: 1.34 ns at tt and 0.73 ns at ss_hot (same run). It precharges for as long as CLK is high. The clock generator keeps its phase order with CLK high for 45 % and 55 % of the period and at 300 MS/s (rows clock_order_duty45, clock_order_duty55 and clock_order_300), but the converter's rows are taken with a 50 % clock. With 55 % the latch input lasts 0.48 ns at ss_hot, where a 5 mV decision needs 0.44 to 0.71 ns to separate the latch nodes by 50 mV (a run of the overdrive deck at ss_hot with the latch nodes written out, extracted slice).
 
 ## Trim
 
-The trim adds (64 + code)/64 of the base tail current, up to 11 % at code 7. Because the load drop must leave the upper input pair in saturation at ss_hot, the drop is about 0.39 V at tt, and the extra current raises the preamplifier gain by only 1 to 4 % (row trim_gain). The trim therefore moves the small-signal resolve time and the latch's share of the offset a little. It does not move the thresholds, the zeroing time or the track-and-hold. Every figure below is at code 0, where the converter is designed to convert at every corner.
+The trim adds (64 + code)/64 of the base tail current, up to 11 % at code 7. Because the load drop must leave the upper input pair in saturation at ss_hot, the drop is about 0.39 V at tt, and the extra current raises the preamplifier gain by only 1 to 4 % (row trim_gain in the sign-off run, extracted slice at DC). The trim therefore moves the small-signal resolve time and the latch's share of the offset a little. It does not move the thresholds, the zeroing time or the track-and-hold. Every figure below is at code 0, where the converter is designed to convert at every corner.
 
 ## Results
 
