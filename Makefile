@@ -7,7 +7,7 @@ CONFIG := signoff/flash.toml
 STUDIES := signoff/studies/studies.toml
 
 .PHONY: all test test-scripts test-encoder convert-tt signoff preamp-dc th-corners latch-gain clean
-.PHONY: convert-falling offset-k1-k4 crossings headroom offset-budget layout
+.PHONY: convert-falling offset-k1-k4 crossings headroom offset-budget layout logic flow
 
 all: build/encoder.vvp layout
 
@@ -51,6 +51,14 @@ signoff: build/encoder.vvp build/gds/comparator.gds
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# the encoder through the stock OpenROAD flow
+flow:
+	bash flow/run.sh build/flow
+
+# encoder self-checking and reset benches
+logic:
+	bash benches/logic.sh build/logic
 
 # preamplifier gain at threshold, comparators 4 and 7
 preamp-dc: build/gds/comparator.gds

@@ -1,4 +1,4 @@
-* Slow differential ramp through the converter, trim code 0
+* Slow differential ramp through the converter, at trim code trim_code
 .include $ROOT/cells/flash.spice
 
 .param settle=40n conversions=136 span=0.21
@@ -20,9 +20,7 @@ vclk clk_source 0 pulse(0 {vdd} 0 50p 50p {period/2 - 50p} {period})
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 20n 0 20.05n {vdd})
 rrst rst_source rst_n 1k
-rtrim0 trim0 0 1k
-rtrim1 trim1 0 1k
-rtrim2 trim2 0 1k
+.include $ROOT/benches/trim_pins.inc
 
 * differential ramp through 50 ohm per side
 vdiff diff 0 pwl(0 {-direction*span} {settle} {-direction*span} {ramp_end} {direction*span} {ramp_end + 10n} {direction*span})

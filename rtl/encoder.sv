@@ -7,12 +7,23 @@ module encoder (
     output logic [2:0] d
 );
 
+    logic [7:1] sampled;
     logic [8:0] extended;
     logic [7:1] corrected;
     logic [2:0] code;
 
+    // Register the thermometer first
+    // A decision can settle as late as LE falling, just before CKO rises, so
+    // the thermometer is registered as it stands and encoded in the next period.
+    always_ff @(posedge cko or negedge rst_n) begin
+        if (!rst_n)
+            sampled <= '0;
+        else
+            sampled <= t;
+    end
+
     // Pad the ends with t[0] = 1 and t[8] = 0
-    assign extended = {1'b0, t, 1'b1};
+    assign extended = {1'b0, sampled, 1'b1};
 
     // Remove single bubbles by a three-input majority
     always_comb begin

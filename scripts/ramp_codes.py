@@ -10,6 +10,8 @@ LSB = 0.05
 HALF_LSB = 0.025
 THRESHOLDS = [(k - 4) * LSB for k in range(1, 8)]
 CODES = 8
+# the encoder registers the thermometer, then the code
+REGISTER_STAGES = 2
 
 
 def ideal_code(vin):
@@ -27,7 +29,7 @@ def read_ramp(path):
 
 def samples(rows, vdd, start):
     return sampled_words(rows, vdd, start, input_column=1, sample_column=2,
-                         load_column=3, bit_columns=(4, 5, 6))
+                         load_column=3, bit_columns=(4, 5, 6), stages=REGISTER_STAGES)
 
 
 def judge(pairs):

@@ -63,10 +63,11 @@ module encoder_tb;
         #1 rst_n = 1;
         #1 check("after reset release", 3'd0);
 
-        // Apply every input pattern
+        // Apply every input pattern; its code shows after the second edge
         $display("all 128 input patterns");
         for (int pattern = 0; pattern < 128; pattern++) begin
             t = pattern[6:0];
+            clock;
             clock;
             check("pattern", 3'(reference(t)));
             if (pattern % 32 == 31)
@@ -77,13 +78,16 @@ module encoder_tb;
         $display("asynchronous reset from code 7");
         t = 7'b1111111;
         clock;
+        clock;
         check("before reset", 3'd7);
         #1 rst_n = 0;
         #0.1 check("asynchronous reset", 3'd0);
         #1 rst_n = 1;
         #1 check("after second release", 3'd0);
         clock;
-        check("first clock after second release", 3'd7);
+        check("first clock after second release", 3'd0);
+        clock;
+        check("second clock after second release", 3'd7);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)

@@ -16,12 +16,14 @@ PERIOD = 5e-9
 STEP = 0.05e-9
 
 
-def synthetic_record(path, thresholds, conversions=160, span=0.21, alternate=False, falling=False):
+def synthetic_record(path, thresholds, conversions=160, span=0.21, alternate=False, falling=False,
+                     stages=2):
     """Write a wrdata-style record of an ideal flash with the given thresholds.
 
     The clock is low for the first half of each period (hold); the sample is
     taken at the falling edge of trk 0.8 ns after the clock falls and the
-    register loads 1.2 ns after the clock rises, as in the converter.
+    registers load 1.2 ns after the clock rises, as in the converter, so a
+    sample's code comes out at the load edge numbered stages after it.
     """
     steps_per_period = int(round(PERIOD / STEP))
     total = (conversions + 3) * steps_per_period
@@ -49,7 +51,8 @@ def synthetic_record(path, thresholds, conversions=160, span=0.21, alternate=Fal
             trk = VDD if (phase >= 0.66 or phase < 0.16) else 0.0
             cko = VDD if 0.74 <= phase < 0.99 else 0.0
             loaded = [n for n, t in enumerate(load_times) if t <= time]
-            code = codes[loaded[-1]] if loaded else 0
+            shown = loaded[-1] - (stages - 1) if loaded else -1
+            code = codes[shown] if shown >= 0 else 0
             bits = [VDD if code & (1 << bit) else 0.0 for bit in range(3)]
             columns = [time, vin(time), trk, cko] + bits
             # wrdata writes the time again before each vector
@@ -252,3 +255,12 @@ def test_missing_transition_fails(tmp_path):
     assert result.returncode != 0
     assert "threshold 7" in result.stderr
     assert "transition" not in result.stdout
+
+
+def test_a_one_stage_record_reads_wrong_through_two_stages(tmp_path):
+    path = tmp_path / "ramp.txt"
+    synthetic_record(path, ideal_thresholds(), alternate=True, stages=1)
+    errors, _ = measure(path)
+    assert errors > 100
+    synthetic_record(path, ideal_thresholds(), alternate=True, stages=2)
+    assert measure(path)[0] == 0

@@ -1,0 +1,301 @@
+#!/usr/bin/env python3
+"""Model parameters from the block simulations"""
+
+import argparse
+import math
+import os
+import sys
+
+from record import RecordError, crossings, read_record, value_at
+
+PERIOD = 5e-9
+FIRST_PERIOD = 8
+CONVERSIONS = 32
+PASS_LENGTH = 16
+SLICES = 7
+LSB = 0.05
+
+# columns after time of the two records
+SLICE_SIGNALS = (["clk", "trk", "latch_enable", "cko", "vddd"]
+                 + [f"diff{k}" for k in range(1, 8)] + [f"t{k}" for k in range(1, 8)]
+                 + [name for k in range(1, 8) for name in (f"lp{k}", f"ln{k}")])
+HOLD_SIGNALS = ["clk", "trk", "cko", "vddd", "step", "hp", "hn"]
+HOLD_FIRST_PERIOD = 6
+HOLD_CONVERSIONS = 8
+
+
+class Blocks:
+    """A record of the model's block decks, read conversion by conversion."""
+
+    def __init__(self, rows, signals, first_period=FIRST_PERIOD):
+        self.rows = rows
+        self.column = {name: index + 1 for index, name in enumerate(signals)}
+        self.first_period = first_period
+        self.vdd = self.at("vddd", rows[-1][0])
+        self.half = self.vdd / 2
+        self.edge_cache = {}
+
+    def at(self, name, time):
+        return value_at(self.rows, self.column[name], time)
+
+    def edges(self, name, rising, after=0.0):
+        if (name, rising) not in self.edge_cache:
+            self.edge_cache[name, rising] = crossings(self.rows, self.column[name], self.half, rising)
+        return [t for t in self.edge_cache[name, rising] if t > after]
+
+    def period_start(self, conversion):
+        return (self.first_period + conversion) * PERIOD
+
+    def first_edge(self, name, rising, start, end):
+        found = [t for t in self.edges(name, rising) if start < t < end]
+        if not found:
+            raise RecordError(f"no {'rising' if rising else 'falling'} {name} edge "
+                              f"between {start:g} and {end:g} s")
+        return found[0]
+
+    def sample_edge(self, conversion):
+        start = self.period_start(conversion)
+        return self.first_edge("trk", False, start + PERIOD / 4, start + PERIOD)
+
+    def decision(self, slice_number, conversion):
+        # read from the capture stage where the search read it
+        time = self.period_start(conversion + 1) + PERIOD / 2 + 0.3e-9
+        value = self.at(f"t{slice_number}", time)
+        if 0.2 * self.vdd < value < 0.8 * self.vdd:
+            raise RecordError(f"t{slice_number} at {value:.3f} V is no logic level at {time:g} s")
+        return 1 if value > self.half else 0
+
+    def trial_level(self, slice_number, conversion):
+        return self.at(f"diff{slice_number}", self.sample_edge(conversion))
+
+
+def search_threshold(trials):
+    """Midway between the highest level decided 0 and the lowest decided 1."""
+    below = [level for level, decision in trials if decision == 0]
+    above = [level for level, decision in trials if decision == 1]
+    if not below or not above:
+        raise RecordError("the search never crossed the threshold")
+    highest_below, lowest_above = max(below), min(above)
+    if highest_below >= lowest_above:
+        raise RecordError(f"decisions disagree: 0 at {highest_below*1e3:.2f} mV, "
+                          f"1 at {lowest_above*1e3:.2f} mV")
+    return (highest_below + lowest_above) / 2
+
+
+def fit_line(points):
+    """Least squares y = a + b x."""
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread == 0:
+        raise RecordError("no spread to fit")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return mean_y - slope * mean_x, slope
+
+
+def thresholds_and_memory(blocks):
+    """Each slice's threshold and decision memory from its two searches."""
+    thresholds, memories, passes = [], [], []
+    for k in range(1, SLICES + 1):
+        found = []
+        for pass_start in (0, PASS_LENGTH):
+            trials = [(blocks.trial_level(k, c), blocks.decision(k, c))
+                      for c in range(pass_start + 1, pass_start + PASS_LENGTH, 2)]
+            found.append(search_threshold(trials))
+        after_high, after_low = found
+        thresholds.append((after_high + after_low) / 2)
+        memories.append((after_high - after_low) / 2)
+        passes.append(found)
+    return thresholds, memories, passes
+
+
+def fit_plane(points):
+    """Least squares z = a + b x + c y."""
+    sums = [[0.0] * 4 for _ in range(3)]
+    for x, y, z in points:
+        row = (1.0, x, y)
+        for i in range(3):
+            for j in range(3):
+                sums[i][j] += row[i] * row[j]
+            sums[i][3] += row[i] * z
+    # solve by elimination
+    for i in range(3):
+        pivot = sums[i][i]
+        if abs(pivot) < 1e-18:
+            raise RecordError("the hold levels do not separate gain and settling")
+        for j in range(i + 1, 3):
+            factor = sums[j][i] / pivot
+            for m in range(i, 4):
+                sums[j][m] -= factor * sums[i][m]
+    solution = [0.0] * 3
+    for i in (2, 1, 0):
+        solution[i] = (sums[i][3] - sum(sums[i][m] * solution[m] for m in range(i + 1, 3))) / sums[i][i]
+    return solution
+
+
+def track_and_hold(hold):
+    """Hold error at the latch edge and the tracking time constant."""
+    points = []
+    for conversion in range(1, HOLD_CONVERSIONS):
+        edge = hold.sample_edge(conversion)
+        start = hold.period_start(conversion)
+        # LE rises as CKO falls
+        enable = hold.first_edge("cko", False, edge - PERIOD / 2, start + PERIOD)
+        held = hold.at("hp", enable) - hold.at("hn", enable)
+        target = hold.at("step", edge)
+        before = hold.at("step", edge - PERIOD)
+        points.append((target, before - target, held - target))
+    pedestal, gain_error, residue = fit_plane(points)
+
+    # fit the exponential tail of each full step from half the step down to
+    # 2 mV of error, before CLK falls and the comparator gates kick the hold nodes
+    constants = []
+    for conversion in range(1, HOLD_CONVERSIONS):
+        edge = hold.sample_edge(conversion)
+        target = hold.at("step", edge)
+        before = hold.at("step", edge - PERIOD)
+        if abs(before - target) < 0.3:
+            continue
+        start = hold.period_start(conversion)
+        rise = hold.first_edge("trk", True, start, edge)
+        clock_fall = hold.first_edge("clk", False, start, edge)
+        tail = []
+        for row in hold.rows:
+            if rise < row[0] < clock_fall:
+                error = abs(row[hold.column["hp"]] - row[hold.column["hn"]] - target)
+                if 2e-3 < error < abs(before - target) / 2:
+                    tail.append((row[0], math.log(error)))
+        if len(tail) < 3:
+            raise RecordError(f"too few points on the settling tail before {edge:g} s")
+        _, slope = fit_line(tail)
+        if slope >= 0:
+            raise RecordError(f"the hold nodes do not settle before {edge:g} s")
+        constants.append(-1 / slope)
+    if not constants:
+        raise RecordError("no full step to time the track-and-hold")
+    tau = sum(constants) / len(constants)
+    return {"gain_error": gain_error, "pedestal": pedestal, "residue": residue, "tau": tau}
+
+
+def resolve_times(blocks, passes):
+    """Latch edge to full level against overdrive, pooled over the slices."""
+    points = []
+    for k in range(1, SLICES + 1):
+        for pass_index, pass_start in enumerate((0, PASS_LENGTH)):
+            threshold = passes[k - 1][pass_index]
+            for conversion in range(pass_start + 1, pass_start + PASS_LENGTH, 2):
+                overdrive = abs(blocks.trial_level(k, conversion) - threshold)
+                if not 1e-3 <= overdrive <= 40e-3:
+                    continue
+                start = blocks.period_start(conversion)
+                enable = blocks.first_edge("latch_enable", True, start + PERIOD / 2,
+                                           start + PERIOD)
+                end = blocks.first_edge("latch_enable", False, enable, enable + PERIOD)
+                full = resolved_at(blocks, k, enable, end)
+                if full is not None:
+                    points.append((math.log(overdrive), full - enable))
+    if len(points) < 6:
+        raise RecordError(f"only {len(points)} trials to time the latch")
+    intercept, slope = fit_line(points)
+    regeneration = -slope
+    if regeneration <= 0:
+        raise RecordError(f"resolve time does not fall with overdrive (slope {slope:g})")
+    return {"resolve5": intercept + slope * math.log(5e-3), "regeneration": regeneration,
+            "trials": len(points)}
+
+
+def resolved_at(blocks, k, start, end):
+    """First time the latch nodes stand 0.9 of the supply apart."""
+    level = 0.9 * blocks.vdd
+    rows = blocks.rows
+    p, n = blocks.column[f"lp{k}"], blocks.column[f"ln{k}"]
+    previous = None
+    for row in rows:
+        if row[0] < start:
+            continue
+        if row[0] > end:
+            return None
+        apart = abs(row[p] - row[n])
+        if apart >= level:
+            if previous is None:
+                return row[0]
+            t0, a0 = previous
+            return t0 + (level - a0) / (apart - a0) * (row[0] - t0)
+        previous = (row[0], apart)
+    return None
+
+
+def clock_delays(blocks):
+    """CLK fall to LE rise and CLK rise to CKO rise, averaged."""
+    latch, register = [], []
+    for conversion in range(CONVERSIONS - 1):
+        start = blocks.period_start(conversion)
+        clock_fall = blocks.first_edge("clk", False, start, start + PERIOD)
+        latch.append(blocks.first_edge("latch_enable", True, clock_fall, start + PERIOD) - clock_fall)
+        next_rise = blocks.first_edge("clk", True, start + PERIOD / 2, start + 1.5 * PERIOD)
+        register.append(blocks.first_edge("cko", True, next_rise, next_rise + PERIOD / 2) - next_rise)
+    return sum(latch) / len(latch), sum(register) / len(register)
+
+
+def parameters(slices_path, hold_path, code, references):
+    """Model parameter lines for one trim code, references REFP - REFN in V."""
+    slices = Blocks(read_record(slices_path, len(SLICE_SIGNALS)), SLICE_SIGNALS)
+    hold = Blocks(read_record(hold_path, len(HOLD_SIGNALS)), HOLD_SIGNALS, HOLD_FIRST_PERIOD)
+    thresholds, memories, passes = thresholds_and_memory(slices)
+    track = track_and_hold(hold)
+    latch = resolve_times(slices, passes)
+    latch_delay, cko_delay = clock_delays(slices)
+    values = {
+        "references_mv": references * 1e3,
+        "tau_ns": track["tau"] * 1e9,
+        "hold_gain_error": track["gain_error"],
+        "hold_pedestal_mv": track["pedestal"] * 1e3,
+        "latch_delay_ns": latch_delay * 1e9,
+        "cko_delay_ns": cko_delay * 1e9,
+    }
+    for k in range(1, SLICES + 1):
+        values[f"code{code}.threshold{k}_mv"] = thresholds[k - 1] * 1e3
+    for k in range(1, SLICES + 1):
+        values[f"code{code}.memory{k}_mv"] = memories[k - 1] * 1e3
+    values[f"code{code}.resolve_ns"] = latch["resolve5"] * 1e9
+    values[f"code{code}.regeneration_ns"] = latch["regeneration"] * 1e9
+    notes = {"step_residue": track["residue"], "timed_trials": latch["trials"]}
+    return values, notes
+
+
+def simulate(run, code):
+    """Run the block decks at one trim code and return the model's parameters."""
+    slices = run.simulate(f"model_slices_code{code}",
+                          f"model_slices: seven comparator thresholds, trim code {code}",
+                          "benches/model_slices.inc", {"trim_code": code}, output="slices.txt")
+    hold = run.simulate(f"model_hold_code{code}",
+                        f"model_hold: track-and-hold steps in the converter, trim code {code}",
+                        "benches/model_hold.inc", {"trim_code": code}, output="hold.txt")
+    references = float(os.environ.get("SIGNOFF_VREFP", "nan")) - float(os.environ.get("SIGNOFF_VREFN", "nan"))
+    if not references > 0:
+        raise RecordError("SIGNOFF_VREFP and SIGNOFF_VREFN must give the references")
+    return parameters(slices, hold, code, references)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("slices", help="slices.txt written by benches/model_slices.inc")
+    parser.add_argument("hold", help="hold.txt written by benches/model_hold.inc")
+    parser.add_argument("--code", type=int, default=0)
+    parser.add_argument("--references", type=float, default=0.2, help="REFP - REFN of the run, V")
+    arguments = parser.parse_args()
+    try:
+        values, notes = parameters(arguments.slices, arguments.hold, arguments.code, arguments.references)
+    except RecordError as error:
+        print(f"model_blocks: {error}", file=sys.stderr)
+        return 2
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
+    for key, value in notes.items():
+        print(f"# {key} {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
