@@ -38,8 +38,8 @@ test-encoder: build/encoder_tb.vvp
 	vvp -n build/encoder_tb.vvp
 
 # the converter at the typical corner, with its codes
-# signoff sim exits non-zero while a row of the bench is not measured yet, so
-# the codes are read from the ramp record, which only a finished run writes
+# The codes are read from the ramp record, which only a finished transistor
+# run writes, so a stale record can never be listed.
 convert-tt: build/encoder.vvp build/gds/comparator.gds
 	rm -f build/convert-tt/spec/convert/tt/ramp.txt
 	-$(SIGNOFF) sim $(CONFIG) convert --corner tt -j 1 --out build/convert-tt

@@ -46,17 +46,18 @@ xcd2 d2 vss cparasitic c=20f
 
 .control
 save v(d0) v(d1) v(d2) v(vddd)
-tran 10p 71n
+tran 10p 76n
 linearize v(d0) v(d1) v(d2) v(vddd)
 
-* Sample each code 0.1 ns before the edge after the one that loaded it
+* Sample each code 0.1 ns before the second edge after the one that loaded it,
+* because the encoder registers the thermometer and then the code
 compose expected values 0 7 1 6 2 5 3 4 5 2 4 0 6
 let vectors = length(expected)
 let half = v(vddd)[0] / 2
 let mismatches = 0
 let n = 0
 while n < vectors
-  let index = floor((10.1e-9 + n * 5e-9) / 10e-12 + 0.5)
+  let index = floor((15.1e-9 + n * 5e-9) / 10e-12 + 0.5)
   let code = (v(d2)[$&index] gt half) * 4 + (v(d1)[$&index] gt half) * 2 + (v(d0)[$&index] gt half)
   let want = expected[$&n]
   if code ne want

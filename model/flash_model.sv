@@ -50,7 +50,7 @@ module flash_analog (
 
     task automatic read_parameters(input string path);
         int fd, code, k, fields;
-        string line, name;
+        string line, name, rest;
         real value;
         bit seen_tau = 0, seen_gain = 0, seen_pedestal = 0, seen_latch = 0, seen_cko = 0, seen_references = 0;
         bit seen_threshold [0:7][1:SLICES];
@@ -73,7 +73,7 @@ module flash_analog (
         // read name = value lines
         while ($fgets(line, fd)) begin
             if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
-            fields = $sscanf(line, "%s = %f", name, value);
+            fields = $sscanf(line, "%s = %f %s", name, value, rest);
             if (fields != 2) $fatal(1, "flash_model: %s: cannot read '%s'", path, line);
             if (name == "tau_ns") begin
                 tau = value * 1e3; seen_tau = 1;
@@ -87,12 +87,16 @@ module flash_analog (
                 cko_delay = value * 1e3; seen_cko = 1;
             end else if (name == "references_mv") begin
                 references = value * 1e-3; seen_references = 1;
-            end else if ($sscanf(name, "code%d.threshold%d_mv", code, k) == 2) begin
+            end else if ($sscanf(name, "code%d.threshold%d_mv", code, k) == 2
+                         && name == $sformatf("code%0d.threshold%0d_mv", code, k)) begin
                 check_index(path, name, code, k);
+                if (seen_threshold[code][k]) $fatal(1, "flash_model: %s: %s given twice", path, name);
                 offset[code][k] = value * 1e-3;
                 seen_threshold[code][k] = 1;
-            end else if ($sscanf(name, "code%d.memory%d_mv", code, k) == 2) begin
+            end else if ($sscanf(name, "code%d.memory%d_mv", code, k) == 2
+                         && name == $sformatf("code%0d.memory%0d_mv", code, k)) begin
                 check_index(path, name, code, k);
+                if (seen_memory[code][k]) $fatal(1, "flash_model: %s: %s given twice", path, name);
                 memory[code][k] = value * 1e-3;
                 seen_memory[code][k] = 1;
             end else if ($sscanf(name, "code%d.resolve_ns", code) == 1 && name == $sformatf("code%0d.resolve_ns", code)) begin

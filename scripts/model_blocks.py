@@ -9,9 +9,9 @@ import sys
 from record import RecordError, crossings, read_record, value_at
 
 PERIOD = 5e-9
-FIRST_PERIOD = 8
-CONVERSIONS = 32
-PASS_LENGTH = 16
+FIRST_PERIOD = 5
+CONVERSIONS = 28
+PASS_LENGTH = 14
 SLICES = 7
 LSB = 0.05
 
@@ -85,6 +85,8 @@ def search_threshold(trials):
 def fit_line(points):
     """Least squares y = a + b x."""
     count = len(points)
+    if count < 2:
+        raise RecordError(f"{count} points to fit a line")
     mean_x = sum(x for x, _ in points) / count
     mean_y = sum(y for _, y in points) / count
     spread = sum((x - mean_x) ** 2 for x, _ in points)
@@ -119,10 +121,11 @@ def fit_plane(points):
             for j in range(3):
                 sums[i][j] += row[i] * row[j]
             sums[i][3] += row[i] * z
-    # solve by elimination
+    # solve by elimination, refusing a pivot lost in rounding
+    scale = max(abs(sums[i][j]) for i in range(3) for j in range(3))
     for i in range(3):
         pivot = sums[i][i]
-        if abs(pivot) < 1e-18:
+        if abs(pivot) <= 1e-9 * scale:
             raise RecordError("the hold levels do not separate gain and settling")
         for j in range(i + 1, 3):
             factor = sums[j][i] / pivot
@@ -148,7 +151,7 @@ def track_and_hold(hold):
         points.append((target, before - target, held - target))
     pedestal, gain_error, residue = fit_plane(points)
 
-    # fit the exponential tail of each full step from half the step down to
+    # fit the exponential tail of each full step from 0.8 of the step down to
     # 2 mV of error, before CLK falls and the comparator gates kick the hold nodes
     constants = []
     for conversion in range(1, HOLD_CONVERSIONS):
@@ -164,7 +167,7 @@ def track_and_hold(hold):
         for row in hold.rows:
             if rise < row[0] < clock_fall:
                 error = abs(row[hold.column["hp"]] - row[hold.column["hn"]] - target)
-                if 2e-3 < error < abs(before - target) / 2:
+                if 2e-3 < error < 0.8 * abs(before - target):
                     tail.append((row[0], math.log(error)))
         if len(tail) < 3:
             raise RecordError(f"too few points on the settling tail before {edge:g} s")
