@@ -206,3 +206,69 @@ a device parameter, so the headroom deck writes out one line per device. A
 command bench of kind analog must read the extracted netlist, so the layout
 rule measurement, which reads only the GDS, is a bench of the models
 configuration with no corners.
+
+Model thresholds inside the converter's
+---------------------------------------
+
+The first block deck of the model drove each of the seven slices straight onto
+its own hold capacitors and measured the track-and-hold on a fixed capacitive
+load. Its outer thresholds came out about 4 mV inside those of the transistor
+ramp at tt (146.1 against 151.9 mV for comparator 7, convert in a
+``signoff sim`` at tt, extracted slices). A run of the whole converter at a
+fixed input of 150 mV showed the hold nodes losing 4.2 mV, about 3 % of the
+signal, as the switches open with seven clocked comparators on them, while the
+fixed load lost only 0.1 %. The track-and-hold step now runs on the whole
+converter (benches/model_hold.inc), and the model applies the hold gain error
+that it measures there (-3.1 % at tt). The model then agreed within 2.2 mV at
+tt.
+
+Threshold search read too early
+-------------------------------
+
+The search first read each trial's decision 0.3 ns after CLK rose. A trial a
+fraction of a millivolt from its threshold was still resolving then, because
+LE stays high until about 1.4 ns after CLK rises at tt, and the record showed
+the output at 0.94 V. The decision is now read from the capture stage 0.3 ns
+after CLK falls in the next conversion, after LE has fallen and before the
+next decision, so the search reads what the encoder would register.
+
+Encoder setup at the slow corner
+--------------------------------
+
+With one register stage the encoder missed setup by 0.287 ns at the slow
+corner in the stock flow. The capture stages can change t[7:1] until LE
+falls, just before CKO rises, and a 5 mV decision settles about 3.9 ns after
+the CKO edge before, which left 1.1 ns for the bubble correction and the ones
+count. The encoder now registers the thermometer on CKO and encodes the
+registered word into D on the next edge. The setup slack is then 1.02 ns, and
+D follows the sample one period later than before.
+
+First circuit fault of the model
+--------------------------------
+
+The first fault planted for the model narrowed the track-and-hold switches.
+Besides slowing the tracking it raised the hold error to -11 % (ff_cold), so at
+some samples the staircase itself lost code 0 and the trim procedure went on
+to further codes, each with new block simulations. Its ENOB at ff_cold was
+only 2.63 to 2.70. The fault now widens the hold capacitors instead, which
+slows the tracking without moving the thresholds at DC.
+
+Icarus traps of the model
+-------------------------
+
+Icarus 13 stopped with a segmentation fault on an automatic function that
+returns a real and declares an initialised variable, and on a queue of reals
+in the bench. The model and its bench use static functions and fixed arrays.
+A ``wait`` on an expression of ``$realtime`` never wakes, because no event
+changes it, so the bench waits by a computed delay.
+
+Flow traps
+----------
+
+The stock IHP power grid stopped with PDN-0185 (no room for the TopMetal1
+straps) at 30 % and 45 % core utilization for this small block and passes at
+25 %. OpenROAD 26Q2's ``report_worst_slack`` takes no corner, so the script
+times each corner in its own session. The clock tree's dummy load has no net
+and is left out of the parasitics check. When routing is clean the route
+report is empty, and the violation count is read from the route step's
+metrics.
