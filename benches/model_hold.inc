@@ -34,6 +34,6 @@ cd2 d2 0 20f
 .control
 set num_threads=1
 save v(clk) v(xadc.trk) v(xadc.cko) v(vddd) v(step) v(xadc.hp) v(xadc.hn)
-tran 25p 71n
+tran 50p 71n
 wrdata hold.txt v(clk) v(xadc.trk) v(xadc.cko) v(vddd) v(step) v(xadc.hp) v(xadc.hn)
 .endc

@@ -102,28 +102,28 @@ save v(clk) v(trk) v(latch_enable) v(cko) v(vddd)
 + v(xc4.xlat.lp) v(xc4.xlat.ln) v(xc5.xlat.lp) v(xc5.xlat.ln) v(xc6.xlat.lp) v(xc6.xlat.ln)
 + v(xc7.xlat.lp) v(xc7.xlat.ln)
 
-* stop 0.3 ns after each CLK rise from period 5 on
+* stop 0.3 ns after each CLK rise from period 3 on
 let conversion = 0
-while conversion < 28
-  let stop_time = (5 + conversion)*5e-9 + 0.3e-9
+while conversion < 24
+  let stop_time = (3 + conversion)*5e-9 + 0.3e-9
   stop when time = $&stop_time
   let conversion = conversion + 1
 end
 
 * search each threshold twice by halving, every trial after a full-scale level
-* Conversions 0 to 13 put +200 mV before each trial and 14 to 27 put -200 mV,
+* Conversions 0 to 11 put +200 mV before each trial and 12 to 23 put -200 mV,
 * so the two searches differ by what the comparator decided just before.
 * A trial's decision is read from the capture stage 0.3 ns after CLK falls in
 * the next conversion, once LE has fallen and before the next decision.
-tran 25p 168n
+tran 50p 138n
 let conversion = 0
-while conversion < 28
+while conversion < 24
   let pass_start = 0
-  if conversion ge 14
-    let pass_start = 14
+  if conversion ge 12
+    let pass_start = 12
   end
   let position = conversion - pass_start
-  let read_time = (5 + conversion - 1)*5e-9 + 2.5e-9 + 0.3e-9
+  let read_time = (3 + conversion - 1)*5e-9 + 2.5e-9 + 0.3e-9
   let half = 0.5*v(vddd)[length(v(vddd)) - 1]
   foreach k 1 2 3 4 5 6 7
     let nominal = ($k - 4)*0.05
@@ -151,7 +151,7 @@ while conversion < 28
     let current = level$k
     if position - 2*floor(position/2) eq 0
       let current = 0.2
-      if conversion ge 14
+      if conversion ge 12
         let current = -0.2
       end
     end

@@ -6,7 +6,7 @@ xc7 hp hn r7 r1 r4 vb vbn amp ampn zro zron zrxn eqn latch_enable decision vdda 
 .control
 set num_threads=1
 save v(diff) v(trk) v(cko) v(decision) v(r7) v(r1)
-tran 50p 385n
+tran 50p 275n
 wrdata threshold.txt v(diff) v(trk) v(cko) v(decision) v(r7) v(r1)
 .endc
 .end

@@ -6,7 +6,7 @@ xc1 hp hn r1 r7 r4 vb vbn amp ampn zro zron zrxn eqn latch_enable decision vdda 
 .control
 set num_threads=1
 save v(diff) v(trk) v(cko) v(decision) v(r1) v(r7)
-tran 50p 385n
+tran 50p 275n
 wrdata threshold.txt v(diff) v(trk) v(cko) v(decision) v(r1) v(r7)
 .endc
 .end

@@ -6,7 +6,7 @@ xc4 hp hn r4 r4 r4 vb vbn amp ampn zro zron zrxn eqn latch_enable decision vdda 
 .control
 set num_threads=1
 save v(diff) v(trk) v(cko) v(decision) v(r4) v(r4)
-tran 50p 385n
+tran 50p 275n
 wrdata threshold.txt v(diff) v(trk) v(cko) v(decision) v(r4) v(r4)
 .endc
 .end

@@ -1,5 +1,5 @@
 * One comparator slice on a slow ramp across its threshold
-.param period=5n settle=60n conversions=64
+.param period=5n settle=30n conversions=48
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -16,7 +16,7 @@ rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 
-* ramp of about 1 mV a conversion from low to high
+* ramp of 1.25 mV a conversion from low to high
 vdiff diff 0 pwl(0 {low} {settle} {low} {settle + conversions*period} {high})
 binp inp_source 0 v = {vcm} + v(diff)/2
 binn inn_source 0 v = {vcm} - v(diff)/2

@@ -39,7 +39,7 @@ set num_threads=1
 save v(diff) v(xadc.trk) v(xadc.cko) v(xadc.vb) v(d0) v(d1) v(d2) v(vdda) v(refp_source) v(refn_source) i(vdda) i(vddd) i(vrefp) i(vrefn)
 * a 50 ps print step leaves the step to the error control; 10 ps gave the
 * same codes at two thirds of the speed
-let stop = ramp_end + 2*period
+let stop = ramp_end + 3*period
 tran 50p $&stop
 
 * average the power over the ramp, references included

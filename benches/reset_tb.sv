@@ -6,7 +6,7 @@ module reset_tb;
 
     localparam real PERIOD = 5.0;
     localparam int CASES = 4;
-    localparam int INTENDED = 2 * CASES;
+    localparam int INTENDED = 3 * CASES;
 
     // One encoder for each case, so that every case starts with D unknown
     logic [CASES-1:0] cko = '0;
@@ -50,6 +50,11 @@ module reset_tb;
         #1 cko[index] = 1'b1;
         #1 count_unknown(index, "after release and one edge");
         cko[index] = 1'b0;
+
+        // show the first registered thermometer coming out encoded
+        #1 cko[index] = 1'b1;
+        #1 count_unknown(index, "after release and two edges");
+        cko[index] = 1'b0;
     endtask
 
     // Assert reset between edges of a running CKO, release between edges
@@ -64,6 +69,8 @@ module reset_tb;
         rst_n[index] = 1'b1;
         @(posedge cko[index]);
         #1 count_unknown(index, "after release and one edge");
+        @(posedge cko[index]);
+        #1 count_unknown(index, "after release and two edges");
         running[index] = 1'b0;
     endtask
 

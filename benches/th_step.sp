@@ -20,8 +20,8 @@ rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 
-* steps of 0.4 V each period from 60 ns, changing 0.3 ns after CLK rises, while the T/H still holds
-vdiff diff 0 pulse(-0.2 0.2 60.3n 50p 50p {period - 50p} {2*period})
+* steps of 0.4 V each period from 30 ns, changing 0.3 ns after CLK rises, while the T/H still holds
+vdiff diff 0 pulse(-0.2 0.2 30.3n 50p 50p {period - 50p} {2*period})
 binp inp_source 0 v = {vcm} + v(diff)/2
 binn inn_source 0 v = {vcm} - v(diff)/2
 rinp inp_source inp 50
@@ -35,14 +35,14 @@ cd2 d2 0 20f
 .control
 set num_threads=1
 save v(diff) v(xadc.trk) v(xadc.hp) v(xadc.hn) v(vdda)
-tran 10p 102n
+tran 10p 72n
 let half = 0.5*v(vdda)[length(v(vdda)) - 1]
 let hold = v(xadc.hp) - v(xadc.hn)
 let worst = 0
 let missed = 0
-let edge = 13
+let edge = 7
 * judge the sampling edges of eight steps, four each way
-while edge <= 20
+while edge <= 14
   let sample_time = 0
   meas tran sample_time when v(xadc.trk)=$&half fall=$&edge > /dev/null
   if sample_time lt 1e-9

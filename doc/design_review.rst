@@ -270,3 +270,94 @@ the zeroing residue (about 2 mV at the input, under the 5 mV memory test), VB
 under seven slices (no net charge per cycle), the capture stage and CKO, the
 precharge length, the charge injection of the ZRX and precharge devices (under
 0.05 mV per mV of their threshold mismatch), and the bias loop.
+
+Review of the model and the encoder's register stage
+----------------------------------------------------
+
+The real-number model, its block decks, the trim procedure and the encoder's
+new thermometer register were reviewed by reading the code and by runs of the
+block decks (through scripts/spice_run.py), the model and the logic benches
+at tt, ss_hot, ss_cold and ff_cold, with the comparator slices extracted.
+Ramp figures in the failing cases are from the ``signoff run`` that preceded
+the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 10 24 24
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR18 memory-chatter
+     - The model moved each threshold by the memory measured after a
+       full-scale level whenever the last decision was a 1 or a 0, so on a
+       slow ramp it toggled near each threshold: 15 crossings at ss_hot and
+       21 at ss_cold against the transistors' 7. Without the memory term the
+       model's thresholds were within 0.3 mV of the transistor ramp on
+       average, so the transistors show no memory after a nearby sample.
+     - voids a figure
+     - The shift now follows the last sample. It grows linearly with the
+       distance of that sample from the threshold and reaches the searched
+       shift at +-200 mV. The threshold is taken midway between the two
+       searches.
+     - tests/test_model.py (full shift after every other sample at +-200 mV,
+       none on a slow ramp, no toggling); model_agreement.
+   * - DR19 hold-fit-history
+     - Levels of two conversions left the step from two periods back in the
+       fit, which booked it as gain error: -7.75 % on a clean exponential of
+       1.56 ns. With the hold capacitor fault the staircase lost codes at
+       ss_cold and the procedure went through every trim code.
+     - voids a figure
+     - The deck's record is fitted as the model tracks, each period from the
+       last, with the time constant from the settling tail, and the gain
+       error and pedestal are fitted on top.
+     - tests/test_model_blocks.py (slow hold timed, known gain error and
+       pedestal); the hold capacitor fault at tt.
+   * - DR20 cosim-read-early
+     - encoder_cosim read D one period early after the register stage was
+       added (12 of 13 mismatches), and no row read its figure.
+     - voided a figure
+     - It reads D two edges after the load, and row encoder_bridges holds it
+       to 0.
+     - encoder_bridges at every corner.
+   * - DR21 reset-one-edge
+     - After release and one CKO edge the reset bench read the reset value
+       passed through the thermometer register, so it no longer showed that
+       the first loaded word comes out known.
+     - loses coverage
+     - Each case now also checks D after a second edge with a known
+       thermometer.
+     - logic_reset (12 check points).
+   * - DR22 ramp-tail
+     - With two register stages the ramp decks stopped one sample short, and
+       convert judged 135 samples.
+     - wording
+     - The ramp decks stop three periods after the ramp.
+     - convert's samples figure.
+   * - DR23 input-delay-claim
+     - The flow's constraint said that t settles 3.9 ns after CKO, which
+       holds for 5 mV and more. A 1 mV decision settles at 4.11 ns and a
+       smaller one as late as LE falling.
+     - wording
+     - The comment gives the 5 mV scope and the reason for the register.
+     - flow_setup.
+   * - DR24 trim-reach
+     - The model loses a decision only when its resolve time exceeds the CLK
+       low time, and the trim moves no threshold, so the procedure picks 0
+       for every die that meets the overdrive row and otherwise ends without
+       a code.
+     - wording
+     - The datasheet states the procedure's reach.
+     - The trim procedure's section in doc/datasheet.rst.
+
+Checked and found sound in this review: CKO against LE at every corner (LE
+falls 0.041 to 0.128 ns before CKO rises, and t next changes at least 2.44 ns
+after CKO), the reset of both registers, the model's pairing of each sample
+with D two periods later, the slice deck's search range (at most about 20 mV
+from nominal against +-31.5 mV), its level-change time and VB, the resolve
+fit (56 trials from 1 to 16 mV, 1.473 ns at ss_hot against 1.49 ns from the
+overdrive row), and the logic fault. Not checked: the OpenROAD run, the hold
+capacitor fault at ss_hot and ff_cold, memory at trim codes above 0, and what
+the capture stage does when LE falls on an unresolved latch.

@@ -13,9 +13,11 @@ set_timing_derate -late 1.05
 # Comparator outputs
 # The capture latches change t[7:1] only while LE is high. LE rises about
 # 2.4 ns after cko at every corner, and a 5 mV decision takes up to 1.5 ns
-# more (overdrive row, ss_hot), so the inputs settle 3.9 ns after the
-# launching edge. They hold at least 2.4 ns after cko, so 1 ns is a safe
-# hold budget.
+# more (overdrive row, ss_hot), so t settles 3.9 ns after the launching
+# edge for 5 mV and more. A smaller overdrive can settle as late as LE
+# falling, just before the next cko edge, which is why t is registered
+# before it is encoded. t holds at least 2.4 ns after cko, so 1 ns is a
+# safe hold budget.
 set_driving_cell -lib_cell sg13g2_nor2_1 -pin Y [get_ports {t[*]}]
 set_input_delay -max 3.9 -clock cko [get_ports {t[*]}]
 set_input_delay -min 1.0 -clock cko [get_ports {t[*]}]

@@ -17,9 +17,10 @@ module flash_analog (
     localparam real OVERDRIVE_REF = 5e-3;
 
     // parameters from the block simulations, per trim code where the trim moves them
-    real tau, hold_gain_error, hold_pedestal, latch_delay, cko_delay, references;
+    real tau, hold_gain_error, hold_pedestal, latch_delay, cko_delay, references, memory_level;
     real offset [0:7][1:SLICES];
-    real memory [0:7][1:SLICES];
+    real after_high [0:7][1:SLICES];
+    real after_low [0:7][1:SLICES];
     real resolve [0:7];
     real regeneration [0:7];
     bit  measured [0:7];
@@ -29,7 +30,8 @@ module flash_analog (
     bit  tracking;
 
     // comparator state
-    bit  last_decision [1:SLICES];
+    real previous;
+    bit  converted;
     real low_time, fall_time;
 
     initial begin
@@ -38,7 +40,7 @@ module flash_analog (
         CKO = 1'b0;
         low_time = 0.0;
         fall_time = -1.0;
-        for (int k = 1; k <= SLICES; k++) last_decision[k] = 1'b0;
+        converted = 1'b0;
         if (!$value$plusargs("model_params=%s", path))
             $fatal(1, "flash_model: no +model_params=FILE");
         read_parameters(path);
@@ -52,9 +54,11 @@ module flash_analog (
         int fd, code, k, fields;
         string line, name, rest;
         real value;
-        bit seen_tau = 0, seen_gain = 0, seen_pedestal = 0, seen_latch = 0, seen_cko = 0, seen_references = 0;
+        bit seen_tau = 0, seen_gain = 0, seen_pedestal = 0, seen_latch = 0, seen_cko = 0;
+        bit seen_references = 0, seen_level = 0;
         bit seen_threshold [0:7][1:SLICES];
-        bit seen_memory [0:7][1:SLICES];
+        bit seen_high [0:7][1:SLICES];
+        bit seen_low [0:7][1:SLICES];
         bit seen_resolve [0:7], seen_regeneration [0:7];
 
         for (int c = 0; c < 8; c++) begin
@@ -63,7 +67,8 @@ module flash_analog (
             seen_regeneration[c] = 0;
             for (int j = 1; j <= SLICES; j++) begin
                 seen_threshold[c][j] = 0;
-                seen_memory[c][j] = 0;
+                seen_high[c][j] = 0;
+                seen_low[c][j] = 0;
             end
         end
 
@@ -87,18 +92,26 @@ module flash_analog (
                 cko_delay = value * 1e3; seen_cko = 1;
             end else if (name == "references_mv") begin
                 references = value * 1e-3; seen_references = 1;
+            end else if (name == "memory_level_mv") begin
+                memory_level = value * 1e-3; seen_level = 1;
             end else if ($sscanf(name, "code%d.threshold%d_mv", code, k) == 2
                          && name == $sformatf("code%0d.threshold%0d_mv", code, k)) begin
                 check_index(path, name, code, k);
                 if (seen_threshold[code][k]) $fatal(1, "flash_model: %s: %s given twice", path, name);
                 offset[code][k] = value * 1e-3;
                 seen_threshold[code][k] = 1;
-            end else if ($sscanf(name, "code%d.memory%d_mv", code, k) == 2
-                         && name == $sformatf("code%0d.memory%0d_mv", code, k)) begin
+            end else if ($sscanf(name, "code%d.after_high%d_mv", code, k) == 2
+                         && name == $sformatf("code%0d.after_high%0d_mv", code, k)) begin
                 check_index(path, name, code, k);
-                if (seen_memory[code][k]) $fatal(1, "flash_model: %s: %s given twice", path, name);
-                memory[code][k] = value * 1e-3;
-                seen_memory[code][k] = 1;
+                if (seen_high[code][k]) $fatal(1, "flash_model: %s: %s given twice", path, name);
+                after_high[code][k] = value * 1e-3;
+                seen_high[code][k] = 1;
+            end else if ($sscanf(name, "code%d.after_low%d_mv", code, k) == 2
+                         && name == $sformatf("code%0d.after_low%0d_mv", code, k)) begin
+                check_index(path, name, code, k);
+                if (seen_low[code][k]) $fatal(1, "flash_model: %s: %s given twice", path, name);
+                after_low[code][k] = value * 1e-3;
+                seen_low[code][k] = 1;
             end else if ($sscanf(name, "code%d.resolve_ns", code) == 1 && name == $sformatf("code%0d.resolve_ns", code)) begin
                 check_index(path, name, code, 1);
                 resolve[code] = value * 1e3;
@@ -113,16 +126,17 @@ module flash_analog (
         end
         $fclose(fd);
 
-        if (!(seen_tau && seen_gain && seen_pedestal && seen_latch && seen_cko && seen_references))
+        if (!(seen_tau && seen_gain && seen_pedestal && seen_latch && seen_cko && seen_references && seen_level))
             $fatal(1, "flash_model: %s lacks a track-and-hold, clock or reference figure", path);
         if (tau <= 0.0) $fatal(1, "flash_model: tau_ns must be positive");
+        if (memory_level <= 0.0) $fatal(1, "flash_model: memory_level_mv must be positive");
 
         // a code is usable when every figure of it is there
         for (int c = 0; c < 8; c++) begin
             int count = 0;
-            for (int j = 1; j <= SLICES; j++) count += seen_threshold[c][j] + seen_memory[c][j];
+            for (int j = 1; j <= SLICES; j++) count += seen_threshold[c][j] + seen_high[c][j] + seen_low[c][j];
             count += seen_resolve[c] + seen_regeneration[c];
-            if (count == 2 * SLICES + 2) begin
+            if (count == 3 * SLICES + 2) begin
                 measured[c] = 1;
                 // keep each comparator's offset from its ladder tap
                 for (int j = 1; j <= SLICES; j++)
@@ -137,6 +151,14 @@ module flash_analog (
         if (code < 0 || code > 7 || k < 1 || k > SLICES)
             $fatal(1, "flash_model: %s: %s is out of range", path, name);
     endtask
+
+    // part of a full-scale level, limited to one
+    function real fraction(input real distance, input real full);
+        if (full <= 0.0 || distance >= full)
+            fraction = 1.0;
+        else
+            fraction = distance / full;
+    endfunction
 
     // track the input with one time constant while CLK is high
     task advance;
@@ -174,10 +196,18 @@ module flash_analog (
         sampled = (1.0 + hold_gain_error) * held + hold_pedestal;
 
         for (int k = 1; k <= SLICES; k++) begin
-            real threshold, overdrive, resolve_time;
+            real threshold, shift, overdrive, resolve_time;
             bit decision;
-            threshold = (k - 4) * (REFP - REFN) / 4.0 + offset[code][k]
-                      + memory[code][k] * (last_decision[k] ? 1.0 : -1.0);
+            threshold = (k - 4) * (REFP - REFN) / 4.0 + offset[code][k];
+
+            // the last sample moves the threshold, as far as a full-scale
+            // level of its sign did in the block simulation
+            shift = 0.0;
+            if (converted && previous >= threshold)
+                shift = after_high[code][k] * fraction(previous - threshold, memory_level - threshold);
+            else if (converted)
+                shift = after_low[code][k] * fraction(threshold - previous, memory_level + threshold);
+            threshold = threshold + shift;
             overdrive = sampled - threshold;
             decision = overdrive > 0.0;
 
@@ -190,10 +220,11 @@ module flash_analog (
                              - regeneration[code] * $ln((overdrive < 0.0 ? -overdrive : overdrive) / OVERDRIVE_REF);
             if (resolve_time < 0.0) resolve_time = 0.0;
             if (low_time == 0.0 || resolve_time < low_time) begin
-                last_decision[k] = decision;
                 T[k] <= #(latch_delay + resolve_time) decision;
             end
         end
+        previous = sampled;
+        converted = 1'b1;
     end
 
 endmodule

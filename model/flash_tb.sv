@@ -1,4 +1,4 @@
-// Flash converter model on a ramp, a staircase or a sine
+// Flash converter model bench
 
 `timescale 1ps / 1fs
 
@@ -31,8 +31,14 @@ module flash_tb;
     // differential input at time t from the start of the record
     function real input_at(input real t);
         real position;
+        int segment;
         position = t / (conversions * PERIOD);
+        segment = $rtoi($floor(t / PERIOD + 0.5));
         if (mode == 0)
+            input_at = -span + 2.0 * span * position;
+        else if (mode == 3 && segment % 2 == 1)
+            input_at = amplitude;
+        else if (mode == 3)
             input_at = -span + 2.0 * span * position;
         else if (mode == 1)
             input_at = -0.175 + 0.05 * $floor(8.0 * position);
@@ -56,6 +62,7 @@ module flash_tb;
         if (stimulus == "ramp") mode = 0;
         else if (stimulus == "staircase") mode = 1;
         else if (stimulus == "sine") mode = 2;
+        else if (stimulus == "interleaved") mode = 3;
         else $fatal(1, "flash_tb: unknown stimulus %s", stimulus);
         trim = trim_code[2:0];
         settle = 8;

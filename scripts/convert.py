@@ -93,7 +93,7 @@ def main():
         # the same ramp on the model
         model_pairs = model.run(parameters.for_code(trim), "ramp", RAMP_CONVERSIONS, trim, span=RAMP_SPAN)
         modelled = ramp_codes.transitions(model_pairs)
-        error = threshold_error(modelled, transistor)
+        worst = threshold_error(modelled, transistor)
     except (SimulationError, RecordError, ModelError, TrimError) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 2
@@ -108,7 +108,7 @@ def main():
         print(f"transition{k}_mv = {transistor[k] * 1e3:.2f}")
     for k in sorted(modelled):
         print(f"model_transition{k}_mv = {modelled[k] * 1e3:.2f}")
-    print(f"threshold_error_mv = {error * 1e3:.2f}")
+    print(f"threshold_error_mv = {worst * 1e3:.2f}")
     return 0
 
 

@@ -106,6 +106,12 @@ def write_spectrum(path, codes):
             handle.write(f"{frequency:.8f} {level:.3f}\n")
 
 
+def print_figures(result):
+    print(f"sinad_db = {result.sinad_db:.3f}")
+    print(f"signal_dbfs = {result.signal_dbfs:.3f}")
+    print(f"enob = {result.enob:.3f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("record", help="output codes, one word D[2:0] a line, most significant bit first")
@@ -126,9 +132,7 @@ def main():
     except OSError as error:
         print(f"enob: {error.strerror}: {error.filename}", file=sys.stderr)
         return 2
-    print(f"sinad_db = {result.sinad_db:.3f}")
-    print(f"signal_dbfs = {result.signal_dbfs:.3f}")
-    print(f"enob = {result.enob:.3f}")
+    print_figures(result)
     return 0
 
 

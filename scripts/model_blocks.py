@@ -9,9 +9,11 @@ import sys
 from record import RecordError, crossings, read_record, value_at
 
 PERIOD = 5e-9
-FIRST_PERIOD = 5
-CONVERSIONS = 28
-PASS_LENGTH = 14
+FIRST_PERIOD = 3
+CONVERSIONS = 24
+PASS_LENGTH = 12
+# the level before each trial of the first two searches, V
+MEMORY_LEVEL = 0.2
 SLICES = 7
 LSB = 0.05
 
@@ -97,71 +99,41 @@ def fit_line(points):
 
 
 def thresholds_and_memory(blocks):
-    """Each slice's threshold and decision memory from its two searches."""
-    thresholds, memories, passes = [], [], []
+    """Each slice's threshold, and its shift after a high and after a low level.
+
+    The two searches are preceded by +MEMORY_LEVEL and -MEMORY_LEVEL. The
+    threshold is taken midway between them, where a slow ramp finds it.
+    """
+    thresholds, after_high, after_low, passes = [], [], [], []
     for k in range(1, SLICES + 1):
         found = []
         for pass_start in (0, PASS_LENGTH):
             trials = [(blocks.trial_level(k, c), blocks.decision(k, c))
                       for c in range(pass_start + 1, pass_start + PASS_LENGTH, 2)]
             found.append(search_threshold(trials))
-        after_high, after_low = found
-        thresholds.append((after_high + after_low) / 2)
-        memories.append((after_high - after_low) / 2)
+        high, low = found
+        threshold = (high + low) / 2
+        thresholds.append(threshold)
+        after_high.append(high - threshold)
+        after_low.append(low - threshold)
         passes.append(found)
-    return thresholds, memories, passes
-
-
-def fit_plane(points):
-    """Least squares z = a + b x + c y."""
-    sums = [[0.0] * 4 for _ in range(3)]
-    for x, y, z in points:
-        row = (1.0, x, y)
-        for i in range(3):
-            for j in range(3):
-                sums[i][j] += row[i] * row[j]
-            sums[i][3] += row[i] * z
-    # solve by elimination, refusing a pivot lost in rounding
-    scale = max(abs(sums[i][j]) for i in range(3) for j in range(3))
-    for i in range(3):
-        pivot = sums[i][i]
-        if abs(pivot) <= 1e-9 * scale:
-            raise RecordError("the hold levels do not separate gain and settling")
-        for j in range(i + 1, 3):
-            factor = sums[j][i] / pivot
-            for m in range(i, 4):
-                sums[j][m] -= factor * sums[i][m]
-    solution = [0.0] * 3
-    for i in (2, 1, 0):
-        solution[i] = (sums[i][3] - sum(sums[i][m] * solution[m] for m in range(i + 1, 3))) / sums[i][i]
-    return solution
+    return thresholds, after_high, after_low, passes
 
 
 def track_and_hold(hold):
-    """Hold error at the latch edge and the tracking time constant."""
-    points = []
+    """Tracking time constant, then the hold error at the latch edge."""
+    # fit the exponential tail of each full step from 0.8 of the step down to
+    # 2 mV of error, before CLK falls and the comparator gates kick the hold nodes
+    constants, track_times = [], []
     for conversion in range(1, HOLD_CONVERSIONS):
         edge = hold.sample_edge(conversion)
         start = hold.period_start(conversion)
-        # LE rises as CKO falls
-        enable = hold.first_edge("cko", False, edge - PERIOD / 2, start + PERIOD)
-        held = hold.at("hp", enable) - hold.at("hn", enable)
-        target = hold.at("step", edge)
-        before = hold.at("step", edge - PERIOD)
-        points.append((target, before - target, held - target))
-    pedestal, gain_error, residue = fit_plane(points)
-
-    # fit the exponential tail of each full step from 0.8 of the step down to
-    # 2 mV of error, before CLK falls and the comparator gates kick the hold nodes
-    constants = []
-    for conversion in range(1, HOLD_CONVERSIONS):
-        edge = hold.sample_edge(conversion)
+        rise = hold.first_edge("trk", True, start, edge)
+        track_times.append(edge - rise)
         target = hold.at("step", edge)
         before = hold.at("step", edge - PERIOD)
         if abs(before - target) < 0.3:
             continue
-        start = hold.period_start(conversion)
-        rise = hold.first_edge("trk", True, start, edge)
         clock_fall = hold.first_edge("clk", False, start, edge)
         tail = []
         for row in hold.rows:
@@ -178,6 +150,23 @@ def track_and_hold(hold):
     if not constants:
         raise RecordError("no full step to time the track-and-hold")
     tau = sum(constants) / len(constants)
+    track = sum(track_times) / len(track_times)
+
+    # track the levels as the model does, each period from the last, and fit
+    # held = (1 + gain error) x tracked + pedestal at each latch edge
+    residue = math.exp(-track / tau)
+    tracked = hold.at("step", hold.sample_edge(0))
+    points = []
+    for conversion in range(1, HOLD_CONVERSIONS):
+        edge = hold.sample_edge(conversion)
+        start = hold.period_start(conversion)
+        target = hold.at("step", edge)
+        tracked = target + (tracked - target) * residue
+        # LE rises as CKO falls
+        enable = hold.first_edge("cko", False, edge - PERIOD / 2, start + PERIOD)
+        held = hold.at("hp", enable) - hold.at("hn", enable)
+        points.append((tracked, held - tracked))
+    pedestal, gain_error = fit_line(points)
     return {"gain_error": gain_error, "pedestal": pedestal, "residue": residue, "tau": tau}
 
 
@@ -245,7 +234,7 @@ def parameters(slices_path, hold_path, code, references):
     """Model parameter lines for one trim code, references REFP - REFN in V."""
     slices = Blocks(read_record(slices_path, len(SLICE_SIGNALS)), SLICE_SIGNALS)
     hold = Blocks(read_record(hold_path, len(HOLD_SIGNALS)), HOLD_SIGNALS, HOLD_FIRST_PERIOD)
-    thresholds, memories, passes = thresholds_and_memory(slices)
+    thresholds, after_high, after_low, passes = thresholds_and_memory(slices)
     track = track_and_hold(hold)
     latch = resolve_times(slices, passes)
     latch_delay, cko_delay = clock_delays(slices)
@@ -256,11 +245,14 @@ def parameters(slices_path, hold_path, code, references):
         "hold_pedestal_mv": track["pedestal"] * 1e3,
         "latch_delay_ns": latch_delay * 1e9,
         "cko_delay_ns": cko_delay * 1e9,
+        "memory_level_mv": MEMORY_LEVEL * 1e3,
     }
     for k in range(1, SLICES + 1):
         values[f"code{code}.threshold{k}_mv"] = thresholds[k - 1] * 1e3
     for k in range(1, SLICES + 1):
-        values[f"code{code}.memory{k}_mv"] = memories[k - 1] * 1e3
+        values[f"code{code}.after_high{k}_mv"] = after_high[k - 1] * 1e3
+    for k in range(1, SLICES + 1):
+        values[f"code{code}.after_low{k}_mv"] = after_low[k - 1] * 1e3
     values[f"code{code}.resolve_ns"] = latch["resolve5"] * 1e9
     values[f"code{code}.regeneration_ns"] = latch["regeneration"] * 1e9
     notes = {"step_residue": track["residue"], "timed_trials": latch["trials"]}

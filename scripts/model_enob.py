@@ -5,7 +5,7 @@ import os
 import sys
 
 from convert import ModelParameters
-from enob import enob_of_codes, write_spectrum
+from enob import enob_of_codes, print_figures, write_spectrum
 from model_run import Model, ModelError, progress
 from record import RecordError
 from spice_run import Run, SimulationError
@@ -39,9 +39,7 @@ def main():
         return 2
 
     print(f"trim_code = {trim}")
-    print(f"sinad_db = {result.sinad_db:.3f}")
-    print(f"signal_dbfs = {result.signal_dbfs:.3f}")
-    print(f"enob = {result.enob:.3f}")
+    print_figures(result)
     return 0
 
 

@@ -94,26 +94,30 @@ def test_pedestal_moves_every_transition_down(model, tmp_path, ideal_levels):
         assert levels[k] - ideal_levels[k] == pytest.approx(-0.005, abs=2e-3), k
 
 
-def test_memory_moves_the_rising_transition_down(model, tmp_path, ideal_levels):
-    # a rising ramp reaches threshold 4 after a 0 decision, where it stands at T - M
-    path = parameter_file(tmp_path / "parameters.txt", {"code0.memory4_mv": 3})
-    levels = ramp_codes.transitions(ramp(model, path))
-    assert levels[4] - ideal_levels[4] == pytest.approx(-0.003, abs=1e-3)
-    for k in (3, 5):
-        assert levels[k] == pytest.approx(ideal_levels[k], abs=1e-6)
+def memory_file(path, high, low):
+    return parameter_file(path, {"code0.after_high4_mv": high, "code0.after_low4_mv": low})
 
 
-@pytest.mark.parametrize("memory", [3, -3])
-def test_memory_on_a_fine_ramp(model, tmp_path, memory):
-    """The first step into code 4 comes at T - M. A memory below 0 holds the
-    decision, so that step is the only one, and one above 0 toggles the
-    comparator until the ramp passes T + M."""
-    path = parameter_file(tmp_path / "parameters.txt", {"code0.memory4_mv": memory})
+@pytest.mark.parametrize("level, expected", [(0.2, 0.003), (-0.2, -0.005)])
+def test_memory_after_a_full_scale_level(model, tmp_path, level, expected):
+    """Every other sample at +-200 mV, as in the block search, moves
+    threshold 4 by its full shift after that level."""
+    path = memory_file(tmp_path / "parameters.txt", 3, -5)
+    pairs = model.run(path, "interleaved", 2 * FINE_CONVERSIONS, 0, span=RAMP_SPAN, amplitude=level)
+    assert [vin for vin, _ in pairs[1::2]] == pytest.approx([level] * FINE_CONVERSIONS)
+    levels = ramp_codes.transitions(pairs[0::2])
+    assert levels[4] == pytest.approx(expected, abs=0.6e-3)
+    assert levels[5] == pytest.approx(0.05, abs=0.6e-3)
+
+
+def test_memory_fades_near_the_threshold(model, tmp_path, ideal_levels):
+    """On a slow ramp the last sample lies next to the threshold, so the
+    shift nearly vanishes and the comparator does not toggle."""
+    path = memory_file(tmp_path / "parameters.txt", 3, -5)
     pairs = ramp(model, path, FINE_CONVERSIONS)
-    assert first_crossing(pairs, 4) == pytest.approx(-memory * 1e-3, abs=0.5e-3)
+    assert ramp_codes.transitions(pairs)[4] == pytest.approx(0.0, abs=0.6e-3)
     codes = [code for _, code in pairs]
-    toggles = sum(1 for before, after in zip(codes, codes[1:]) if before >= 4 > after)
-    assert (toggles > 0) == (memory > 0)
+    assert all(after >= before for before, after in zip(codes, codes[1:]))
 
 
 def test_slow_hold_leaves_a_slow_ramp(model, tmp_path):
@@ -178,7 +182,7 @@ def test_bad_parameter_file_fails(model, tmp_path, case):
     elif case == "no_tau":
         parameter_file(path, drop=("tau_ns",))
     elif case == "partial_code":
-        parameter_file(path, drop=("code0.memory3_mv",))
+        parameter_file(path, drop=("code0.after_low3_mv",))
     elif case == "unread_value":
         parameter_file(path, {"tau_ns": "fast"})
     with pytest.raises(ModelError):

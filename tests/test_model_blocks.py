@@ -44,7 +44,7 @@ MEMORIES = [0.0012, -0.0023, 0.0, 0.0035, -0.0007, 0.0018, -0.0041]
 
 # thresholds after a 1 and after a 0 in half steps from the nominal level
 # Odd counts keep every trial level off them, so both searches come out exact.
-GRID_OFFSETS = [(-23, -41), (-3, 35), (1, -1), (5, 15), (-5, -67), (41, 47), (45, 19)]
+GRID_OFFSETS = [(-23, -41), (-3, 35), (1, -1), (5, 15), (-5, -57), (41, 47), (45, 19)]
 
 
 def grid_values(offsets):
@@ -171,37 +171,6 @@ def test_fit_line_without_spread_fails(points):
         model_blocks.fit_line(points)
 
 
-def test_fit_plane_recovers_a_known_plane():
-    points = [(x, y, 0.002 - 0.03 * x + 0.5 * y)
-              for x, y in [(0.2, 0.0), (-0.2, 0.4), (-0.2, 0.0), (0.2, -0.4), (0.1, 0.3)]]
-    intercept, slope_x, slope_y = model_blocks.fit_plane(points)
-    assert intercept == pytest.approx(0.002, abs=1e-12)
-    assert slope_x == pytest.approx(-0.03, abs=1e-12)
-    assert slope_y == pytest.approx(0.5, abs=1e-12)
-
-
-@pytest.mark.parametrize("points", [
-    # no full step, so settling cannot be told from the level
-    [(0.2, 0.0, 0.001), (-0.2, 0.0, 0.002), (0.2, 0.0, 0.001), (-0.2, 0.0, 0.002)],
-    # a step every conversion ties the step to the level
-    [(0.2, -0.4, 0.001), (-0.2, 0.4, 0.003), (0.2, -0.4, 0.0011), (-0.2, 0.4, 0.0031)],
-])
-def test_fit_plane_of_degenerate_levels_fails(points):
-    with pytest.raises(RecordError):
-        model_blocks.fit_plane(points)
-
-
-@pytest.mark.parametrize("points", [
-    # one level only
-    [(0.2, 0.0, 1.0), (0.2, 0.4, 2.0), (0.2, -0.4, 3.0)],
-    # the step a straight function of the level
-    [(x, 2 * x + 1, 3.0) for x in (0.1, 0.2, 0.3, 0.5)],
-])
-def test_fit_plane_of_rounded_singular_levels_fails(points):
-    with pytest.raises(RecordError):
-        model_blocks.fit_plane(points)
-
-
 def test_deck_search_steps_down_from_the_nominal_level():
     levels, decisions = deck_search(0.1, 0.1031, 0.0969)
     assert levels[:8] == pytest.approx([0.2, 0.1, 0.2, 0.116, 0.2, 0.108, 0.2, 0.104])
@@ -210,13 +179,14 @@ def test_deck_search_steps_down_from_the_nominal_level():
 
 
 def check_thresholds(blocks, thresholds, memories, tolerance):
-    found, memory, passes = model_blocks.thresholds_and_memory(blocks)
+    found, after_high, after_low, passes = model_blocks.thresholds_and_memory(blocks)
     for k in range(7):
         assert found[k] == pytest.approx(thresholds[k], abs=tolerance)
-        assert memory[k] == pytest.approx(memories[k], abs=tolerance)
-        after_high, after_low = passes[k]
-        assert after_high == pytest.approx(thresholds[k] + memories[k], abs=tolerance)
-        assert after_low == pytest.approx(thresholds[k] - memories[k], abs=tolerance)
+        assert after_high[k] == pytest.approx(memories[k], abs=tolerance)
+        assert after_low[k] == pytest.approx(-memories[k], abs=tolerance)
+        searched_high, searched_low = passes[k]
+        assert searched_high == pytest.approx(thresholds[k] + memories[k], abs=tolerance)
+        assert searched_low == pytest.approx(thresholds[k] - memories[k], abs=tolerance)
 
 
 def test_thresholds_and_memory_within_the_search_resolution():
@@ -229,7 +199,7 @@ def test_thresholds_and_memory_on_the_search_grid_are_exact():
 
 def test_memory_keeps_its_sign():
     memories = [0.004, -0.004, 0.002, -0.002, 0.0005, -0.0005, 0.003]
-    _, found, _ = model_blocks.thresholds_and_memory(SearchRecord(THRESHOLDS, memories))
+    _, found, _, _ = model_blocks.thresholds_and_memory(SearchRecord(THRESHOLDS, memories))
     assert [math.copysign(1, value) for value in found] == [1, -1, 1, -1, 1, -1, 1]
 
 
@@ -354,10 +324,17 @@ def test_hold_record_without_a_column_fails(tmp_path):
         read_hold(path)
 
 
-def test_hold_that_never_settles_fails(tmp_path):
-    # with 5 ns the error never falls to half the step before CLK falls
+def test_slow_hold_is_still_timed(tmp_path):
+    # 5 ns leaves the error above half the step, but on its exponential
     path = tmp_path / "hold.txt"
     hold_record(path, 5e-9, -0.03, 0.2e-3)
+    assert model_blocks.track_and_hold(read_hold(path))["tau"] == pytest.approx(5e-9, rel=0.05)
+
+
+def test_hold_that_never_settles_fails(tmp_path):
+    # with 1 ms the error never falls below 0.8 of the step before CLK falls
+    path = tmp_path / "hold.txt"
+    hold_record(path, 1e-3, -0.03, 0.2e-3)
     with pytest.raises(RecordError):
         model_blocks.track_and_hold(read_hold(path))
 
@@ -511,7 +488,7 @@ def test_script_prints_the_parameters(block_records):
         if not line.startswith("#"):
             name, value = line.split(" = ")
             values[name] = float(value)
-    assert len(values) == 6 + 2 * 7 + 2
+    assert len(values) == 7 + 3 * 7 + 2
     assert values["references_mv"] == pytest.approx(200)
     assert values["tau_ns"] == pytest.approx(0.2, rel=0.02)
     assert values["hold_gain_error"] == pytest.approx(-0.03, rel=0.02)
@@ -520,7 +497,8 @@ def test_script_prints_the_parameters(block_records):
     assert values["cko_delay_ns"] == pytest.approx(1.41, abs=1e-3)
     for k in range(1, 8):
         assert values[f"code2.threshold{k}_mv"] == pytest.approx(GRID_THRESHOLDS[k - 1] * 1e3, abs=1e-3)
-        assert values[f"code2.memory{k}_mv"] == pytest.approx(GRID_MEMORIES[k - 1] * 1e3, abs=1e-3)
+        assert values[f"code2.after_high{k}_mv"] == pytest.approx(GRID_MEMORIES[k - 1] * 1e3, abs=1e-3)
+        assert values[f"code2.after_low{k}_mv"] == pytest.approx(-GRID_MEMORIES[k - 1] * 1e3, abs=1e-3)
     # thresholds on the search grid come out exact, and so do the overdrives of the fit
     assert values["code2.resolve_ns"] == pytest.approx(0.5, abs=1e-4)
     assert values["code2.regeneration_ns"] == pytest.approx(0.06, rel=1e-3)
@@ -537,10 +515,8 @@ def test_script_without_a_record_fails(block_records, tmp_path, missing):
 
 def test_model_converts_at_the_extracted_thresholds(tmp_path):
     """The model reads the script's lines and puts each transition of a
-    rising ramp, which arrives after a 0 decision, at (T - M - p) / (1 + g).
-
-    Every memory here holds the last decision (M below 0). With M above 0 a
-    slow ramp toggles the comparator between T - M and T + M.
+    slow rising ramp at (T - p) / (1 + g), because the last sample lies next
+    to the threshold and leaves almost no memory shift.
     """
     thresholds, memories = grid_values([(min(pair), max(pair)) for pair in GRID_OFFSETS])
     write_slices(tmp_path / "slices.txt", thresholds, memories)
@@ -554,5 +530,5 @@ def test_model_converts_at_the_extracted_thresholds(tmp_path):
     model = model_run.Model(str(tmp_path))
     levels = ramp_codes.transitions(model.run(str(parameters), "ramp", 544, 0, span=0.21))
     for k in range(1, 8):
-        expected = (thresholds[k - 1] - memories[k - 1] - 0.2e-3) / 0.97
+        expected = (thresholds[k - 1] - 0.2e-3) / 0.97
         assert levels[k] == pytest.approx(expected, abs=0.5e-3), k
