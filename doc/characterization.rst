@@ -11,7 +11,11 @@ Offset budget
 
 The offset of comparator 7 is its threshold less the difference of its own
 ladder taps (R7 - R1), read at the CKO edge on a ramp of about 0.94 mV a
-conversion (offset bench, 30 fixed-seed mismatch samples at tt). To split it,
+conversion (offset bench, 30 fixed-seed mismatch samples at tt). The runs of
+this page and the next section used that ramp of 64 conversions after 60 ns.
+The bench now takes 48 conversions of 1.25 mV after 30 ns, which gave the
+same 30 offsets within 0.25 mV at the first three samples (sigma 3.79 against
+3.71 mV, ``signoff sim`` of the offset bench at tt on a copy of the project). To split it,
 ``make offset-budget`` runs the same bench on copies of the project in which
 only one group of devices keeps its mismatch (``mm_ok=0`` on every other
 device of cells/). The kit's standard cells in the clock generator and the

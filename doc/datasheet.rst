@@ -1,0 +1,256 @@
+gwalia-flash datasheet
+======================
+
+gwalia-flash is a 3-bit, 200 MS/s differential flash ADC hard macro for IHP
+SG13G2 at 1.2 V. It digitizes the IF signal of a low-IF receiver. Full scale is
+0.4 V peak-to-peak differential at 0.85 V common mode, so one LSB is 50 mV. Each
+of the seven comparators is a resistively loaded differential-difference
+preamplifier that stores its own offset on series capacitors, followed by a
+precharged track-and-latch. A 3-bit trim on pins sets the preamplifier
+current, and a tester procedure picks its code.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                TRK/TRKN                        AMP ZRO ZRX EQN        LE
+                   |                                  |                 |
+     VINP ---+-[T/H, 1 pF]--HP--+--------> preamp 1 --C_S--> latch 1 -- T1 --+
+     VINN ---+-[T/H, 1 pF]--HN--+--------> ...                 ...          +--> encoder --> D[2:0]
+                                +--------> preamp 7 --C_S--> latch 7 -- T7 --+   (thermometer
+     REFP --[8 x rppd ladder]-- R1..R7, VCM = R4                                  register, bubble
+     REFN --'                                                                     correction, code
+     TRIM[2:0] --> bias --> VBN (tails), VB (latch input common mode)             register)
+     CLK --> clockgen --> TRK TRKN ZRXN ZRO ZRON AMP AMPN EQN LE CKO
+
+Comparator k compares VINP - VINN with (k - 4) x (REFP - REFN)/4, which is
+(k - 4) x 50 mV with the nominal references. Its thermometer output T[k] is 1
+above that threshold. While CLK is high the track-and-hold tracks and every
+preamplifier zeroes with its inputs shorted to the ladder's middle tap. While
+CLK is low the track-and-hold holds, the preamplifiers amplify the held input
+against their own taps, and the latches decide.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - VINP, VINN
+     - analog in
+     - Differential input, 0.85 V common mode, +-0.2 V full scale. Drive each
+       side from 50 ohm or less, because the track-and-hold settles through
+       the source.
+   * - REFP, REFN
+     - analog in
+     - Ladder references, 0.95 V and 0.75 V. The ladder draws about 125 uA.
+   * - CLK
+     - digital in
+     - Sampling clock, 200 MS/s, 50 % duty. High is track; the input is
+       sampled after CLK falls.
+   * - TRIM2..TRIM0
+     - digital in
+     - Preamplifier current trim, (64 + code)/64 of the base current. Static;
+       set it by the trim procedure below.
+   * - RST_N
+     - digital in
+     - Asynchronous reset of both encoder registers, active low.
+   * - D2..D0
+     - digital out
+     - Offset binary code (0 is the most negative input).
+   * - VDDA, VDDD, VSS
+     - supply
+     - Analog and digital 1.2 V (1.08 to 1.32 V), common ground.
+
+Timing
+------
+
+Every internal phase is made by kit-cell delays from an edge of CLK, so the
+order of events does not depend on the clock period. The table gives times at
+tt from the falling edge of CLK that takes sample n.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Event
+     - Time (ns)
+     - What happens
+   * - CLK falls
+     - 0
+     - The preamplifiers stop zeroing and connect to the hold nodes.
+   * - TRK falls
+     - 1.0
+     - The track-and-hold samples.
+   * - LE rises
+     - 1.39
+     - The latches decide and the capture stages take the decisions.
+   * - CLK rises
+     - 2.5
+     - The preamplifiers zero and the track-and-hold tracks sample n + 1.
+   * - CKO rises
+     - 3.92
+     - LE has fallen. The encoder registers the thermometer of sample n.
+   * - CKO rises again
+     - 8.92
+     - The encoder registers the code of sample n on D2..D0.
+
+So D2..D0 carry the code of sample n from about 9 ns after the CLK fall that
+took it (1.5 periods plus the CKO delay of 1.42 ns and the register's own
+delay) until the same point one period later. CKO rises 0.96 to 2.16 ns after
+CLK over the locked corners, and D follows it by the register's delay, so read
+D on the next rising edge of CLK. The delays in this table are the model's block-simulation figures at tt
+in the run of the table below, except TRK, which is the clockgen_phases
+bench's.
+
+Electrical characteristics
+--------------------------
+
+The table lists every row of the specification and the project's own rows
+from the design reviews, with the figure of one run: ``.ci/run`` on a clean
+clone of the commit named below the table, 2026-12-25, at the locked corners
+tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold
+(1.32 V, -40 C). The result is the worst over the corners the row names, as the
+sign-off report prints it. In every transistor bench the seven comparator
+slices are extracted from their layout (capacitance only) and the
+track-and-hold, ladder, bias and clock generator are schematics with estimated
+wire loads. The model's figures take their parameters from block decks of the
+same kind at the same corner and mismatch sample. The rows read at tt alone
+with no corner (logic, flow and layout) come from the RTL, the routed encoder
+and the drawn slice. Every transistor row is taken at trim code 0, which the
+procedure picked at every corner and sample of this run.
+
+.. include:: results.rst
+
+Curves
+------
+
+The curves are drawn by doc/plots.py from the records of the run in the
+table, and the slice picture by layout/plot.py from its GDS.
+
+.. figure:: ramp_codes.png
+
+   Codes against a slow differential ramp at 200 MS/s and tt, transistors
+   (extracted comparator slices, other blocks as schematics) and the model at
+   the trim code the procedure picked. The model's transitions lie within 2.16 mV of the
+   transistors' here and within 3.71 mV at every corner (row model_agreement).
+
+.. figure:: model_spectrum.png
+
+   Spectrum of the model for a -0.5 dBFS sine of 2047 cycles in 4096 samples
+   (99.95 MHz), first mismatch sample at tt, its parameters from that
+   sample's block simulations.
+
+.. figure:: th_step.png
+
+   Hold nodes after full-scale steps in the whole converter at tt (the
+   model's track-and-hold deck, transistors).
+
+.. figure:: offset_histogram.png
+
+   Offset of comparator 7 after cancellation over 30 fixed-seed mismatch
+   samples at tt, extracted slice, trim code 0. The dashed lines are the mean
+   plus and minus three sigma.
+
+.. figure:: comparator_layout.png
+
+   The comparator slice as drawn (preamplifier, series capacitors, input
+   switches and latch), 1433 um2, DRC clean and LVS matched in the comparator's own
+   sign-off run (``signoff run signoff/comparator.toml``, SIGNOFF PASS).
+
+Trim procedure
+--------------
+
+The trim exists because the preamplifier gain, and with it the latch's share of
+the offset and the small-signal resolve time, follows the bias current. The
+trim moves no threshold, so the procedure can only recover a die whose latch
+is too slow to resolve the staircase's samples near a threshold. On the model
+it picks code 0 for every die that meets the overdrive row, and it picked 0 at
+every corner and mismatch sample of the run in the table. Run it on every die
+as follows.
+
+1. Apply the nominal references and supplies and a 200 MS/s clock, and hold
+   RST_N low for at least one clock period, then release it.
+2. Set TRIM2..TRIM0 to code 0.
+3. Apply a staircase of the eight code centres, -175, -125, ..., +175 mV
+   differential at 0.85 V common mode, each for at least four conversions.
+4. Record the codes. If all eight codes 0 to 7 appear, keep this trim code
+   and stop.
+5. Otherwise raise the code by one and repeat from step 3.
+6. If no code up to 7 gives all eight codes, reject the die.
+
+CI runs the same procedure on the model (scripts/trim.py) with the parameters
+of each corner and mismatch sample, then confirms the chosen code on
+transistors with a slow ramp (bench convert). The staircase holds each level
+for four conversions, so a code seen only while the track-and-hold settles
+still counts. The procedure does not look for code errors, which the
+transistor ramp judges.
+
+Using the model
+---------------
+
+model/flash_model.sv is a real-number SystemVerilog model of the macro, for
+system simulation in Icarus Verilog or any simulator with real ports. Its
+module ``flash_model`` has the macro's pins, with VINP, VINN, REFP, REFN,
+VDDA, VDDD and VSS as ``real`` inputs in volts, and it contains rtl/encoder.sv
+itself. The analog part, ``flash_analog``, computes the following at each CLK
+edge:
+
+- While CLK is high, the hold voltage follows VINP - VINN with the time
+  constant tau. When CLK falls, the held value is multiplied by
+  1 + hold_gain_error and offset by the hold pedestal.
+- Comparator k has the threshold (k - 4) x (REFP - REFN)/4 plus its own
+  offset, plus its decision memory after a 1 or minus it after a 0.
+- Its decision takes resolve_ns - regeneration_ns x ln(overdrive / 5 mV)
+  after LE rises. A decision that would take longer than the last CLK low
+  time is lost, and T[k] keeps its previous value, as the capture stage does.
+- T changes latch_delay_ns plus the resolve time after CLK falls, and CKO
+  rises cko_delay_ns after CLK rises.
+
+The parameters are read at time 0 from the file named by the plusarg
+``+model_params=FILE``, one ``name = value`` a line. Thresholds, memories and
+resolve figures are given per trim code (``code0.threshold7_mv``), and the
+model stops with an error when TRIM selects a code that the file does not
+hold. CI writes such a file for each corner and mismatch sample from two block
+simulations on transistors (scripts/model_blocks.py). benches/model_slices.inc
+searches the seven thresholds by halving, after a +200 mV and after a -200 mV
+level, on seven slices that each have their own input. benches/model_hold.inc
+steps the whole converter between full-scale levels and reads the
+track-and-hold's time constant and hold error at the latch edge. No model
+figure is typed in. A run's file is kept as model_params.txt in its sign-off
+run folder, for example build/signoff/flash/spec/convert/tt/model_params.txt.
+
+model/flash_tb.sv shows the use. It drives a ramp, a staircase or a sine
+(``+stimulus=``) and writes the input at each sampling edge with the code that
+D shows for it::
+
+    iverilog -g2012 -s flash_tb -o flash_model.vvp model/flash_model.sv model/flash_tb.sv rtl/encoder.sv
+    vvp -n flash_model.vvp +model_params=model_params.txt +stimulus=sine \
+        +conversions=4096 +amplitude=0.188806 +cycles=2047 +record=codes.txt
+
+The model holds no noise. Its thresholds agree with the transistors within the
+model_agreement figure below at each corner.
+
+Limitations
+-----------
+
+The model holds no noise, and no noise analysis has been run. The hold
+capacitors' kT/C noise is about 64 uV rms per side by calculation, a small
+fraction of an LSB.
+
+The thresholds are searched on slices driven straight onto their own hold
+capacitors, and the track-and-hold is characterized separately in the whole
+converter. The model's shift after a sample is measured at +-200 mV only and
+taken as linear in the distance from the threshold in between, which a slow
+ramp confirms at its end near the threshold. The track-and-hold has one time
+constant, fitted on the tail of a full-scale step, and no slewing.
+
+The rows latch_gain_4 and latch_gain_7 are unmet and stand in signoff/pending
+with their figures and the analysis of three attempts (doc/failures.rst).
+The headroom of the upper input pair at ss_hot and code 7, and two crossings
+of the ranges outside the locked corners, are listed there as well.

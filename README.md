@@ -7,9 +7,10 @@ gwalia-flash is a 3-bit, 200 MS/s differential flash ADC hard macro for IHP SG13
                |                                  |                 |
  VINP ---+-[T/H, 1 pF]--HP--+--------> preamp 1 --C_S--> latch 1 -- T1 --+
  VINN ---+-[T/H, 1 pF]--HN--+--------> ...                 ...          +--> encoder --> D[2:0]
-                            +--------> preamp 7 --C_S--> latch 7 -- T7 --+    (bubble
- REFP --[8 x rppd ladder]-- R1..R7, VCM = R4                                  correction,
- REFN --'                                                                     register on CKO)
+                            +--------> preamp 7 --C_S--> latch 7 -- T7 --+    (thermometer
+ REFP --[8 x rppd ladder]-- R1..R7, VCM = R4                                  register, bubble
+ REFN --'                                                                     correction, code
+                                                                              register, on CKO)
  TRIM[2:0] --> bias --> VBN (tails), VB (latch input common mode)
  CLK --> clockgen --> TRK TRKN ZRXN ZRO ZRON AMP AMPN EQN LE CKO
 ```
@@ -24,8 +25,8 @@ Comparator k compares HP - HN with Rk - R(8-k). Its two input pairs are crossed 
 | REFP, REFN | analog in | ladder references, 0.95 V and 0.75 V |
 | CLK | in | sampling clock, 50 % duty; the input is sampled after CLK falls |
 | TRIM2..TRIM0 | in | preamplifier current trim, (64 + code)/64 |
-| RST_N | in | asynchronous reset of the output register, active low |
-| D2..D0 | out | binary code of the sample taken after the previous CLK fall, changes about 1.6 ns after CLK rises (tt) |
+| RST_N | in | asynchronous reset of both encoder registers, active low |
+| D2..D0 | out | binary code of the sample taken after the CLK fall before last, changes about 1.6 ns after CLK rises (tt) |
 | VDDA, VDDD, VSS | supply | analog and digital 1.2 V, ground |
 
 ## Timing
@@ -38,31 +39,48 @@ Every phase is made by kit-cell delays from an edge of CLK, so the order of even
 | TRK falls | 1.00 | track-and-hold samples |
 | LE rises | 1.36 | the latch decides and the capture stage takes the decision |
 | CLK rises | 2.50 | EQN shorts the preamplifier outputs, AMP opens, ZRO and ZRX close, the preamplifiers zero |
-| LE falls, CKO rises | 3.84, 3.91 | the latch precharges, the capture stages hold, the encoder register loads |
+| LE falls, CKO rises | 3.84, 3.91 | the latch precharges, the capture stages hold, the encoder registers the thermometer |
+| CKO rises again | 8.91 | the encoder registers the code of this sample on D |
 
 The latch keeps its input from LE until EQN, AMP or ZRX changes after CLK rises: 1.34 ns at tt and 0.73 ns at ss_hot (same run). It precharges for as long as CLK is high. The clock generator keeps its phase order with CLK high for 45 % and 55 % of the period and at 300 MS/s (rows clock_order_duty45, clock_order_duty55 and clock_order_300), but the converter's rows are taken with a 50 % clock. With 55 % the latch input lasts 0.48 ns at ss_hot, where a 5 mV decision needs 0.44 to 0.71 ns to separate the latch nodes by 50 mV (a run of the overdrive deck at ss_hot with the latch nodes written out, extracted slice).
 
 ## Trim
 
-The trim adds (64 + code)/64 of the base tail current, up to 11 % at code 7. Because the load drop must leave the upper input pair in saturation at ss_hot, the drop is about 0.39 V at tt, and the extra current raises the preamplifier gain by only 1 to 4 % (row trim_gain in the sign-off run, extracted slice at DC). The trim therefore moves the small-signal resolve time and the latch's share of the offset a little. It does not move the thresholds, the zeroing time or the track-and-hold. Every figure below is at code 0, where the converter is designed to convert at every corner.
+The trim adds (64 + code)/64 of the base tail current, up to 11 % at code 7. Because the load drop must leave the upper input pair in saturation at ss_hot, the drop is about 0.39 V at tt, and the extra current raises the preamplifier gain by only 1 to 4 % (row trim_gain, extracted slice at DC). The trim therefore moves the small-signal resolve time and the latch's share of the offset a little. It does not move the thresholds, the zeroing time or the track-and-hold.
+
+The tester sets the code by this procedure, which CI runs on the model at every corner and mismatch sample before it confirms the code on transistors:
+
+1. Reset the encoder with RST_N, then apply the nominal supplies, references and a 200 MS/s clock.
+2. Set the trim to code 0.
+3. Apply a staircase of the eight code centres (-175 to +175 mV in steps of 50 mV), each for at least four conversions, and record the codes.
+4. If every code from 0 to 7 appears, keep the trim code. Otherwise raise it by one and repeat from step 3.
+5. If no code up to 7 shows every code, reject the die.
+
+Because the trim moves no threshold, the procedure mostly screens for a latch too slow to resolve near a threshold. It picks code 0 for every die that meets the overdrive row, and at every corner and sample of the sign-off run below it picked code 0. Every transistor bench runs at code 0, and row trim_code_tt holds the procedure's code at tt to 0, so that the offset row is taken at the procedure's code.
+
+## Model
+
+model/flash_model.sv is a real-number SystemVerilog model of the macro, with the macro's pins and rtl/encoder.sv itself inside. It tracks the input with one time constant while CLK is high, applies the track-and-hold's gain error and pedestal as it samples, compares the sample with seven thresholds scaled from REFP - REFN, each with its own offset and a shift that follows the last sample, and loses a decision whose resolve time exceeds the CLK low time. Its parameters come only from two block decks that the convert and enob benches run through the sign-off header and netlist at the corner and mismatch sample of the run: benches/model_slices.inc searches each of seven slices' thresholds by halving, once after +200 mV and once after -200 mV, and benches/model_hold.inc steps the whole converter between full-scale levels. scripts/model_blocks.py turns their records into the parameter file, and doc/datasheet.rst gives the model's equations and how to run it.
 
 ## Results
 
-All figures in this table come from one run of `signoff run signoff/flash.toml` (signoff 1.6c, 2026-12-25) at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In that run every converter bench simulates the seven comparator slices as extracted from their layout (capacitance only), and the track-and-hold, ladder, bias and clock generator as schematics, which the sign-off report labels "on the schematic". Where a row reads only blocks that stay schematic (the clock generator and bias benches), the Netlist column says so. No figure comes from the model yet. The figure is the worst over the corners the row names.
+All figures in this table come from one run of `.ci/run` on a clean clone of commit c881fe3 with an empty HOME (signoff 1.6c, 2026-12-25), at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In that run every transistor bench simulates the seven comparator slices as extracted from their layout (capacitance only), and the track-and-hold, ladder, bias and clock generator as schematics, which the sign-off report labels "on the schematic". Where a row reads only blocks that stay schematic, or the model, the RTL or the routed encoder, the Netlist column says so. The model takes its parameters from block decks with extracted slices at the same corner and mismatch sample. The figure is the worst over the corners the row names. doc/datasheet.rst holds the same run's full table, written from its report by doc/results.py.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | function_tt: code errors on a 136-sample ramp, 200 MS/s | 0 | 0 | tt | extracted slices | met |
 | function: the same at every corner | 0 | 0 | all four | extracted slices | met |
 | missing_codes | 0 | 0 | all four | extracted slices | met |
-| th_settle: error after a full-scale step (mV) | 12 | 5.25 | ss_cold | extracted slices | met |
-| offset: comparator 7, mean and 3 sigma of 30 samples (mV) | +-15 | -13.09 to +9.17 | tt | extracted slices | met |
+| th_settle: error after a full-scale step (mV) | 12 | 5.26 | ss_cold | extracted slices | met |
+| offset: comparator 7, mean and 3 sigma of 30 samples (mV) | +-15 | -13.28 to +9.48 | tt | extracted slice | met |
 | overdrive: 5 mV resolved to full level (ns) | 2.0 | 1.49 | ss_hot | extracted slice | met |
 | power at 200 MS/s (mW) | 4.0 | 2.17 | tt | extracted slices | met |
 | startup: current after a slow ramp over the reference | 0.95 to 1.05 | 1.00 | all four | schematic | met |
-| enob, model_agreement | | not built | | | pending |
+| enob: -0.5 dBFS near Nyquist, 3 samples a corner (bit) | at least 2.7 | 2.995 (up to 3.016) | ss_hot | model | met |
+| model_agreement: model against transistor thresholds (mV) | 10 | 3.71 (1.97 at ff_cold) | ss_hot | model and extracted slices | met |
 | rate_300: code errors at 300 MS/s (stretch) | 0 | 0 | tt | extracted slices | met |
-| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | not built | | | pending |
+| logic_bench, logic_reset: failed checks, unknown bits | 0 | 0, 0 | | RTL and model in Icarus | met |
+| flow_routing, flow_setup, flow_hold: violations, slack (ns) | 0, at least 0 | 0, 1.023, 0.250 | slow and fast | routed encoder | met |
 | preamp_gain_match: gain of preamplifier 7 over 4 | 0.9 to 1.1 | 0.992 | ss_hot | extracted slice, DC | met |
 | trim_gain: gain at code 7 over code 0 | at least 1 | 1.012 | ss_hot | extracted slice, DC | met |
 | load_drop at code 7 (V) | 0.6 | 0.454 | ss_hot | extracted slice, DC | met |
@@ -70,46 +88,54 @@ All figures in this table come from one run of `signoff run signoff/flash.toml` 
 | clock_order, clock_order_duty45, clock_order_duty55 (ns) | at least 0 | 0.041 | ff_cold | schematic | met |
 | clock_order_300 (ns, stretch) | at least 0 | 0.071 | tt | schematic | met |
 | memory_errors: 5 mV after a full-scale opposite decision | 0 | 0 | all four | extracted slices | met |
+| enob_tt: ENOB with nominal devices (bit) | at least 2.7 | 3.019 | tt | model | met |
+| encoder_bridges: codes read wrong through the co-simulation bridges | 0 | 0 | all four | bridges and RTL | met |
+| trim_code_tt: the procedure's code at tt | at most 0 | 0 | tt | model | met |
 | vb_min: lowest VB over the ramp (V) | at least 0.75 | 0.756 | ss_cold | extracted slices | met |
 | bias_phase_margin (degrees) | at least 45 | 61.2 | ss_cold | schematic | met |
 | tie_distance, wide_space: violations on the slice's GDS | 0 | 0, 0 | | layout | met |
 
-The first eight rows and rate_300 are the specification's; the others are the project's own, from its design reviews (doc/design_review.rst). The comparator's own configuration ends SIGNOFF PASS (`signoff run signoff/comparator.toml`, 2026-12-25): DRC clean in the kit's deck, LVS matched, 1433 um2, 131 fF of extracted wiring, and its row slice_resolve (the slice alone, with its phases from bench sources) at 0.89, 1.38 and 0.58 ns at tt, ss_hot and ff_cold. What is open, with its reason, is in signoff/pending, which CI prints. The flash run ends SIGNOFF OPEN.
+The first eleven rows and the logic and flow rows are the specification's; the others are the project's own, from its design reviews (doc/design_review.rst). The trim procedure picked code 0 at every corner in convert and at every corner and sample in enob. The four planted faults are caught: the start-up fault (startup row, at ss_cold only, a listed miss), the hold capacitor fault (enob_tt reads 2.152 against 2.7), the logic fault (logic_bench) and the layout fault in the comparator's configuration. The comparator's own configuration ends SIGNOFF PASS in the same run: DRC clean in the kit's deck, LVS matched, 1433 um2, 131 fF of extracted wiring, and its row slice_resolve (the slice alone, with its phases from bench sources) at 1.38 ns at ss_hot. What is open, with its reason, is in signoff/pending, which CI prints. The flash run ends SIGNOFF OPEN.
 
 Runs made outside CI, with their make targets, are recorded in doc/characterization.rst: the offset budget by device group, one-off offset runs at comparators 1 and 4, the headroom of every preamplifier device, a falling against a rising ramp, and the block benches at the crossings of the ranges.
 
 ## Running it
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Python 3 with pytest and the klayout module, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Python 3 with pytest, NumPy and the klayout module, OpenROAD with its flow scripts under `$FLOW_HOME`, Yosys and KLayout, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-Convert a slow ramp at the typical corner and print each sample's input, code and ideal code (12.8 minutes on one core in a fresh clone):
+Run the block decks, the trim procedure on the model and the slow ramp at the chosen code at the typical corner, and print each sample's input, code and ideal code (CONVERT_TT_TIME on one core in a fresh clone):
 
     make convert-tt
 
-`signoff sim` exits non-zero while the bench has a row it cannot measure yet (model_agreement), so the target reads the codes from the ramp record, which only a finished simulation writes.
+The target reads the codes from the ramp record, which only a finished transistor run writes.
 
-Run the unit tests of the measurement scripts and the encoder testbench (CI runs this):
+Run the unit tests of the measurement scripts, the model and the trim procedure, and the encoder testbench (CI runs this):
 
     make test
 
-CI (`.ci/run`) builds the encoder image and the slice's GDS from source, runs `make test`, then `make signoff` (`signoff run` on each configuration in signoff/), and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. Other targets record design runs: `make preamp-dc`, `make latch-gain`, `make th-corners`, `make headroom`, `make offset-k1-k4`, `make offset-budget`, `make convert-falling` and `make crossings` (signoff/studies/studies.toml holds their extra corners and benches).
+Run the encoder's self-checking bench around the model and its reset test, and take the encoder through the stock OpenROAD flow:
+
+    make logic
+    make flow
+
+CI (`.ci/run`) builds the encoder image and the slice's GDS from source, runs `make test`, then `make signoff` (`signoff run` on each configuration in signoff/), and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. Other targets record design runs: `make preamp-dc`, `make latch-gain`, `make th-corners`, `make headroom`, `make offset-k1-k4`, `make offset-budget`, `make convert-falling` and `make crossings` (signoff/studies/studies.toml holds their extra corners and benches). The datasheet's curves are drawn from a sign-off run by `python3 doc/plots.py build/signoff/flash/spec`, which needs matplotlib.
 
 ## Run time
 
-The flash sign-off run of the table above took 19.3 minutes on 8 cores (103 core-minutes). The whole of `.ci/run` on a clean clone with an empty HOME took 19.3 minutes on 8 cores against the 30 minutes that CI aims at, with the same figures. The convert bench sets the wall time, at about 12 minutes for each corner. Each run's time is read from its run folder, and the budget is the plan's, in core-minutes.
+The whole of `.ci/run` on a clean clone with an empty HOME took 27.0 minutes on 8 cores (the run of the results table), against the 30 minutes that CI aims at. The flash configuration's rows took 23.7 minutes of it and its faults 2.3 minutes. The convert bench and, behind it in the row order, convert_300 set the wall time: each convert run takes about 14 minutes (its two block decks, the trim procedure on the model and the 136-sample transistor ramp), and convert_300 starts only once the earlier rows' runs have been handed out. Each run's time is read from its run folder, and the budget is the plan's, in core-minutes.
 
 | Bench | Runs | Core-minutes | Budget |
 |---|---|---|---|
-| convert | 4 | 46.5 (longest 12.1) | 48 |
-| convert_300 | 1 | 10.7 | 8 |
-| offset | 30 | 26.1 | 30 |
-| th_step and startup | 8 | 8.2 | 8 |
+| convert | 4 | 53.9 (longest 14.2) | 48 |
+| enob | 13 | 30.2 (longest 2.7) | 72 |
+| offset | 30 | 18.7 | 30 |
+| convert_300 | 1 | 11.2 | 8 |
 | memory | 4 | 7.3 | none |
-| overdrive | 1 | 0.5 | 1 |
-| preamp_dc, latch_gain, clockgen benches, bias_loop, layout_rules | 26 | 4.0 | none |
-| total | 74 | 103 | about 200 with the model, logic and flow |
+| th_step and startup | 8 | 5.7 | 8 |
+| latch_gain, flow, overdrive, clockgen benches and the rest | 43 | 4.8 | 10 for logic and flow |
+| total | 103 | 131.8 | about 200 |
 
-convert_300 is a third over its budget of 8 core-minutes, inside the half that the plan allows before a bench counts as a design problem.
+convert is 12 % over its budget of 48 core-minutes, because it now runs the model's block decks before the ramp, and convert_300 is 40 % over its budget of 8. Both stay inside the half that the plan allows before a bench counts as a design problem.
 
 ## Layout of the repository
 
@@ -118,8 +144,10 @@ convert_300 is a third over its budget of 8 core-minutes, inside the half that t
 | cells/ | one SPICE subcircuit per block; flash.spice is the top level |
 | layout/ | the comparator slice's KLayout script and its plot |
 | rtl/ | encoder and its co-simulation wrapper |
-| benches/ | ngspice decks, one per figure |
-| scripts/ | ramp code, threshold and layout rule measurements, the offset budget runs |
+| model/ | real-number model of the macro and its bench |
+| flow/ | the encoder's OpenROAD flow script, configuration and constraints |
+| benches/ | ngspice decks, one per figure, the model's block decks and the encoder's logic benches |
+| scripts/ | ramp code, threshold, ENOB and layout rule measurements, the model's parameter extraction, the trim procedure, the convert and enob benches, the offset budget runs |
 | tests/ | unit tests, encoder testbench, cases, planted faults |
 | signoff/ | configurations, the locked limits, open items, studies outside CI |
-| doc/ | design review, design failures, characterization, the layout plot |
+| doc/ | datasheet and its curves, design review, design failures, characterization |
