@@ -272,3 +272,40 @@ times each corner in its own session. The clock tree's dummy load has no net
 and is left out of the parasitics check. When routing is clean the route
 report is empty, and the violation count is read from the route step's
 metrics.
+
+Model memory on a slow ramp
+---------------------------
+
+The model first moved each threshold by the shift searched after a full-scale
+level whenever the last decision was a 1 or a 0. On a slow ramp the modelled
+comparator then toggled near its threshold (15 crossings at ss_hot and 21 at
+ss_cold against the transistors' 7, in a sign-off run of commit 636cfe8),
+because the transistors show no shift after a nearby sample. The shift now
+grows with the distance of the last sample from the threshold, and the
+model's ramps cross each threshold once at every corner (clean-clone run of
+commit c881fe3).
+
+Hold error fitted with the settling
+-----------------------------------
+
+The hold deck's levels last two conversions, and the first fit of its gain
+error allowed for one period of settling only. With a slow track-and-hold the
+step from two periods back was read as gain error, -7.75 % on a clean
+exponential of 1.56 ns, and with the planted hold capacitor fault the
+staircase lost codes at ss_cold, so the trim procedure ran block decks at
+every code. The record is now tracked as the model tracks it, each period from
+the last, and only the gain error and pedestal are fitted on top.
+
+Sign-off time
+-------------
+
+The first sign-off run with the model took 26.8 minutes for the flash
+configuration's rows alone. The rows run in the order of the locked limits,
+so convert_300 starts only after the offset and enob runs have been handed
+out, and it ended last. The offset deck now takes 48 conversions after 30 ns,
+the threshold search six trials a pass after 15 ns, the step deck starts its
+steps at 30 ns, and the planted fault of the model is aimed at a row with one
+nominal enob run at tt instead of the twelve of the locked row. Sign-off
+runs a fault on two workers, so twelve enob runs of about 3 minutes would
+have taken about 18 minutes (an estimate from the run times, because that
+fault run was stopped). The clean-clone run then took 27.0 minutes in all.
