@@ -103,7 +103,7 @@ Runs made outside CI, with their make targets, are recorded in doc/characterizat
 
 You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Python 3 with pytest, NumPy and the klayout module, OpenROAD with its flow scripts under `$FLOW_HOME`, Yosys and KLayout, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-Run the block decks, the trim procedure on the model and the slow ramp at the chosen code at the typical corner, and print each sample's input, code and ideal code (CONVERT_TT_TIME on one core in a fresh clone):
+Run the block decks, the trim procedure on the model and the slow ramp at the chosen code at the typical corner, and print each sample's input, code and ideal code (16.6 minutes on one core in a fresh clone, beside a CI run on the other seven):
 
     make convert-tt
 
@@ -122,7 +122,7 @@ CI (`.ci/run`) builds the encoder image and the slice's GDS from source, runs `m
 
 ## Run time
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 27.0 minutes on 8 cores (the run of the results table), against the 30 minutes that CI aims at. The flash configuration's rows took 23.7 minutes of it and its faults 2.3 minutes. The convert bench and, behind it in the row order, convert_300 set the wall time: each convert run takes about 14 minutes (its two block decks, the trim procedure on the model and the 136-sample transistor ramp), and convert_300 starts only once the earlier rows' runs have been handed out. Each run's time is read from its run folder, and the budget is the plan's, in core-minutes.
+The whole of `.ci/run` on a clean clone with an empty HOME took 27.0 minutes on 8 cores (the run of the results table), against the 30 minutes that CI aims at. A second clean-clone run, of commit e7e7548 with `make convert-tt` on one of the eight cores beside it, took 28.8 minutes and gave the same figures. The flash configuration's rows took 23.7 minutes of it and its faults 2.3 minutes. The convert bench and, behind it in the row order, convert_300 set the wall time: each convert run takes about 14 minutes (its two block decks, the trim procedure on the model and the 136-sample transistor ramp), and convert_300 starts only once the earlier rows' runs have been handed out. Each run's time is read from its run folder, and the budget is the plan's, in core-minutes.
 
 | Bench | Runs | Core-minutes | Budget |
 |---|---|---|---|
