@@ -205,7 +205,9 @@ edge:
   constant tau. When CLK falls, the held value is multiplied by
   1 + hold_gain_error and offset by the hold pedestal.
 - Comparator k has the threshold (k - 4) x (REFP - REFN)/4 plus its own
-  offset, plus its decision memory after a 1 or minus it after a 0.
+  offset. The last sample moves it by a shift that grows linearly with that
+  sample's distance from the threshold and reaches the searched shift after
+  +200 mV (after_high) or after -200 mV (after_low) at memory_level_mv.
 - Its decision takes resolve_ns - regeneration_ns x ln(overdrive / 5 mV)
   after LE rises. A decision that would take longer than the last CLK low
   time is lost, and T[k] keeps its previous value, as the capture stage does.
@@ -213,7 +215,7 @@ edge:
   rises cko_delay_ns after CLK rises.
 
 The parameters are read at time 0 from the file named by the plusarg
-``+model_params=FILE``, one ``name = value`` a line. Thresholds, memories and
+``+model_params=FILE``, one ``name = value`` a line. Thresholds, shifts and
 resolve figures are given per trim code (``code0.threshold7_mv``), and the
 model stops with an error when TRIM selects a code that the file does not
 hold. CI writes such a file for each corner and mismatch sample from two block
@@ -225,16 +227,16 @@ track-and-hold's time constant and hold error at the latch edge. No model
 figure is typed in. A run's file is kept as model_params.txt in its sign-off
 run folder, for example build/signoff/flash/spec/convert/tt/model_params.txt.
 
-model/flash_tb.sv shows the use. It drives a ramp, a staircase or a sine
-(``+stimulus=``) and writes the input at each sampling edge with the code that
+model/flash_tb.sv shows the use. It drives a ramp, a staircase, a sine or a
+ramp interleaved with a fixed level (``+stimulus=``) and writes the input at each sampling edge with the code that
 D shows for it::
 
     iverilog -g2012 -s flash_tb -o flash_model.vvp model/flash_model.sv model/flash_tb.sv rtl/encoder.sv
     vvp -n flash_model.vvp +model_params=model_params.txt +stimulus=sine \
         +conversions=4096 +amplitude=0.188806 +cycles=2047 +record=codes.txt
 
-The model holds no noise. Its thresholds agree with the transistors within the
-model_agreement figure below at each corner.
+The model's thresholds agree with the transistors' within the model_agreement
+figure of the table above at every corner.
 
 Limitations
 -----------
