@@ -5,8 +5,8 @@ import os
 import re
 import sys
 
-import model_blocks
 import ramp_codes
+from model_blocks import ModelParameters
 from model_run import Model, ModelError, progress
 from record import RecordError
 from spice_run import Run, SimulationError
@@ -16,34 +16,6 @@ RAMP_CONVERSIONS = 136
 RAMP_SPAN = 0.21
 RAMP_START = 42e-9
 FIGURES = ("power_mw", "vb_mean_v", "vb_min_v")
-
-
-class ModelParameters:
-    """One parameter file, filled code by code from the block simulations."""
-
-    def __init__(self, run):
-        self.run = run
-        self.path = os.path.join(run.folder, "model_params.txt")
-        self.codes = set()
-        with open(self.path, "w") as handle:
-            handle.write(f"# converter model at corner {run.corner or 'of the run'}, "
-                         f"sample {run.seed or 'nominal'}, written by scripts/convert.py "
-                         "from benches/model_slices.inc and model_hold.inc\n")
-        self.shared_written = False
-
-    def for_code(self, code):
-        if code not in self.codes:
-            values, notes = model_blocks.simulate(self.run, code)
-            with open(self.path, "a") as handle:
-                handle.write(f"# trim code {code}: " + ", ".join(f"{key} {value:.4g}" for key, value in notes.items()) + "\n")
-                for key, value in values.items():
-                    # the track-and-hold and clock figures come from the first block run
-                    if not key.startswith("code") and self.shared_written:
-                        continue
-                    handle.write(f"{key} = {value:.6g}\n")
-            self.shared_written = True
-            self.codes.add(code)
-        return self.path
 
 
 def threshold_error(modelled, transistor):

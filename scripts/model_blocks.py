@@ -15,7 +15,6 @@ PASS_LENGTH = 12
 # the level before each trial of the first two searches, V
 MEMORY_LEVEL = 0.2
 SLICES = 7
-LSB = 0.05
 
 # columns after time of the two records
 SLICE_SIGNALS = (["clk", "trk", "latch_enable", "cko", "vddd"]
@@ -230,19 +229,13 @@ def clock_delays(blocks):
     return sum(latch) / len(latch), sum(register) / len(register)
 
 
-def parameters(slices_path, hold_path, code, references):
-    """Model parameter lines for one trim code, references REFP - REFN in V."""
+def slice_parameters(slices_path, code):
+    """Parameter lines of one trim code and the clock delays, from the slice deck."""
     slices = Blocks(read_record(slices_path, len(SLICE_SIGNALS)), SLICE_SIGNALS)
-    hold = Blocks(read_record(hold_path, len(HOLD_SIGNALS)), HOLD_SIGNALS, HOLD_FIRST_PERIOD)
     thresholds, after_high, after_low, passes = thresholds_and_memory(slices)
-    track = track_and_hold(hold)
     latch = resolve_times(slices, passes)
     latch_delay, cko_delay = clock_delays(slices)
     values = {
-        "references_mv": references * 1e3,
-        "tau_ns": track["tau"] * 1e9,
-        "hold_gain_error": track["gain_error"],
-        "hold_pedestal_mv": track["pedestal"] * 1e3,
         "latch_delay_ns": latch_delay * 1e9,
         "cko_delay_ns": cko_delay * 1e9,
         "memory_level_mv": MEMORY_LEVEL * 1e3,
@@ -255,22 +248,74 @@ def parameters(slices_path, hold_path, code, references):
         values[f"code{code}.after_low{k}_mv"] = after_low[k - 1] * 1e3
     values[f"code{code}.resolve_ns"] = latch["resolve5"] * 1e9
     values[f"code{code}.regeneration_ns"] = latch["regeneration"] * 1e9
-    notes = {"step_residue": track["residue"], "timed_trials": latch["trials"]}
-    return values, notes
+    return values, {"timed_trials": latch["trials"]}
 
 
-def simulate(run, code):
-    """Run the block decks at one trim code and return the model's parameters."""
-    slices = run.simulate(f"model_slices_code{code}",
-                          f"model_slices: seven comparator thresholds, trim code {code}",
-                          "benches/model_slices.inc", {"trim_code": code}, output="slices.txt")
-    hold = run.simulate(f"model_hold_code{code}",
-                        f"model_hold: track-and-hold steps in the converter, trim code {code}",
-                        "benches/model_hold.inc", {"trim_code": code}, output="hold.txt")
-    references = float(os.environ.get("SIGNOFF_VREFP", "nan")) - float(os.environ.get("SIGNOFF_VREFN", "nan"))
-    if not references > 0:
-        raise RecordError("SIGNOFF_VREFP and SIGNOFF_VREFN must give the references")
-    return parameters(slices, hold, code, references)
+def hold_parameters(hold_path, references):
+    """Track-and-hold and reference lines, from the hold deck; references in V."""
+    hold = Blocks(read_record(hold_path, len(HOLD_SIGNALS)), HOLD_SIGNALS, HOLD_FIRST_PERIOD)
+    track = track_and_hold(hold)
+    values = {
+        "references_mv": references * 1e3,
+        "tau_ns": track["tau"] * 1e9,
+        "hold_gain_error": track["gain_error"],
+        "hold_pedestal_mv": track["pedestal"] * 1e3,
+    }
+    return values, {"step_residue": track["residue"]}
+
+
+def parameters(slices_path, hold_path, code, references):
+    """Every parameter line for one trim code."""
+    values, notes = hold_parameters(hold_path, references)
+    code_values, code_notes = slice_parameters(slices_path, code)
+    return {**values, **code_values}, {**notes, **code_notes}
+
+
+class ModelParameters:
+    """One parameter file for a run, filled code by code from the block decks.
+
+    The track-and-hold and clock lines are written once, from the first code
+    simulated, because the trim moves only the comparators.
+    """
+
+    def __init__(self, run):
+        self.run = run
+        self.path = os.path.join(run.folder, "model_params.txt")
+        self.codes = []
+        with open(self.path, "w") as handle:
+            handle.write(f"# converter model at corner {run.corner or 'of the run'}, "
+                         f"sample {run.seed or 'nominal'}, written by scripts/model_blocks.py "
+                         "from benches/model_slices.inc and model_hold.inc\n")
+
+    def for_code(self, code):
+        if code not in self.codes:
+            values, notes = self.simulate(code, first=not self.codes)
+            with open(self.path, "a") as handle:
+                handle.write(f"# trim code {code}: "
+                             + ", ".join(f"{key} {value:.4g}" for key, value in notes.items()) + "\n")
+                for key, value in values.items():
+                    handle.write(f"{key} = {value:.6g}\n")
+            self.codes.append(code)
+        return self.path
+
+    def simulate(self, code, first):
+        """Run the slice deck at one trim code, and the hold deck with the first."""
+        slices = self.run.simulate(f"model_slices_code{code}",
+                                   f"model_slices: seven comparator thresholds, trim code {code}",
+                                   "benches/model_slices.inc", {"trim_code": code},
+                                   output="slices.txt")
+        values, notes = slice_parameters(slices, code)
+        if not first:
+            return {key: value for key, value in values.items() if key.startswith("code")}, notes
+        hold = self.run.simulate(f"model_hold_code{code}",
+                                 f"model_hold: track-and-hold steps in the converter, trim code {code}",
+                                 "benches/model_hold.inc", {"trim_code": code}, output="hold.txt")
+        references = (float(os.environ.get("SIGNOFF_VREFP", "nan"))
+                      - float(os.environ.get("SIGNOFF_VREFN", "nan")))
+        if not references > 0:
+            raise RecordError("SIGNOFF_VREFP and SIGNOFF_VREFN must give the references")
+        hold_values, hold_notes = hold_parameters(hold, references)
+        return {**hold_values, **values}, {**hold_notes, **notes}
 
 
 def main():

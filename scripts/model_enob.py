@@ -4,7 +4,7 @@
 import os
 import sys
 
-from convert import ModelParameters
+from model_blocks import ModelParameters
 from enob import enob_of_codes, print_figures, write_spectrum
 from model_run import Model, ModelError, progress
 from record import RecordError

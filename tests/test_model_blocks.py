@@ -532,3 +532,45 @@ def test_model_converts_at_the_extracted_thresholds(tmp_path):
     for k in range(1, 8):
         expected = (thresholds[k - 1] - 0.2e-3) / 0.97
         assert levels[k] == pytest.approx(expected, abs=0.5e-3), k
+
+
+class FakeRun:
+    """Hands back prepared block records and counts the decks asked for."""
+
+    def __init__(self, folder, slices, hold):
+        self.folder = str(folder)
+        self.corner = "tt"
+        self.seed = ""
+        self.records = {"slices.txt": str(slices), "hold.txt": str(hold)}
+        self.decks = []
+
+    def simulate(self, name, title, body, parameters=None, output=None):
+        self.decks.append(body)
+        return self.records[output]
+
+
+def test_parameter_file_runs_the_hold_deck_once(block_records, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VREFP", "0.95")
+    monkeypatch.setenv("SIGNOFF_VREFN", "0.75")
+    run = FakeRun(tmp_path, block_records / "slices.txt", block_records / "hold.txt")
+    parameters = model_blocks.ModelParameters(run)
+    for code in (0, 1, 1):
+        path = parameters.for_code(code)
+    assert run.decks == ["benches/model_slices.inc", "benches/model_hold.inc",
+                         "benches/model_slices.inc"]
+    names = [line.split(" = ")[0] for line in open(path) if " = " in line]
+    assert len(names) == len(set(names))
+    assert names.count("tau_ns") == 1 and "code1.threshold7_mv" in names
+
+    # the model reads both codes from it
+    model = model_run.Model(str(tmp_path))
+    for code in (0, 1):
+        assert len(model.run(path, "staircase", 32, code)) == 32
+
+
+def test_parameter_file_without_references_fails(block_records, tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VREFP", raising=False)
+    monkeypatch.delenv("SIGNOFF_VREFN", raising=False)
+    run = FakeRun(tmp_path, block_records / "slices.txt", block_records / "hold.txt")
+    with pytest.raises(RecordError):
+        model_blocks.ModelParameters(run).for_code(0)
