@@ -105,8 +105,8 @@ took it (1.5 periods plus the CKO delay of 1.42 ns and the register's own
 delay) until the same point one period later. CKO rises 0.96 to 2.16 ns after
 CLK over the locked corners, and D follows it by the register's delay, so read
 D on the next rising edge of CLK. The delays in this table are the model's block-simulation figures at tt
-in the run of the table below, except TRK, which is the clockgen_phases
-bench's.
+(block decks with extracted slices) in the run of the table below, except
+TRK, which is the clockgen_phases bench's (schematic, same run).
 
 Electrical characteristics
 --------------------------
@@ -138,7 +138,8 @@ table, and the slice picture by layout/plot.py from its GDS.
    Codes against a slow differential ramp at 200 MS/s and tt, transistors
    (extracted comparator slices, other blocks as schematics) and the model at
    the trim code the procedure picked. The model's transitions lie within 2.16 mV of the
-   transistors' here and within 3.71 mV at every corner (row model_agreement).
+   transistors' here and within 3.71 mV at every corner (row model_agreement
+   in the run of the table).
 
 .. figure:: model_spectrum.png
 

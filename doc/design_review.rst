@@ -278,8 +278,8 @@ The real-number model, its block decks, the trim procedure and the encoder's
 new thermometer register were reviewed by reading the code and by runs of the
 block decks (through scripts/spice_run.py), the model and the logic benches
 at tt, ss_hot, ss_cold and ff_cold, with the comparator slices extracted.
-Ramp figures in the failing cases are from the ``signoff run`` that preceded
-the fixes.
+Ramp figures in the failing cases are from the ``signoff run`` of commit
+636cfe8 that preceded the fixes, with extracted slices for the transistors.
 
 .. list-table::
    :header-rows: 1

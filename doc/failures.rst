@@ -228,7 +228,8 @@ Threshold search read too early
 The search first read each trial's decision 0.3 ns after CLK rose. A trial a
 fraction of a millivolt from its threshold was still resolving then, because
 LE stays high until about 1.4 ns after CLK rises at tt, and the record showed
-the output at 0.94 V. The decision is now read from the capture stage 0.3 ns
+the output at 0.94 V (the slice deck at tt, extracted slices, run by hand
+through scripts/spice_run.py). The decision is now read from the capture stage 0.3 ns
 after CLK falls in the next conversion, after LE has fallen and before the
 next decision, so the search reads what the encoder would register.
 
@@ -236,7 +237,7 @@ Encoder setup at the slow corner
 --------------------------------
 
 With one register stage the encoder missed setup by 0.287 ns at the slow
-corner in the stock flow. The capture stages can change t[7:1] until LE
+corner in the stock flow (``bash flow/run.sh``, routed encoder). The capture stages can change t[7:1] until LE
 falls, just before CKO rises, and a 5 mV decision settles about 3.9 ns after
 the CKO edge before, which left 1.1 ns for the bubble correction and the ones
 count. The encoder now registers the thermometer on CKO and encodes the
@@ -250,7 +251,8 @@ The first fault planted for the model narrowed the track-and-hold switches.
 Besides slowing the tracking it raised the hold error to -11 % (ff_cold), so at
 some samples the staircase itself lost code 0 and the trim procedure went on
 to further codes, each with new block simulations. Its ENOB at ff_cold was
-only 2.63 to 2.70. The fault now widens the hold capacitors instead, which
+only 2.63 to 2.70 (``signoff sim`` of enob at ff_cold on a patched copy, the
+model with block decks on extracted slices). The fault now widens the hold capacitors instead, which
 slows the tracking without moving the thresholds at DC.
 
 Icarus traps of the model
@@ -279,7 +281,8 @@ Model memory on a slow ramp
 The model first moved each threshold by the shift searched after a full-scale
 level whenever the last decision was a 1 or a 0. On a slow ramp the modelled
 comparator then toggled near its threshold (15 crossings at ss_hot and 21 at
-ss_cold against the transistors' 7, in a sign-off run of commit 636cfe8),
+ss_cold against the transistors' 7, the model against extracted slices in a
+sign-off run of commit 636cfe8),
 because the transistors show no shift after a nearby sample. The shift now
 grows with the distance of the last sample from the threshold, and the
 model's ramps cross each threshold once at every corner (clean-clone run of
@@ -290,8 +293,8 @@ Hold error fitted with the settling
 
 The hold deck's levels last two conversions, and the first fit of its gain
 error allowed for one period of settling only. With a slow track-and-hold the
-step from two periods back was read as gain error, -7.75 % on a clean
-exponential of 1.56 ns, and with the planted hold capacitor fault the
+step from two periods back was read as gain error, -7.75 % on a synthetic
+record of a clean exponential of 1.56 ns, and with the planted hold capacitor fault the
 staircase lost codes at ss_cold, so the trim procedure ran block decks at
 every code. The record is now tracked as the model tracks it, each period from
 the last, and only the gain error and pedestal are fitted on top.
@@ -309,3 +312,18 @@ nominal enob run at tt instead of the twelve of the locked row. Sign-off
 runs a fault on two workers, so twelve enob runs of about 3 minutes would
 have taken about 18 minutes (an estimate from the run times, because that
 fault run was stopped). The clean-clone run then took 27.0 minutes in all.
+
+Bench traps of the model's revision
+-----------------------------------
+
+After the thermometer register was added, encoder_cosim still read D one
+edge after the load and found 12 of 13 codes wrong, which no row read then.
+It now reads D two edges after the load, and row encoder_bridges holds it to
+0. The ramp decks stopped two periods after the ramp, so with the second
+register stage convert judged 135 samples instead of 136; they now stop three
+periods after it. The first slice deck was failed by its own log check,
+because ngspice prints "doAnalyses: pause requested" at every stop, and that
+pattern is no longer searched. The unit tests of the model found three
+parameter-reading faults, each mended: a plane fit that solved a singular set
+within rounding, a parameter name with any suffix after its numbers read as
+millivolts, and text after a value ignored.

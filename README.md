@@ -46,7 +46,7 @@ The latch keeps its input from LE until EQN, AMP or ZRX changes after CLK rises:
 
 ## Trim
 
-The trim adds (64 + code)/64 of the base tail current, up to 11 % at code 7. Because the load drop must leave the upper input pair in saturation at ss_hot, the drop is about 0.39 V at tt, and the extra current raises the preamplifier gain by only 1 to 4 % (row trim_gain, extracted slice at DC). The trim therefore moves the small-signal resolve time and the latch's share of the offset a little. It does not move the thresholds, the zeroing time or the track-and-hold.
+The trim adds (64 + code)/64 of the base tail current, up to 11 % at code 7. Because the load drop must leave the upper input pair in saturation at ss_hot, the drop is about 0.39 V at tt, and the extra current raises the preamplifier gain by only 1 to 4 % (row trim_gain, extracted slice at DC, in the run of the results table). The trim therefore moves the small-signal resolve time and the latch's share of the offset a little. It does not move the thresholds, the zeroing time or the track-and-hold.
 
 The tester sets the code by this procedure, which CI runs on the model at every corner and mismatch sample before it confirms the code on transistors:
 
