@@ -7,7 +7,7 @@ CONFIG := signoff/flash.toml
 STUDIES := signoff/studies/studies.toml
 
 .PHONY: all test test-scripts test-encoder convert-tt signoff preamp-dc th-corners latch-gain clean
-.PHONY: convert-falling offset-k1-k4 crossings headroom offset-budget layout logic flow
+.PHONY: convert-falling offset-k1-k4 crossings headroom offset-budget layout logic flow rate-sweep capture-ss-hot
 
 all: build/encoder.vvp layout
 
@@ -20,13 +20,20 @@ build/encoder_tb.vvp: tests/encoder_tb.sv rtl/encoder.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -Wno-timescale -s encoder_tb -o $@ tests/encoder_tb.sv rtl/encoder.sv
 
-# comparator slice layout
+# drawn blocks
 PYTHON_EXE ?= python3
+GDS := build/gds/comparator.gds build/gds/th.gds build/gds/ladder.gds
 
-layout: build/gds/comparator.gds
+layout: $(GDS)
 
 build/gds/comparator.gds: layout/comparator.py
 	$(PYTHON_EXE) layout/comparator.py $@
+
+build/gds/th.gds: layout/th.py
+	$(PYTHON_EXE) layout/th.py $@
+
+build/gds/ladder.gds: layout/ladder.py
+	$(PYTHON_EXE) layout/ladder.py $@
 
 # unit tests
 test: test-scripts test-encoder
@@ -40,13 +47,13 @@ test-encoder: build/encoder_tb.vvp
 # the converter at the typical corner, with its codes
 # The codes are read from the ramp record, which only a finished transistor
 # run writes, so a stale record can never be listed.
-convert-tt: build/encoder.vvp build/gds/comparator.gds
+convert-tt: build/encoder.vvp $(GDS)
 	rm -f build/convert-tt/spec/convert/tt/ramp.txt
 	-$(SIGNOFF) sim $(CONFIG) convert --corner tt -j 1 --out build/convert-tt
 	$(PYTHON) scripts/ramp_codes.py build/convert-tt/spec/convert/tt/ramp.txt --start 42e-9 --list
 
 # sign-off, every configuration; fails on SIGNOFF FAIL (exit 1) or ERROR (exit 2)
-signoff: build/encoder.vvp build/gds/comparator.gds
+signoff: build/encoder.vvp $(GDS)
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -61,27 +68,27 @@ logic:
 	bash benches/logic.sh build/logic
 
 # preamplifier gain at threshold, comparators 4 and 7
-preamp-dc: build/gds/comparator.gds
+preamp-dc: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) preamp_dc --corner tt --out build/preamp-dc
 
 # track-and-hold settling with clocked comparators, every corner
-th-corners: build/encoder.vvp build/gds/comparator.gds
+th-corners: build/encoder.vvp $(GDS)
 	$(SIGNOFF) sim $(CONFIG) th_step --corner tt,ss_hot,ss_cold,ff_cold --out build/th-corners
 
 # gain from the hold nodes to the latch inputs, comparators 4 and 7
-latch-gain: build/encoder.vvp build/gds/comparator.gds
+latch-gain: build/encoder.vvp $(GDS)
 	$(SIGNOFF) sim $(CONFIG) latch_gain --corner tt,ss_hot --out build/latch-gain
 
 # thresholds of a falling against a rising ramp, tt and ss_cold
-convert-falling: build/encoder.vvp build/gds/comparator.gds
+convert-falling: build/encoder.vvp $(GDS)
 	-$(SIGNOFF) sim $(STUDIES) convert convert_falling --corner tt,ss_cold -j 4 --out build/convert-falling
 
 # one-off mismatch runs at comparators 1 and 4
-offset-k1-k4: build/gds/comparator.gds
+offset-k1-k4: $(GDS)
 	$(SIGNOFF) sim $(STUDIES) offset_k1 offset_k4 --corner tt -j 6 --out build/offset-k1-k4
 
 # block benches at the crossings of the ranges that the locked corners leave out
-crossings: build/encoder.vvp build/gds/comparator.gds
+crossings: build/encoder.vvp $(GDS)
 	-$(SIGNOFF) sim $(STUDIES) th_step preamp_dc overdrive memory bias_trim bias_loop startup clockgen_phases \
 	  --corner ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/crossings
 	-$(SIGNOFF) sim $(STUDIES) headroom --schematic --corner ff_hot_low,ss_bcs,ff_wcs -j 3 --out build/headroom-crossings
@@ -93,6 +100,15 @@ offset-budget:
 # VDS over VDSAT of every preamplifier pair and tail device
 headroom:
 	-$(SIGNOFF) sim $(STUDIES) headroom --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/headroom
+
+# highest clean rate at trim codes 0 and 7, tt and ss_hot, by bisection from 300 to 600 MS/s
+rate-sweep: build/encoder.vvp $(GDS)
+	$(PYTHON) scripts/rate_sweep.py --corners tt,ss_hot --codes 0,7 --out build/rate-sweep | tee build/rate-sweep.txt
+
+# capture of vanishing inputs at ss_hot, with every case listed
+capture-ss-hot: build/encoder.vvp $(GDS)
+	$(SIGNOFF) sim $(CONFIG) capture --corner ss_hot --out build/capture-ss-hot
+	cat build/capture-ss-hot/spec/capture/ss_hot/post.log
 
 clean:
 	rm -rf build

@@ -80,8 +80,12 @@ xeq_gate eq_true capture ZRON VDDD VSS sg13g2_and2_2
 * inv_8: 7 equalizer gates of about 10 fF and wire
 xeq EQN eq_true VDDD VSS sg13g2_inv_8
 
-* clock the encoder register as LE falls, when every capture stage holds
-* inv_2: 20 fF, reads LE back so that CKO always follows it
-xcko CKO LE VDDD VSS sg13g2_inv_2
+* clock the encoder register after LE falls, once every capture stage holds
+* A latch that decides just before LE falls reaches T up to 0.3 ns later,
+* through its capture gates, so CKO waits one delay gate behind LE.
+* dlygate4sd3_1: reads LE back so that CKO always follows it
+xcko_delay le_late LE VDDD VSS sg13g2_dlygate4sd3_1
+* inv_2: 20 fF
+xcko CKO le_late VDDD VSS sg13g2_inv_2
 
 .ends clockgen

@@ -10,4 +10,8 @@ xs4 R4 R3 VSS rppd w=2u l=1.4u b=0
 xs3 R3 R2 VSS rppd w=2u l=1.4u b=0
 xs2 R2 R1 VSS rppd w=2u l=1.4u b=0
 xs1 R1 REFN VSS rppd w=2u l=1.4u b=0
+* dummies: one segment's size at each row end, so S1 and S8 see the same poly as the
+* inner segments; both ends on VSS, as drawn
+xd1 VSS VSS VSS rppd w=2u l=1.4u b=0
+xd2 VSS VSS VSS rppd w=2u l=1.4u b=0
 .ends ladder

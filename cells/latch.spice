@@ -26,11 +26,17 @@ xpdn DN LE VDDD VDDD sg13_lv_pmos w=1u l=0.13u
 xpdp DP LE VDDD VDDD sg13_lv_pmos w=1u l=0.13u
 
 * capture the decision until the next one
-* Equal inverters buffer the latch nodes because a set-reset gate loads its
-* input by an amount that depends on the stored state, which gave the latch
-* 14 mV of hysteresis. LN falls when XP is above XN and sets T.
-xbufp LPB LP VDDD VSS sg13g2_inv_1
-xbufn LNB LN VDDD VSS sg13g2_inv_1
-xhold T LPB TN VDDD VSS sg13g2_nor2_1
-xholdn TN LNB T VDDD VSS sg13g2_nor2_1
+* Both latch nodes dip together to 0.45 to 0.57 V before they part, and at
+* ss_cold even an inverter skewed 6 to 1 trips at 0.47 V. Each side therefore
+* sets only while its own node is low and the other node is back above an
+* inverter's trip (0.54 V at ss_cold, 0.67 V at ff_cold), which only a decided
+* latch does. An undecided latch leaves T as it was.
+* inv_1 each side: one load per node whatever T holds, so no hysteresis
+xhighp LPB LP VDDD VSS sg13g2_inv_1
+xhighn LNB LN VDDD VSS sg13g2_inv_1
+* nor2_1: LN low with LP high sets T, LP low with LN high resets it
+xset SET LPB LN VDDD VSS sg13g2_nor2_1
+xreset RESET LNB LP VDDD VSS sg13g2_nor2_1
+xhold T RESET TN VDDD VSS sg13g2_nor2_1
+xholdn TN SET T VDDD VSS sg13g2_nor2_1
 .ends latch

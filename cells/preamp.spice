@@ -48,6 +48,10 @@ xmtb SB VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 * of VDSAT at code 0).
 xrlp VDDA OUTP VSS rppd w=1u l=18u b=0
 xrln VDDA OUTN VSS rppd w=1u l=18u b=0
+* dummy strips outside the loads, 1/18 like them with both ends on VDDA, so
+* that each load has poly beside it on both sides and the two etch alike
+xrdn VDDA VDDA VSS rppd w=1u l=18u b=0
+xrdp VDDA VDDA VSS rppd w=1u l=18u b=0
 
 * offset storage: 54 fF series capacitors, far ends to VB while zeroing
 xcsp OUTP XP cap_cmim w=6u l=6u

@@ -11,15 +11,16 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Comparator outputs
-# The capture latches change t[7:1] only while LE is high. LE rises about
-# 2.4 ns after cko at every corner, and a 5 mV decision takes up to 1.5 ns
-# more (overdrive row, ss_hot), so t settles 3.9 ns after the launching
-# edge for 5 mV and more. A smaller overdrive can settle as late as LE
-# falling, just before the next cko edge, which is why t is registered
-# before it is encoded. t holds at least 2.4 ns after cko, so 1 ns is a
-# safe hold budget.
+# A capture stage changes t[k] only for a decided latch, from LE rising
+# until its gates settle after LE falls. cko follows LE's fall by a delay
+# gate, and the capture bench (capture row, schematic, ss_hot) puts the
+# last change of t 0.34 ns before the next cko edge, so t settles 4.66 ns
+# after the launching edge. Only an input within about 0.1 uV of a threshold
+# can still be changing at the edge; the register then takes either value,
+# which is why t is registered before it is encoded. LE rises 2.2 ns after
+# cko at the fastest corner, so t holds for 1 ns with margin.
 set_driving_cell -lib_cell sg13g2_nor2_1 -pin Y [get_ports {t[*]}]
-set_input_delay -max 3.9 -clock cko [get_ports {t[*]}]
+set_input_delay -max 4.66 -clock cko [get_ports {t[*]}]
 set_input_delay -min 1.0 -clock cko [get_ports {t[*]}]
 
 # Code outputs, a fifth of the period kept for the outside

@@ -84,12 +84,12 @@ def via(bottom, upper, x, y):
     place("via_stack", {"b_layer": bottom, "t_layer": upper, "vn_columns": 1, "vn_rows": 1}, x, y)
 
 
-def stack(x, y, bottom, upper):
+def stack(x, y, bottom, upper, pad=(-0.145, -0.26, 0.145, 0.26)):
     """Vias from bottom to upper metal, with pads of legal area on the metals between."""
     metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
     via(bottom, upper, x, y)
     for metal in metals[metals.index(bottom) + 1:metals.index(upper)]:
-        rect(metal, x - 0.145, y - 0.26, x + 0.145, y + 0.26)
+        rect(metal, x + pad[0], y + pad[1], x + pad[2], y + pad[3])
 
 
 def track(y, x1, x2, layer="Metal2"):
@@ -230,31 +230,53 @@ def standard_cell(name):
 
 
 def capture(y):
-    """Buffers and set-reset pair, LN's side left and LP's right; returns the buffer inputs and their height."""
+    """Gate, inverter and hold gate each side, mirrored with LN's side left; returns the inverter inputs, their height and the row's left edge."""
     inverter, inverter_width, inverter_pins = standard_cell("sg13g2_inv_1")
     nor, nor_width, nor_pins = standard_cell("sg13g2_nor2_1")
-    x0 = CENTER - inverter_width - nor_width
-    placed = [(inverter, x0, False), (nor, x0 + inverter_width, False),
-              (nor, CENTER, True), (inverter, CENTER + nor_width, True)]
-    for cell, x, mirrored in placed:
-        width = inverter_width if cell is inverter else nor_width
-        transform = pya.DTrans(pya.DTrans.M90, pya.DVector(x + width, y)) if mirrored else pya.DTrans(x, y)
-        top.insert(pya.DCellInstArray(cell.cell_index(), transform))
+    x0 = CENTER - 2 * nor_width - inverter_width
+    placed = [(nor, nor_width, 0.0), (inverter, inverter_width, nor_width), (nor, nor_width, nor_width + inverter_width)]
+    for cell, width, offset in placed:
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x0 + offset, y)))
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.M90, pya.DVector(2 * CENTER - x0 - offset, y))))
 
     # Mirror the pin points
     def pair(x):
         return grid(x0 + x), grid(2 * CENTER - x0 - x)
 
-    buffer_in, buffer_out = pair(inverter_pins["A"].x), pair(inverter_pins["Y"].x)
-    hold_a, hold_b, hold_y = (pair(inverter_width + nor_pins[name].x) for name in ("A", "B", "Y"))
+    gate_a, gate_b, gate_y = (pair(nor_pins[name].x) for name in ("A", "B", "Y"))
+    inverter_in, inverter_out = (pair(nor_width + inverter_pins[name].x) for name in ("A", "Y"))
+    hold_a, hold_b, hold_y = (pair(nor_width + inverter_width + nor_pins[name].x) for name in ("A", "B", "Y"))
     pin_y, out_y = grid(y + inverter_pins["A"].y), grid(y + nor_pins["Y"].y)
 
-    # Join buffers to gates
+    # Join each latch node to its inverter and gate on Metal1
     for side in (0, 1):
-        rotated = pya.DTrans(1, False, buffer_out[side], pin_y)
-        place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 1}, 0, 0, rotated)
+        rect("Metal1", gate_b[side], pin_y - 0.165, inverter_in[side], pin_y + 0.165)
+
+    # Feed each gate to its hold gate over the inverter
+    for side in (0, 1):
+        via("Metal1", "Metal2", gate_y[side], out_y)
         via("Metal1", "Metal2", hold_a[side], pin_y)
-        track(pin_y, buffer_out[side], hold_a[side])
+        track(out_y, gate_y[side], hold_a[side])
+        rect("Metal2", hold_a[side] - 0.1, pin_y, hold_a[side] + 0.1, out_y)
+
+    # Cross the inverter outputs below the pins
+    # Each runs low from its inverter and high into the far gate, so that both latch nodes
+    # have the same Metal2 beside them. LPB changes height over LNB on Metal3 at the axis.
+    low, high, jog = grid(y + 0.76), grid(y + 1.22), 0.5
+    for side in (0, 1):
+        place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 1}, 0, 0,
+              pya.DTrans(1, False, inverter_out[side], low))
+        via("Metal1", "Metal2", gate_a[side], pin_y)
+        rect("Metal2", gate_a[side] - 0.1, high, gate_a[side] + 0.1, pin_y)
+    track(low, inverter_out[0], CENTER - jog)
+    rect("Metal2", CENTER - jog - 0.1, low, CENTER - jog + 0.1, high)
+    track(high, CENTER - jog, gate_a[1])
+    track(low, CENTER + jog, inverter_out[1])
+    via("Metal2", "Metal3", CENTER + jog, low)
+    rect("Metal3", CENTER + jog - 0.1, low, CENTER + jog + 0.1, high)
+    track(high, CENTER - jog - 0.55, CENTER + jog, "Metal3")
+    via("Metal2", "Metal3", CENTER - jog - 0.55, high)
+    track(high, gate_a[0], CENTER - jog - 0.55)
 
     # Route TN on Metal2
     via("Metal1", "Metal2", hold_y[0], out_y)
@@ -265,12 +287,13 @@ def capture(y):
     track(pin_y, bend, hold_b[1])
 
     # Route T on Metal3
+    # The pad under T's lower via points away from TN and clears LNB below.
     stack(hold_y[1], out_y, "Metal1", "Metal3")
-    stack(hold_b[0], pin_y, "Metal1", "Metal3")
+    stack(hold_b[0], pin_y, "Metal1", "Metal3", pad=(-0.375, -0.145, 0.145, 0.145))
     track(out_y, hold_y[1], hold_b[0], "Metal3")
     rect("Metal3", hold_b[0] - 0.1, pin_y, hold_b[0] + 0.1, out_y)
     label("Metal3", "T", hold_y[1], out_y)
-    return buffer_in, pin_y, x0
+    return inverter_in, pin_y, x0
 
 
 # Draw the latch
@@ -371,10 +394,11 @@ def latch():
         tap("VSS", tie_right, y)
 
     # Join each side's nodes
+    # Lay the pads at the inverter inputs flat, so that the crossing tracks pass below them.
     riser("LN", ln_x, [below["LN"], gates["LN"], lower["LN"]], [pin_y])
-    stack(ln_x, pin_y, "Metal1", "Metal3")
+    stack(ln_x, pin_y, "Metal1", "Metal3", pad=(-0.26, -0.145, 0.26, 0.145))
     riser("LP", lp_x, [below["LP"], gates["LP"], lower["LP"]], [pin_y])
-    stack(lp_x, pin_y, "Metal1", "Metal3")
+    stack(lp_x, pin_y, "Metal1", "Metal3", pad=(-0.26, -0.145, 0.26, 0.145))
     riser("DN", CENTER - 4.3, [below["DN"], lower["DN"], upper["DN"]])
     riser("DP", CENTER + 4.3, [below["DP"], lower["DP"], upper["DP"]])
 
@@ -432,6 +456,18 @@ def storage(y0, xp_x, xn_x):
     return {"bottom": y - 1.3, "outp": tops[-1], "outn": tops[1], "top": y + height + 2.5}
 
 
+def equal_drops(chain, below):
+    """Run every output drop down to the edge of the lower output track's via.
+
+    Magic books a net's Metal1 area and edge as the junction of one device terminal.
+    Drops of one length, each with its via pad inside, give both outputs the same figures.
+    """
+    end = min(below["OUTP"], below["OUTN"]) - 0.105
+    for x, net in chain.strips:
+        if net in ("OUTP", "OUTN"):
+            rect("Metal1", x - 0.08, end, x + 0.08, below[net])
+
+
 # Draw the preamplifier
 def preamp(y0):
     w_tail, l_tail, n_tail = finger("tail")
@@ -466,29 +502,31 @@ def preamp(y0):
         column_tap("VSS", LEFT_VSS, y)
 
     # Interdigitate pairs A and B
+    # Each output's two neutralizers sit between its own drain strips, so that OUTP
+    # and OUTN get four inner strips each and the same diffusion.
     y_p = shields[1] + 0.6
-    span = 10 * (0.38 + l_pair) + 0.3
-    strips = ["OUTN", "OUTN", "SB", "OUTP", "SA", "OUTN", "SA", "OUTP", "SB", "OUTN", "OUTN"]
-    gates = ["GB", "GC", "GD", "GB", "GA", "GA", "GB", "GD", "GC", "GD"]
-    pairs = Chain("nmos", w_pair, [l_pair] * 10, CENTER - span / 2, y_p, strips, gates, True)
-    neutral = Chain("nmos", w_neu, [l_neu] * 2, pairs.right + 0.4, y_p, ["OUTP"] * 3, ["GA", "GC"], True)
+    span = 12 * (0.38 + l_pair) + 0.3
+    strips = ["SB", "OUTP", "OUTP", "SA", "OUTN", "OUTN", "SB", "OUTN", "OUTN", "SA", "OUTP", "OUTP", "SB"]
+    gates = ["GD", "GA", "GB", "GA", "GB", "GC", "GC", "GD", "GA", "GB", "GC", "GD"]
+    pairs = Chain("nmos", w_pair, [l_pair] * 12, CENTER - span / 2, y_p, strips, gates, True)
     dummy_span = 0.68 + l_pair
     bars = [dummy("nmos", w_pair, l_pair, pairs.left - 0.4 - dummy_span, y_p, True),
-            dummy("nmos", w_pair, l_pair, neutral.right + 0.4, y_p, True)]
+            dummy("nmos", w_pair, l_pair, pairs.right + 0.4, y_p, True)]
     for bar_x, bar_y in bars:
         drop(bar_x, bar_y, below["VSS"], "VSS")
     for y in shields:
         tap("VSS", bars[1][0], y)
     level = y_p + w_pair + 0.8
     above = {net: level + k * PITCH for k, net in enumerate(["GA", "GB", "GC", "GD", "EQN"])}
-    for chain in (pairs, neutral):
-        chain.strips_to(below)
-        chain.gates_to(above)
+    pairs.strips_to(below)
+    pairs.gates_to(above)
+    equal_drops(pairs, below)
 
     # Place the equalizer well
     eq_right = pairs.left - 0.4 - dummy_span - 1.3
     equalizer = Chain("pmos", w_eq, [l_eq], eq_right - (0.68 + l_eq), y_p, ["OUTP", "OUTN"], ["EQN"], True)
     equalizer.strips_to(below)
+    equal_drops(equalizer, below)
     equalizer.gates_to(above)
     # The deck grows a buried layer from the well shrunk by 1 um, so the well clears the tie's own by that much.
     well = ntap(equalizer.left - 1.6, y_p + 1.0, 1.0, 1.0)
@@ -552,13 +590,21 @@ def switches(y0):
 # Draw the loads
 def loads(x, tie, y_out):
     width, length = SIZES["load"]
+    pitch = width + 1.0
     y = (tie[1] + tie[3]) / 2 - length - 0.28
-    for k, net in enumerate(["OUTN", "OUTP"]):
-        x_r = x + k * (width + 1.0)
-        place("rppd", {"w": um(width), "l": um(length), "b": "0"}, x_r, y)
-        stack(x_r + width / 2, y - 0.28, "Metal1", "Metal3")
-        riser(net, x_r + width / 2, [y_out[net]], [y - 0.28])
-        rect("Metal1", tie[2] - 0.5, y + length + 0.13, x_r + width - 0.02, y + length + 0.43)
+
+    # Flank the loads with dummy strips
+    # A dummy has both ends on VDDA, the lower one through a Metal3 strap over its body.
+    for k, net in enumerate(["", "OUTN", "OUTP", ""]):
+        middle = x + k * pitch + width / 2
+        place("rppd", {"w": um(width), "l": um(length), "b": "0"}, x + k * pitch, y)
+        stack(middle, y - 0.28, "Metal1", "Metal3")
+        if net:
+            riser(net, middle, [y_out[net]], [y - 0.28])
+        else:
+            stack(middle, y + length + 0.28, "Metal1", "Metal3")
+            rect("Metal3", middle - 0.1, y - 0.28, middle + 0.1, y + length + 0.28)
+    rect("Metal1", tie[2] - 0.5, y + length + 0.13, x + 3 * pitch + width - 0.02, y + length + 0.43)
 
 
 # Assemble the slice
@@ -588,6 +634,14 @@ def slice_layout():
                 riser(net, x, [], [sw["band"], sw["top"]])
         if net not in pre["above"]:
             label("Metal3", net, xs[0], sw["top"])
+
+    # Run both output tracks over one span
+    # The stubs past each output's last via give OUTP and OUTN the same length of track.
+    outputs = [grid(pre["below"][net]) for net in ("OUTP", "OUTN")]
+    ends = [x for net, y in zip(("OUTP", "OUTN"), outputs) for x in WIRES[("Metal2", y)][net]]
+    for net, y in zip(("OUTP", "OUTN"), outputs):
+        tap(net, min(ends), y)
+        tap(net, max(ends), y)
 
     # Draw the supply columns
     rect("Metal3", LEFT_VSS - 0.3, -0.5, LEFT_VSS + 0.3, sw["top"])

@@ -1,0 +1,133 @@
+capture: vanishing inputs about threshold 4 after full-scale decisions of each sign
+.param period=5n
+
+* supplies and references
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vrefp refp_source 0 {vrefp}
+rrefp refp_source refp 10
+vrefn refn_source 0 {vrefn}
+rrefn refn_source refn 10
+
+* clock and trim
+vclk clk_source 0 pulse(0 {vdd} 0 50p 50p {period/2 - 50p} {period})
+rclk clk_source clk 50
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+
+* input level, moved by alter 0.3 ns after each CLK rise
+vdiff diff 0 dc 0
+binp inp_source 0 v = {vcm} + v(diff)/2
+binn inn_source 0 v = {vcm} - v(diff)/2
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+* case number and signed distance from threshold, recorded for the measurement
+vcase case_mark 0 dc 0
+vdistance distance 0 dc 0
+
+* one slice with its shared blocks, the hold nodes loaded by the other six
+xth inp inn hp hn trk trkn vdda 0 th
+xladder refp refn r1 r2 r3 r4 r5 r6 r7 0 ladder
+xbias trim0 trim1 trim2 vbn vb vdda 0 bias
+xclock clk trk trkn zrxn zro zron amp ampn latch_enable cko eqn vddd 0 clockgen
+xc4 hp hn r4 r4 r4 vb vbn amp ampn zro zron zrxn eqn latch_enable t4 vdda vddd 0 comparator
+xwhp hp 0 cparasitic c=110f
+xwhn hn 0 cparasitic c=110f
+xwt4 t4 0 cparasitic c=10f
+
+.control
+set num_threads=1
+save v(latch_enable) v(cko) v(t4) v(xc4.xlat.lp) v(xc4.xlat.ln) v(vddd) v(case_mark) v(distance)
+
+* stop 0.3 ns after each CLK rise from conversion 3 on
+let searches = 24
+let conversions = 4*searches + 32
+let conversion = 0
+while conversion < conversions
+  let stop_time = (3 + conversion)*5e-9 + 0.3e-9
+  stop when time = $&stop_time
+  let conversion = conversion + 1
+end
+
+* search the threshold by halving, each trial after a full-scale level
+* Conversions 0 to 2*searches - 1 put +200 mV before each trial and the next
+* 2*searches put -200 mV, because the threshold moves with the last decision.
+* A trial is read from the latch nodes as LE falls, so that an undecided latch,
+* which leaves T alone, still steers the search.
+let magnitudes = vector(4)
+let magnitudes[0] = 1e-9
+let magnitudes[1] = 1e-6
+let magnitudes[2] = 1e-5
+let magnitudes[3] = 1e-3
+let threshold_high = 0
+let threshold_low = 0
+let end_time = (4 + conversions)*5e-9 + 2.5e-9
+tran 10p $&end_time
+let half = 0.5*v(vddd)[length(v(vddd)) - 1]
+let conversion = 0
+while conversion < conversions
+  let level = 0
+  let case_number = 0
+  let distance_value = 0
+  let position = conversion - 2*floor(conversion/2)
+  if conversion lt 4*searches
+    let pass = floor(conversion/(2*searches))
+    let step = floor((conversion - 2*searches*pass)/2)
+    let prior = 0.2 - 0.4*pass
+
+    * read the trial before last and move the level by it
+    if position eq 1
+      if step eq 0
+        let trial = 0
+        let size = 0.002
+      else
+        let edge_start = (2 + conversion)*5e-9
+        meas tran edge_time when v(latch_enable)=$&half fall=1 td=$&edge_start > /dev/null
+        let read_time = edge_time - 20e-12
+        meas tran lp_read find v(xc4.xlat.lp) at=$&read_time > /dev/null
+        meas tran ln_read find v(xc4.xlat.ln) at=$&read_time > /dev/null
+        if lp_read gt ln_read
+          let trial = trial - size
+        else
+          let trial = trial + size
+        end
+        let size = size/2
+      end
+      let level = trial
+      if pass eq 0
+        let threshold_high = trial
+      else
+        let threshold_low = trial
+      end
+    else
+      let level = prior
+    end
+  else
+
+    * cases: a full-scale level, then the threshold of that sign plus or minus
+    * 1 nV, 1 uV, 10 uV and 1 mV, same sign first
+    let index = floor((conversion - 4*searches)/2)
+    let prior_sign = 1 - 2*floor(index/8)
+    let relation = 1 - 2*(index - 2*floor(index/2))
+    let magnitude = magnitudes[floor((index - 8*floor(index/8))/2)]
+    let level = 0.2*prior_sign
+    if position eq 1
+      let distance_value = prior_sign*relation*magnitude
+      let level = threshold_high + distance_value
+      if prior_sign lt 0
+        let level = threshold_low + distance_value
+      end
+      let case_number = index + 1
+    end
+  end
+  alter vdiff dc = $&level
+  alter vcase dc = $&case_number
+  alter vdistance dc = $&distance_value
+  resume
+  let conversion = conversion + 1
+end
+wrdata capture.txt v(latch_enable) v(cko) v(t4) v(xc4.xlat.lp) v(xc4.xlat.ln) v(vddd) v(case_mark) v(distance)
+.endc
+.end

@@ -1,0 +1,3 @@
+rate_step: full-scale steps into the track-and-hold at the clock period and trim code of the run
+.include $ROOT/benches/th_step.inc
+.end

@@ -1,0 +1,320 @@
+# Track-and-hold layout
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+sys.path[:0] = [os.path.join(KIT, "libs.tech", "klayout", "python"),
+                os.path.join(KIT, "libs.tech", "klayout", "python", "pycell4klayout-api", "source", "python")]
+
+import pya
+import sg13g2_pycell_lib
+
+# Copy the schematic's sizes: total width, length, fingers (um)
+SIZES = {
+    "switch_n": (40.0, 0.13, 8),
+    "switch_p": (40.0, 0.13, 8),
+    "dummy_n": (20.0, 0.13, 4),
+    "dummy_p": (20.0, 0.13, 4),
+    "hold": (25.8, 25.8),
+}
+
+LAYERS = {
+    "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+}
+LABEL_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+
+PITCH = 0.42          # track pitch on Metal2
+HOLD_GAP = 3.0        # between the two MIM plates, across the axis
+AXIS = 30.0           # the sides are mirror images about x = AXIS
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("th")
+
+# One side is drawn with the axis at x = 0 and placed twice.
+half = layout.create_cell("th_side")
+
+
+def finger(name):
+    """Width of one finger, length and finger count of a device in SIZES."""
+    width, length, count = SIZES[name]
+    return width / count, length, count
+
+
+def um(value):
+    return f"{round(value, 4):g}u"
+
+
+def grid(value):
+    """The kit's drawing grid is 5 nm."""
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
+    half.shapes(layout.layer(*LAYERS[layer])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(layer, text, x, y):
+    top.shapes(layout.layer(*LABEL_LAYERS[layer])).insert(pya.DText(text, x, y))
+
+
+def place(pcell, params, x, y):
+    cell = layout.create_cell(pcell, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit(f"th.py: the kit has no PCell {pcell}")
+    half.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(grid(x), grid(y))))
+    return cell
+
+
+def via(bottom, upper, x, y):
+    place("via_stack", {"b_layer": bottom, "t_layer": upper, "vn_columns": 1, "vn_rows": 1}, x, y)
+
+
+def stack(x, y, bottom, upper):
+    """Vias from bottom to upper metal, with pads of legal area on the metals between."""
+    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    via(bottom, upper, x, y)
+    for metal in metals[metals.index(bottom) + 1:metals.index(upper)]:
+        rect(metal, x - 0.145, y - 0.26, x + 0.145, y + 0.26)
+
+
+def track(y, x1, x2, layer="Metal2"):
+    rect(layer, min(x1, x2) - 0.145, y - 0.1, max(x1, x2) + 0.145, y + 0.1)
+
+
+# Horizontal tracks are drawn last, across every point that joined them.
+WIRES = {}
+
+
+def tap(net, x, y, layer="Metal2"):
+    WIRES.setdefault((layer, grid(y)), {}).setdefault(net, []).append(grid(x))
+
+
+def draw_tracks():
+    for (layer, y), nets in sorted(WIRES.items()):
+        spans = []
+        for net, xs in nets.items():
+            short = max(0.0, 0.5 - (max(xs) - min(xs))) / 2
+            spans.append((min(xs) - short, max(xs) + short, net))
+        spans.sort()
+        for (_, end, first), (start, _, second) in zip(spans, spans[1:]):
+            if start - end < 0.6:
+                raise SystemExit(f"th.py: {first} and {second} meet on {layer} at y = {y:g} um")
+        for x1, x2, net in spans:
+            track(y, x1, x2, layer)
+
+
+def drop(x, y_from, y_track, net):
+    """Metal1 from a strip or gate pad to a Metal2 track, and the via."""
+    x, y_track = grid(x), grid(y_track)
+    rect("Metal1", x - 0.08, y_from, x + 0.08, y_track)
+    via("Metal1", "Metal2", x, y_track)
+    tap(net, x, y_track)
+
+
+def gate_pad(x, y, length, up):
+    """Poly contact beyond the diffusion edge at y; returns the far end of its Metal1."""
+    sign = 1 if up else -1
+    width = max(length, 0.3)
+    x, y = grid(x), grid(y)
+    rect("GatPoly", x - length / 2, y, x + length / 2, y + sign * 0.2)
+    rect("GatPoly", x - width / 2, y + sign * 0.15, x + width / 2, y + sign * 0.48)
+    rect("Cont", x - 0.08, y + sign * 0.25, x + 0.08, y + sign * 0.41)
+    rect("Metal1", x - 0.08, y + sign * 0.2, x + 0.08, y + sign * 0.46)
+    return y + sign * 0.46
+
+
+class Chain:
+    """Single-finger devices sharing their diffusion strips, left to right."""
+
+    def __init__(self, kind, width, lengths, x, y, strips, gates, gates_up):
+        assert len(strips) == len(gates) + 1 == len(lengths) + 1
+        x, y = grid(x), grid(y)
+        self.y, self.top, self.strips, self.gates = y, y + width, [], []
+        self.gates_up = gates_up
+        self.left = x
+        self.strips.append((x + 0.15, strips[0]))
+        for length, gate, strip in zip(lengths, gates, strips[1:]):
+            place(kind, {"w": um(width), "l": um(length), "ng": "1"}, x, y)
+            gate_x = x + 0.34 + length / 2
+            end = gate_pad(gate_x, self.top if gates_up else y, length, gates_up)
+            self.gates.append((gate_x, gate, end))
+            x += 0.38 + length
+            self.strips.append((x + 0.15, strip))
+        self.right = x + 0.3
+
+    def strip_end(self):
+        """Edge of the diffusion on the side away from the gates."""
+        return self.y if self.gates_up else self.top
+
+    def strips_to(self, tracks):
+        """Join every strip whose net has a track on the strip side."""
+        for x, net in self.strips:
+            if net in tracks:
+                drop(x, self.strip_end(), tracks[net], net)
+
+    def gates_to(self, tracks):
+        for x, net, end in self.gates:
+            if net in tracks:
+                drop(x, end, tracks[net], net)
+
+
+def span(count, length):
+    return count * (0.38 + length) + 0.3
+
+
+def tie(pcell, x, y, width, height):
+    """Substrate or well tie of the kit; returns its Metal1 box, which the PCell insets by its own rules."""
+    cell = place(pcell, {"w": um(width), "l": um(height)}, x, y)
+    box = cell.dbbox_per_layer(layout.layer(*LAYERS["Metal1"]))
+    return grid(x + box.left), grid(y + box.bottom), grid(x + box.right), grid(y + box.top)
+
+
+def ptap(x, y, width, height):
+    return tie("ptap1", x, y, width, height)
+
+
+def ntap(x, y, width, height):
+    return tie("ntap1", x, y, width, height)
+
+
+# Draw the hold capacitor
+def hold_capacitor(y):
+    """MIM left of the axis with its bottom plate tabbed down to the VSS rail; returns its box."""
+    width, height = SIZES["hold"]
+    x = -HOLD_GAP / 2 - width
+    place("cmim", {"w": um(width), "l": um(height)}, x, y)
+
+    # Tab the bottom plate down to the rail
+    middle = x + width / 2
+    rect("Metal5", middle - 2.0, 0.1, middle + 2.0, y - 0.3)
+    for offset in (-1.2, 0.0, 1.2):
+        stack(middle + offset, 0.39, "Metal1", "Metal5")
+    return x, y, x + width, y + height
+
+
+# Draw the switches of one side
+def switches(cap):
+    """Transmission gate and its dummies above the capacitor; returns the port points."""
+    w_n, l_n, n_n = finger("switch_n")
+    w_dn, l_dn, n_dn = finger("dummy_n")
+    w_p, l_p, n_p = finger("switch_p")
+    w_dp, l_dp, n_dp = finger("dummy_p")
+    if len({w_n, w_dn, w_p, w_dp}) != 1 or n_n % 2 or n_p % 2:
+        raise SystemExit("th.py: the chains share one finger width and end main switches on H")
+    cap_left, _, _, cap_top = cap
+
+    # Tracks below the chains, H nearest the capacitor
+    # A grounded track between H and VIN takes a fifth of their coupling away.
+    via_y = cap_top + 2.0
+    shield_y = via_y + PITCH
+    strip_tracks = {"H": via_y, "VIN": via_y + 2 * PITCH}
+    y = via_y + 2 * PITCH + 0.8
+    gate_y = y + w_n + 0.8
+    gate_tracks = {"TRK": gate_y, "TRKN": gate_y + PITCH}
+    supply_y = gate_y + 3 * PITCH
+
+    # Each dummy shares the main switch's end strip on H and faces the same way.
+    def strips(count, dummies):
+        return ["H", "VIN"] * (count // 2) + ["H"] * (dummies + 1)
+
+    # Place the PMOS chain and its well toward the axis
+    p_right = -5.0
+    p_left = p_right - span(n_p + n_dp, l_p)
+    pmos = Chain("pmos", w_p, [l_p] * (n_p + n_dp), p_left, y, strips(n_p, n_dp),
+                 ["TRKN"] * n_p + ["TRK"] * n_dp, True)
+    well = ntap(-3.5, y + 1.0, 1.0, 3.0)
+    well_left = p_left - 0.6
+    rect("NWell", well_left, y - 0.4, 0.1, y + w_p + 0.4)
+    rect("Metal1", well[0], (well[1] + well[3]) / 2, well[2], supply_y)
+    via("Metal1", "Metal2", (well[0] + well[2]) / 2, supply_y)
+    tap("VDDA", (well[0] + well[2]) / 2, supply_y)
+    tap("VDDA", 0.0, supply_y)
+
+    # Place the NMOS chain outside the well
+    n_right = well_left - 1.5
+    n_left = n_right - span(n_n + n_dn, l_n)
+    nmos = Chain("nmos", w_n, [l_n] * (n_n + n_dn), n_left, y, strips(n_n, n_dn),
+                 ["TRK"] * n_n + ["TRKN"] * n_dn, True)
+    for chain in (pmos, nmos):
+        chain.strips_to(strip_tracks)
+        chain.gates_to(gate_tracks)
+
+    # Run the clocks to the axis, where they join the other side's
+    for net, track_y in gate_tracks.items():
+        tap(net, 0.0, track_y)
+
+    # Tie the substrate beside the NMOS chain
+    ties = ptap(n_left - 1.78, y, 0.78, w_n)
+    column_x = cap_left - 1.9
+    bar_y = y + w_n / 2
+    rect("Metal1", column_x - 0.3, bar_y - 0.25, ties[2], bar_y + 0.25)
+    stack(column_x, bar_y, "Metal1", "Metal3")
+
+    # Ground the shield from the column
+    via("Metal2", "Metal3", column_x, shield_y)
+    tap("VSS", column_x, shield_y)
+    tap("VSS", p_right, shield_y)
+
+    # Take the hold node down to the top plate
+    hold_x = (n_right + well_left) / 2
+    rect("TopMetal1", hold_x - 1.0, cap_top - 2.0, hold_x + 1.0, via_y + 0.82)
+    place("via_stack", {"b_layer": "Metal5", "t_layer": "TopMetal1", "vn_columns": 1, "vn_rows": 1,
+                        "vt1_columns": 1, "vt1_rows": 1}, hold_x, via_y)
+    stack(hold_x, via_y, "Metal2", "Metal5")
+    tap("H", hold_x, via_y)
+
+    # Bring the input out at the outer edge
+    tap("VIN", cap_left + 0.5, strip_tracks["VIN"])
+    return {"VIN": (cap_left + 0.5, strip_tracks["VIN"]), "H": (hold_x, via_y), "TRK": (0.0, gate_tracks["TRK"]),
+            "TRKN": (0.0, gate_tracks["TRKN"]), "VDDA": (0.0, supply_y), "column": column_x, "top": supply_y + 0.5}
+
+
+# Draw one side
+def side():
+    width, height = SIZES["hold"]
+    cap_left = -HOLD_GAP / 2 - width
+
+    # Lay the VSS rail along the bottom
+    rail = ptap(cap_left - 0.6, 0.0, width + 0.6 - 0.5, 0.78)
+    cap = hold_capacitor(3.0)
+    points = switches(cap)
+    column_x = points["column"]
+    rect("Metal1", column_x - 0.3, rail[1], 0.1, rail[3])
+    stack(column_x, 0.39, "Metal1", "Metal3")
+    rect("Metal3", column_x - 0.3, 0.0, column_x + 0.3, points["top"])
+    draw_tracks()
+    return points
+
+
+# Mirror the side about the axis
+def th_layout():
+    points = side()
+    top.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(AXIS, 0.0)))
+    top.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.M90, pya.DVector(AXIS, 0.0))))
+    top.flatten(1, True)
+
+    # Label the ports
+    for net, pair in (("VIN", ("VINP", "VINN")), ("H", ("HP", "HN"))):
+        x, y = points[net]
+        label("Metal2", pair[0], AXIS + x, y)
+        label("Metal2", pair[1], AXIS - x, y)
+    for net in ("TRK", "TRKN", "VDDA"):
+        x, y = points[net]
+        label("Metal2", net, AXIS + x, y)
+    label("Metal1", "VSS", AXIS, 0.39)
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: th.py OUT.gds")
+    th_layout()
+    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+    layout.write(sys.argv[1])
+    box = top.dbbox()
+    print(f"th.py: wrote {sys.argv[1]}, {box.width():.2f} x {box.height():.2f} um")
+
+
+main()
