@@ -5,19 +5,19 @@ Bias loop gain at trim codes 0 and 7
 
 * Load VBN with 13 preamplifier tails
 .subckt tail_load VBN DRAIN VSS
-xtail1 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail2 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail3 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail4 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail5 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail6 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail7 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail8 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail9 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail10 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail11 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail12 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail13 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+xtail1 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail2 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail3 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail4 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail5 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail6 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail7 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail8 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail9 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail10 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail11 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail12 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail13 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
 * VBN runs past seven slices
 xwirevbn VBN VSS cparasitic c=150f
 .ends tail_load
@@ -35,7 +35,7 @@ vprobe0 pggate0 pgdrive0 dc 0 ac 1
 iinject0 0 pgdrive0 dc 0 ac 0
 xload0 vbn0 drain0 0 tail_load
 vload0 drain0 0 0.3
-xmeasure0 sense0 vbn0 0 0 sg13_lv_nmos w=8u l=1u ng=2
+xmeasure0 sense0 vbn0 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
 vsense0 sense0 0 0.3
 
 * Bias at code 7 with the trim pins on VDDA
@@ -46,7 +46,7 @@ vprobe7 pggate7 pgdrive7 dc 0 ac 1
 iinject7 0 pgdrive7 dc 0 ac 0
 xload7 vbn7 drain7 0 tail_load
 vload7 drain7 0 0.3
-xmeasure7 sense7 vbn7 0 0 sg13_lv_nmos w=8u l=1u ng=2
+xmeasure7 sense7 vbn7 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
 vsense7 sense7 0 0.3
 
 .control

@@ -5,19 +5,19 @@ Bias start-up from a slow supply ramp against a run started at the operating poi
 
 * Load VBN with 13 preamplifier tails
 .subckt tail_load VBN DRAIN VSS
-xtail1 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail2 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail3 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail4 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail5 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail6 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail7 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail8 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail9 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail10 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail11 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail12 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xtail13 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+xtail1 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail2 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail3 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail4 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail5 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail6 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail7 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail8 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail9 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail10 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail11 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail12 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xtail13 DRAIN VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
 * VBN runs past seven slices
 xwirevbn VBN VSS cparasitic c=150f
 .ends tail_load
@@ -28,7 +28,7 @@ rramp supply_ramp vdda_ramp 10
 xbias_ramp 0 0 0 vbn_ramp vb_ramp vdda_ramp 0 bias
 xload_ramp vbn_ramp drain_ramp 0 tail_load
 vload_ramp drain_ramp 0 0.3
-xmeasure_ramp sense_ramp vbn_ramp 0 0 sg13_lv_nmos w=8u l=1u ng=2
+xmeasure_ramp sense_ramp vbn_ramp 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
 vsense_ramp sense_ramp 0 0.3
 xwirevb_ramp vb_ramp 0 cparasitic c=200f
 
@@ -38,7 +38,7 @@ rref supply_ref vdda_ref 10
 xbias_ref 0 0 0 vbn_ref vb_ref vdda_ref 0 bias
 xload_ref vbn_ref drain_ref 0 tail_load
 vload_ref drain_ref 0 0.3
-xmeasure_ref sense_ref vbn_ref 0 0 sg13_lv_nmos w=8u l=1u ng=2
+xmeasure_ref sense_ref vbn_ref 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
 vsense_ref sense_ref 0 0.3
 xwirevb_ref vb_ref 0 cparasitic c=200f
 .ic v(xbias_ref.xcore.X)=0.52 v(xbias_ref.xcore.Y)=0.39 v(xbias_ref.PG)=0.65 v(xbias_ref.xcore.S)=0

@@ -33,7 +33,7 @@ xstart PG S VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ; about 0.1 mA out of PG while S
 
 * Drive the tail gate line
 xpo VBN PG VDDA VDDA sg13_lv_pmos w=32u l=2u ng=32 ; 32 units, 40 uA base current
-xdiode VBN VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 ; one 4u finger of a tail, so each tail gets twice xpo
+xdiode VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ; one 4u finger of a tail, so each tail gets twice xpo
 
 * Add the trim legs
 * Each leg adds 1/64 of the base current per code step, so code 7 gives 71/64.

@@ -39,19 +39,21 @@ xnb1 OUTP GC OUTP VSS sg13_lv_nmos w=6u l=0.2u
 xnb2 OUTN GD OUTN VSS sg13_lv_nmos w=6u l=0.2u
 
 * tails: 80 uA each from VBN, no switch
-xmta SA VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-xmtb SB VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+* 8/0.5: the lower pair of an outer comparator has its gate at 0.775 V, so with
+* slow devices, 85 C and bcs passives a 1 um tail was 10 mV short of VDSAT
+xmta SA VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xmtb SB VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
 
-* loads: 18 um of rppd, about 4.9 kohm, 0.39 V drop at 80 uA
-* The upper pair of an outer comparator has its gate at 0.925 V, so at 1.08 V
-* and 85 C a longer load takes it out of saturation (22 um left it 20 mV short
-* of VDSAT at code 0).
-xrlp VDDA OUTP VSS rppd w=1u l=18u b=0
-xrln VDDA OUTN VSS rppd w=1u l=18u b=0
-* dummy strips outside the loads, 1/18 like them with both ends on VDDA, so
+* loads: 14 um of rppd, about 3.8 kohm, 0.30 V drop at 80 uA
+* The upper pair of an outer comparator has its gate at 0.925 V, so with fast
+* devices at 1.08 V and 85 C a longer load takes it below VDSAT + 50 mV at
+* trim code 7 (18 um left it 19 mV below VDSAT, 16 um 22 mV above).
+xrlp VDDA OUTP VSS rppd w=1u l=14u b=0
+xrln VDDA OUTN VSS rppd w=1u l=14u b=0
+* dummy strips outside the loads, 1/14 like them with both ends on VDDA, so
 * that each load has poly beside it on both sides and the two etch alike
-xrdn VDDA VDDA VSS rppd w=1u l=18u b=0
-xrdp VDDA VDDA VSS rppd w=1u l=18u b=0
+xrdn VDDA VDDA VSS rppd w=1u l=14u b=0
+xrdp VDDA VDDA VSS rppd w=1u l=14u b=0
 
 * offset storage: 54 fF series capacitors, far ends to VB while zeroing
 xcsp OUTP XP cap_cmim w=6u l=6u

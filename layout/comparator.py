@@ -17,8 +17,8 @@ SIZES = {
     "zero_switch_p": (1.0, 0.13, 1),
     "pair": (12.0, 0.2, 2),
     "neutralizer": (6.0, 0.2, 1),
-    "tail": (8.0, 1.0, 2),
-    "load": (1.0, 18.0),
+    "tail": (8.0, 0.5, 2),
+    "load": (1.0, 14.0),
     "storage": (6.0, 6.0),
     "far_switch": (4.0, 0.13, 2),
     "equalizer": (3.0, 0.13, 1),
@@ -132,12 +132,24 @@ def column_tap(net, x, y):
     tap(net, x, y)
 
 
+# Via1 cuts already placed on each track
+CUTS = {}
+
+
 def drop(x, y_from, y_track, net):
     """Metal1 from a strip or gate pad to a Metal2 track, and the via."""
     x, y_track = grid(x), grid(y_track)
     rect("Metal1", x - 0.08, y_from, x + 0.08, y_track)
-    via("Metal1", "Metal2", x, y_track)
     tap(net, x, y_track)
+
+    # Share a cut that a drop from the other side left within a cut's width,
+    # because two overlapping cuts make one of illegal size.
+    near = [other for other in CUTS.get(y_track, []) if abs(other - x) < 0.45]
+    if near:
+        rect("Metal1", min(x, near[0]) - 0.08, y_track - 0.08, max(x, near[0]) + 0.08, y_track + 0.08)
+        return
+    via("Metal1", "Metal2", x, y_track)
+    CUTS.setdefault(y_track, []).append(x)
 
 
 def gate_pad(x, y, length, up):
