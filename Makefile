@@ -53,11 +53,25 @@ convert-tt: build/encoder.vvp $(GDS)
 	$(PYTHON) scripts/ramp_codes.py build/convert-tt/spec/convert/tt/ramp.txt --start 42e-9 --list
 
 # sign-off, every configuration; fails on SIGNOFF FAIL (exit 1) or ERROR (exit 2)
+# The drawn blocks' own configurations run beside the converter's, which sets
+# the time, and each one's output is printed when all have finished.
 signoff: build/encoder.vvp $(GDS)
+	@mkdir -p build/signoff-logs
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/signoff-logs/$$name.log 2>&1; \
+	    echo $$? > build/signoff-logs/$$name.status ) & \
+	done; wait; \
+	status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  cat build/signoff-logs/$$name.log; \
+	  [ "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # the encoder through the stock OpenROAD flow
 flow:

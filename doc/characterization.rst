@@ -106,8 +106,10 @@ Headroom
 
 The headroom bench holds comparators 1 and 7 at their thresholds in the
 amplify phase (DC) and prints, for each pair device and tail, VDS less the
-VDSAT that the kit's model reports. The smallest margin at each code is below
-(``make headroom``, schematic, 2026-12-25).
+VDSAT that the kit's model reports, at trim codes 0 and 7. The load drop
+grows with the code, so codes 0 and 7 bound every code between. The smallest
+margin at each code is below (``make headroom``, schematic, 2026-12-26, with
+the 14 um loads and 0.5 um tails of commit 083eb29).
 
 .. list-table::
    :header-rows: 1
@@ -116,24 +118,67 @@ VDSAT that the kit's model reports. The smallest margin at each code is below
      - Code 0 (mV)
      - Code 7 (mV)
    * - tt
-     - 114
-     - 98
+     - 163
+     - 151
    * - ss_hot
-     - 54
-     - 28
+     - 116
+     - 102
    * - ss_cold
-     - 72
-     - 58
+     - 113
+     - 102
    * - ff_cold
-     - 169
-     - 155
+     - 205
+     - 195
 
-The limiting device is the upper pair of comparator 7 (xma1, gate at
-0.925 V) and its mirror in comparator 1 (xmb2). At 1.08 V and 85 C its drain
-sits 0.12 V lower than at tt while its source follows the gate. The 50 mV
-target is missed at ss_hot and code 7 only, which is listed in signoff/pending.
-It is why the loads are 18 um and not the 22 um that the gain would favour
-(doc/failures.rst).
+Two devices set the margin. The upper pair of comparator 7 (xma1, gate at
+0.925 V) and its mirror in comparator 1 (xmb2) run short of drain voltage
+with fast devices at 1.08 V and 85 C, where the load drop stays while the
+source follows the gate up. The tail under the lower pair (xmtb, gate at
+0.775 V) and its mirror run short with slow devices, 85 C and bcs passives,
+where the pair's VGS is largest and the bias gives 99 uA.
+
+How the loads and tails were chosen
+-----------------------------------
+
+With 18 um loads and 1 um tails the upper pair fell to 19 mV below VDSAT at
+ff_hot_low and code 7, and the tail to 10 mV below at ss_bcs, so code 7
+lowered the gain there (trim_gain 0.984 and 0.996). Three sizes were run in a
+scratch deck of the preamplifier at every locked corner and crossing, with
+the bias at codes 0 and 7 (schematic, 2026-12-26). Each figure is the
+smallest margin over the pairs and tails at code 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loads, tails
+     - ff_hot_low (mV)
+     - ss_bcs (mV)
+     - Gain at tt
+   * - 18 um, 1 um (before)
+     - -19
+     - -10
+     - 2.25
+   * - 16 um, 1 um
+     - 22
+     - -6
+     - 2.11
+   * - 16 um, 0.5 um
+     - 14
+     - 63
+     - 2.11
+   * - 14 um, 0.5 um (kept)
+     - 56
+     - 66
+     - 1.95
+
+A shorter tail, with the bias's diode shortened alike so that the mirror
+ratio stays, lowers the tail's VDSAT, and a shorter load lowers the drop.
+The kept sizes cost 13 % of the preamplifier gain at tt. Narrower pairs
+(8 um) helped the upper pair but took the tails below VDSAT at ss_bcs, and
+1 um wider tails without a wider diode doubled the current, so neither was
+kept. The offset row at tt went from -9.16 to +9.12 mV (sigma 3.05) to
+-10.45 to +10.74 mV (sigma 3.53) on the schematic (30 samples each), which
+is within its 15 mV.
 
 Range crossings
 ---------------
@@ -142,8 +187,9 @@ The locked corners leave out three crossings of the specification's ranges:
 fast transistors at 85 C and 1.08 V with bcs passives (ff_hot_low), slow
 transistors at 85 C and 1.08 V with bcs passives (ss_bcs), and fast
 transistors at -40 C and 1.32 V with wcs passives (ff_wcs). ``make crossings``
-runs each block's shortest bench there (2026-12-25, build/crossings with
-extracted comparator slices, and build/headroom-crossings on the schematic).
+runs each block's shortest bench there (2026-12-26, commit 083eb29,
+build/crossings with the comparator, track-and-hold and ladder extracted, and
+build/headroom-crossings on the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -153,13 +199,13 @@ extracted comparator slices, and build/headroom-crossings on the schematic).
      - ss_bcs
      - ff_wcs
    * - th_step (th_settle, mV)
-     - 2.21
-     - 2.31
-     - 4.36
+     - 2.39
+     - 3.25
+     - 6.18
    * - overdrive (ns)
-     - 1.25
-     - 1.53
-     - 0.69
+     - 1.30
+     - 1.61
+     - 0.68
    * - memory (memory_errors)
      - 0
      - 0
@@ -169,41 +215,39 @@ extracted comparator slices, and build/headroom-crossings on the schematic).
      - 1
      - 1
    * - bias_trim (tail current at code 0, uA)
-     - 81.4
-     - 99.7
-     - 65.5
+     - 82.0
+     - 99.3
+     - 64.8
    * - bias_loop (phase margin, degrees)
      - no crossover
      - 168
      - 49.2
    * - clockgen_phases (order margin, ns)
-     - 0.063
-     - 0.108
-     - 0.048
+     - 0.076
+     - 0.113
+     - 0.050
    * - preamp_dc (gain of preamplifier 4)
-     - 1.78
-     - 2.01
-     - 2.65
+     - 1.58
+     - 1.77
+     - 2.27
    * - preamp_dc (trim_gain)
-     - 0.984
-     - 0.996
      - 1.036
+     - 1.040
+     - 1.041
    * - preamp_dc (load_drop at code 7, V)
-     - 0.40
-     - 0.48
-     - 0.39
+     - 0.32
+     - 0.38
+     - 0.31
    * - headroom (code 0 and code 7, mV)
-     - 12, -19
-     - 11, -10
-     - 196, 184
+     - 80, 56
+     - 82, 66
+     - 227, 218
 
-Every block keeps working at the three crossings. Two rows are missed there,
-and both stand in signoff/pending. At the two hot corners with a low supply
-the upper pair of the outer comparators has little or no headroom, so code 7
-lowers the gain a little instead of raising it (trim_gain 0.984 and 0.996).
-At ff_hot_low the bias loop gain is 0.96 at 10 Hz and stays below unity at
-every frequency, so the loop cannot oscillate, but bias_loop prints no phase
-margin because there is no crossover.
+Every block keeps working at the three crossings, every pair and tail keeps
+at least 56 mV over VDSAT at both trim codes, and code 7 raises the gain at
+each of them. At ff_hot_low the bias loop gain is below unity at every
+frequency, so the loop cannot oscillate, but bias_loop prints no phase margin
+because there is no crossover (listed in signoff/pending).
 
 Falling against rising ramp
 ---------------------------

@@ -361,3 +361,72 @@ fit (56 trials from 1 to 16 mV, 1.473 ns at ss_hot against 1.49 ns from the
 overdrive row), and the logic fault. Not checked: the OpenROAD run, the hold
 capacitor fault at ss_hot and ff_cold, memory at trim codes above 0, and what
 the capture stage does when LE falls on an unresolved latch.
+
+Review of the drawn slice, the model and the trim
+-------------------------------------------------
+
+The converter with its drawn comparator slice, model, trim procedure and
+routed encoder was reviewed by reading the netlists, the layout script, the
+model and the procedure, and by short runs of the latch and capture stage
+with a vanishing input and of the project's own benches at the corners and
+crossings. Two faults were shown, one lesser asymmetry was found in the
+layout, and the fixes change the architecture in three places (the capture
+stage, the CKO delay and the preamplifier's loads and tails), so the changes
+had a review of their own, below this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 10 24 24
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR25 trim-idle
+     - bias_trim gave 80.3, 77.0 and 83.9 uA of tail current at code 0 (tt,
+       ss_hot, ff_cold) and 10.6 % more at code 7, while the VGS-over-R bias
+       already holds the current within 5 % and the rppd loads follow the
+       resistor spread. The procedure's staircase does not depend on the
+       trim, so it kept code 0, and where code 7 would act (ff_hot_low,
+       ss_bcs) it lowered the gain (trim_gain 0.984 and 0.996), because the
+       outer comparators' upper pair was 10 to 19 mV from VDSAT.
+     - the trim did no work, and its one action made a die worse
+     - The rate is set by the clock generator's fixed delays, which the trim
+       does not move (``make rate-sweep``, doc/characterization.rst), so the
+       trim is a rescue. The loads went from 18 to 14 um and the tails and
+       the bias's diode from 1 to 0.5 um, so every pair and tail keeps at
+       least 56 mV over VDSAT at both codes at every locked corner and
+       crossing, and code 7 raises the gain everywhere.
+     - ``make rate-sweep`` at codes 0 and 7, tt and ss_hot; ``make
+       headroom`` (102 mV at code 7, ss_hot) and ``make crossings`` (56 mV
+       at ff_hot_low, trim_gain 1.036 to 1.041 at the crossings); the
+       trim_gain and offset rows.
+   * - DR26 capture-undecided
+     - A latch input of 1 nV to 10 uV at ss_hot held both latch nodes near
+       0.46 to 0.5 V for 1 to 1.5 ns, below the trip point of both capture
+       inverters, so the set-reset pair went to T = TN = 0 and T fell for
+       about 0.8 ns before the decision landed. A latch still undecided at
+       LE fall released both inputs of the pair together while CKO clocked
+       the thermometer register.
+     - voided the model's lost-decision rule and the encoder's timing
+       constraint
+     - Each side sets T only while its own node is low and the other is
+       back above an inverter's trip point, which only a decided latch
+       gives, so an undecided latch leaves T as it was, as the model
+       assumes. CKO now follows LE's fall by a delay gate, so a decision
+       made as LE falls reaches T before the register takes it; the
+       constraint's input delay is 4.66 ns.
+     - capture_glitches at every corner (capture bench, extracted slice:
+       1 nV to 1 mV of each sign after full-scale decisions of each sign);
+       the undecided input and its error rate at ss_hot in
+       doc/datasheet.rst; flow_setup.
+   * - DR27 output-symmetry
+     - The neutralizers of OUTN sat in the main pair row and those of OUTP
+       in a chain of their own (85.5 against 90.5 um of extracted
+       perimeter), and the two loads stood side by side with no dummy.
+     - loses margin (systematic offset, about -2 mV on the extracted slice)
+     - All four neutralizers sit in the pair row, each between two drain
+       strips of its own output, and a dummy rppd strip flanks each load.
+     - The extracted netlist: 119.83 um of terminal perimeter on both OUTP
+       and OUTN, 13.72 and 13.66 fF of wiring; the offset row's mean.

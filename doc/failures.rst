@@ -327,3 +327,59 @@ pattern is no longer searched. The unit tests of the model found three
 parameter-reading faults, each mended: a plane fit that solved a singular set
 within rounding, a parameter name with any suffix after its numbers read as
 millivolts, and text after a value ignored.
+
+Capture of an undecided latch
+-----------------------------
+
+With a latch input of 1 nV to 10 uV at ss_hot, both latch nodes dip to about
+0.47 V for 1 to 1.5 ns before they part, below the 0.54 V trip point of the
+two capture inverters. Both inverter outputs rose, the NOR pair went to
+T = TN = 0, and T dropped for about 0.8 ns before the decision landed
+(reproduced at ss_cold in a schematic deck of the latch alone, with T of the
+old capture dipping to 0.7 V). Inverters skewed six to one still trip at 0.47
+V at ss_cold, where the dip sits at 0.45 V, so no single-node threshold
+separates a dipping latch from a decided one at every corner. Each side now
+sets T only while its own node is low and the other node is back above an
+inverter's trip point, which only a decided latch gives.
+
+Capture later than CKO
+----------------------
+
+The new capture stage reaches T through two gates, and the first capture
+bench at ss_hot (schematic) showed a T change 212 ps after CKO for a latch
+that decided as LE fell. CKO is now LE delayed by a dlygate4sd3_1 and
+inverted. A dlygate4sd1_1 first left the last change only 12 ps ahead of CKO
+at ss_hot, so the longer gate was kept (342 ps ahead at ss_hot, schematic).
+
+Capture bench search
+--------------------
+
+The first version of the capture bench steered its threshold search by T.
+An undecided latch leaves T alone, so near the threshold the search read the
+decision before last. It now reads the sign of the latch nodes 20 ps before
+LE falls.
+
+Mirror ratio in the bias benches
+--------------------------------
+
+After the tails went to 0.5 um with the bias's diode, bias_trim still loaded
+VBN with thirteen 1 um tails of its own and read 57.4 uA at tt. The copies of
+the tail in bias_trim, bias_loop and startup now follow the cell (79.5 uA at
+tt).
+
+Overlapping vias after the tail change
+--------------------------------------
+
+With 0.5 um tails, a tail's source strip and a pair's source strip fell 20 nm
+apart on the same Metal2 track, and their two Via1 cuts merged into one
+0.21 um shape (the kit's V1.a, two places). A drop now joins a cut already
+within 0.45 um on its track instead of placing its own.
+
+Rate sweep settings
+-------------------
+
+signoff refuses a run whose deck does not use a parameter given with --at,
+so the clock-phase deck, which has no trim code, runs apart from the ramp and
+step decks at each rate. The headroom bench reads device operating points,
+which the extracted slice renumbers, so it stays a schematic run outside CI
+(make headroom, make crossings).

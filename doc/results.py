@@ -11,15 +11,17 @@ ROW_SOURCES = {
     "model_agreement": "model against transistors, extracted slices",
     "trim_code_tt": "model, parameters from block decks with extracted slices",
 }
+DRAWN = "extracted slices, track-and-hold and ladder"
 SOURCES = {
-    "convert": "transistors, extracted slices",
-    "convert_300": "transistors, extracted slices",
-    "th_step": "transistors, extracted slices",
-    "offset": "transistors, extracted slice",
-    "overdrive": "transistors, extracted slice",
-    "memory": "transistors, extracted slices",
-    "latch_gain": "transistors, extracted slices",
-    "preamp_dc": "transistors, extracted slice, DC",
+    "convert": f"transistors, {DRAWN}",
+    "convert_300": f"transistors, {DRAWN}",
+    "th_step": f"transistors, {DRAWN}",
+    "offset": f"transistors, {DRAWN}",
+    "overdrive": f"transistors, {DRAWN}",
+    "capture": f"transistors, {DRAWN}",
+    "memory": f"transistors, {DRAWN}",
+    "latch_gain": f"transistors, {DRAWN}",
+    "preamp_dc": "transistors, extracted slice and ladder, DC",
     "enob": "model, parameters from block decks with extracted slices",
     "startup": "schematic",
     "bias_loop": "schematic",
@@ -31,7 +33,11 @@ SOURCES = {
     "logic": "RTL and the model in Icarus",
     "flow": "routed encoder, slow and fast Liberty",
     "layout_rules": "slice layout",
+    "layout_rules_th": "track-and-hold layout",
+    "layout_rules_ladder": "ladder layout",
     "slice_resolve": "transistors, extracted slice alone",
+    "th_track": "transistors, extracted track-and-hold alone",
+    "ladder_taps": "transistors, extracted ladder alone",
 }
 
 
@@ -92,7 +98,7 @@ def main():
              "     - Limit",
              "     - Result",
              "     - Netlist"]
-    for config in ("signoff/flash.toml", "signoff/comparator.toml"):
+    for config in ("signoff/flash.toml", "signoff/comparator.toml", "signoff/th.toml", "signoff/ladder.toml"):
         name = os.path.splitext(os.path.basename(config))[0]
         report_path = os.path.join("build", "signoff", name, "report.json")
         if not os.path.isfile(report_path):
