@@ -116,8 +116,10 @@ headroom:
 	-$(SIGNOFF) sim $(STUDIES) headroom --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/headroom
 
 # highest clean rate at trim codes 0 and 7, tt and ss_hot, by bisection from 300 to 600 MS/s
+# (RATE_FLAGS=--schematic runs it on the schematics)
+RATE_FLAGS ?=
 rate-sweep: build/encoder.vvp $(GDS)
-	$(PYTHON) scripts/rate_sweep.py --corners tt,ss_hot --codes 0,7 --out build/rate-sweep | tee build/rate-sweep.txt
+	$(PYTHON) scripts/rate_sweep.py --corners tt,ss_hot --codes 0,7 --jobs 1 $(RATE_FLAGS) --out build/rate-sweep | tee build/rate-sweep.txt
 
 # capture of vanishing inputs at ss_hot, with every case listed
 capture-ss-hot: build/encoder.vvp $(GDS)

@@ -17,9 +17,12 @@ rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 
 * input level, moved by alter 0.3 ns after each CLK rise
+* alter takes six significant digits, so the level is a whole number of
+* microvolts on vdiff plus the rest on vfine, which keeps nanovolts exact.
 vdiff diff 0 dc 0
-binp inp_source 0 v = {vcm} + v(diff)/2
-binn inn_source 0 v = {vcm} - v(diff)/2
+vfine fine 0 dc 0
+binp inp_source 0 v = {vcm} + (v(diff) + v(fine))/2
+binn inn_source 0 v = {vcm} - (v(diff) + v(fine))/2
 rinp inp_source inp 50
 rinn inn_source inn 50
 
@@ -43,7 +46,8 @@ save v(latch_enable) v(cko) v(t4) v(xc4.xlat.lp) v(xc4.xlat.ln) v(vddd) v(case_m
 
 * stop 0.3 ns after each CLK rise from conversion 3 on
 let searches = 24
-let conversions = 4*searches + 32
+let sizes = 5
+let conversions = 4*searches + 8*sizes
 let conversion = 0
 while conversion < conversions
   let stop_time = (3 + conversion)*5e-9 + 0.3e-9
@@ -56,11 +60,12 @@ end
 * 2*searches put -200 mV, because the threshold moves with the last decision.
 * A trial is read from the latch nodes as LE falls, so that an undecided latch,
 * which leaves T alone, still steers the search.
-let magnitudes = vector(4)
+let magnitudes = vector(5)
 let magnitudes[0] = 1e-9
-let magnitudes[1] = 1e-6
-let magnitudes[2] = 1e-5
-let magnitudes[3] = 1e-3
+let magnitudes[1] = 3e-7
+let magnitudes[2] = 1e-6
+let magnitudes[3] = 1e-5
+let magnitudes[4] = 1e-3
 let threshold_high = 0
 let threshold_low = 0
 let end_time = (4 + conversions)*5e-9 + 2.5e-9
@@ -107,11 +112,12 @@ while conversion < conversions
   else
 
     * cases: a full-scale level, then the threshold of that sign plus or minus
-    * 1 nV, 1 uV, 10 uV and 1 mV, same sign first
+    * 1 nV, 0.3 uV, 1 uV, 10 uV and 1 mV, same sign first
+    * 0.3 uV puts the decision near LE's fall at ss_hot.
     let index = floor((conversion - 4*searches)/2)
-    let prior_sign = 1 - 2*floor(index/8)
+    let prior_sign = 1 - 2*floor(index/(2*sizes))
     let relation = 1 - 2*(index - 2*floor(index/2))
-    let magnitude = magnitudes[floor((index - 8*floor(index/8))/2)]
+    let magnitude = magnitudes[floor((index - 2*sizes*floor(index/(2*sizes)))/2)]
     let level = 0.2*prior_sign
     if position eq 1
       let distance_value = prior_sign*relation*magnitude
@@ -122,7 +128,10 @@ while conversion < conversions
       let case_number = index + 1
     end
   end
-  alter vdiff dc = $&level
+  let coarse = floor(level*1e6 + 0.5)/1e6
+  let rest = level - coarse
+  alter vdiff dc = $&coarse
+  alter vfine dc = $&rest
   alter vcase dc = $&case_number
   alter vdistance dc = $&distance_value
   resume

@@ -18,7 +18,7 @@ rvb vb_source vb 1k
 
 * Mirror 40 uA into VBN, so that each tail carries 80 uA
 ivbn vdda vbn_diode 40u
-xdiode vbn_diode vbn_diode 0 0 sg13_lv_nmos w=4u l=1u ng=1
+xdiode vbn_diode vbn_diode 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 rvbn vbn_diode vbn 1k
 
 * Clock the phases in the converter's order, CLK falling at 0 and rising at 2.5 ns

@@ -16,7 +16,7 @@ xpc PG PG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=16 ; same as xpa
 
 * Set the core current by VGS over R
 xr X VSS VSS rppd w=1u l=94u b=0 ; about 24.4 kohm, sets 80 uA per tail at tt with the 0.5 um tails
-xm1 Y X VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ; 10 uA/um at 1u length, near the tails' zero-TC point
+xm1 Y X VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ; 10 uA/um at 1u length
 
 * Close the loop
 * M2 takes the difference between xpb and M1, and M3 returns twice that to the mirror,

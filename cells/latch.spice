@@ -37,6 +37,11 @@ xhighn LNB LN VDDD VSS sg13g2_inv_1
 * nor2_1: LN low with LP high sets T, LP low with LN high resets it
 xset SET LPB LN VDDD VSS sg13g2_nor2_1
 xreset RESET LNB LP VDDD VSS sg13g2_nor2_1
-xhold T RESET TN VDDD VSS sg13g2_nor2_1
-xholdn TN SET T VDDD VSS sg13g2_nor2_1
+* nor2_1 pair: holds the decision on two lightly loaded nodes
+* A set or reset cut short as LE falls leaves the pair near its balance
+* point, which it leaves faster with no other load.
+xhold HOLD RESET HOLDN VDDD VSS sg13g2_nor2_1
+xholdn HOLDN SET HOLD VDDD VSS sg13g2_nor2_1
+* inv_1: drives T's wire to the encoder, so the pair carries only its own inputs
+xout T HOLDN VDDD VSS sg13g2_inv_1
 .ends latch

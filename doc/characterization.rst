@@ -108,8 +108,8 @@ The headroom bench holds comparators 1 and 7 at their thresholds in the
 amplify phase (DC) and prints, for each pair device and tail, VDS less the
 VDSAT that the kit's model reports, at trim codes 0 and 7. The load drop
 grows with the code, so codes 0 and 7 bound every code between. The smallest
-margin at each code is below (``make headroom``, schematic, 2026-12-26, with
-the 14 um loads and 0.5 um tails of commit 083eb29).
+margin at each code is below (``make headroom``, schematic, 2026-12-26, on
+commit 0621789, with 14 um loads and 0.5 um tails).
 
 .. list-table::
    :header-rows: 1
@@ -118,17 +118,17 @@ the 14 um loads and 0.5 um tails of commit 083eb29).
      - Code 0 (mV)
      - Code 7 (mV)
    * - tt
-     - 163
-     - 151
+     - 162
+     - 149
    * - ss_hot
-     - 116
-     - 102
+     - 114
+     - 100
    * - ss_cold
-     - 113
-     - 102
+     - 111
+     - 100
    * - ff_cold
-     - 205
-     - 195
+     - 204
+     - 193
 
 Two devices set the margin. The upper pair of comparator 7 (xma1, gate at
 0.925 V) and its mirror in comparator 1 (xmb2) run short of drain voltage
@@ -175,10 +175,13 @@ A shorter tail, with the bias's diode shortened alike so that the mirror
 ratio stays, lowers the tail's VDSAT, and a shorter load lowers the drop.
 The kept sizes cost 13 % of the preamplifier gain at tt. Narrower pairs
 (8 um) helped the upper pair but took the tails below VDSAT at ss_bcs, and
-1 um wider tails without a wider diode doubled the current, so neither was
-kept. The offset row at tt went from -9.16 to +9.12 mV (sigma 3.05) to
--10.45 to +10.74 mV (sigma 3.53) on the schematic (30 samples each), which
-is within its 15 mV.
+wider tails without a wider diode doubled the current, so neither was kept.
+The offset row at tt went from -9.16 to +9.12 mV (sigma 3.05) to -10.45 to
++10.74 mV (sigma 3.53) on the schematic (30 samples each), which is within
+its 15 mV. The bias's core resistor then went from 95 to 94 um, because the
+shorter tails had lowered the code 0 tail current by 1 % (bias_trim, 79.5
+against 80.3 uA at tt), and that takes 3 to 4 mV off the margins (52.7 mV at
+ff_hot_low and code 7).
 
 Range crossings
 ---------------
@@ -239,12 +242,12 @@ build/headroom-crossings on the schematic).
      - 0.38
      - 0.31
    * - headroom (code 0 and code 7, mV)
-     - 80, 56
-     - 82, 66
-     - 227, 218
+     - 77, 53
+     - 80, 64
+     - 226, 216
 
 Every block keeps working at the three crossings, every pair and tail keeps
-at least 56 mV over VDSAT at both trim codes, and code 7 raises the gain at
+at least 52.7 mV over VDSAT at both trim codes, and code 7 raises the gain at
 each of them. At ff_hot_low the bias loop gain is below unity at every
 frequency, so the loop cannot oscillate, but bias_loop prints no phase margin
 because there is no crossover (listed in signoff/pending).

@@ -396,10 +396,10 @@ had a review of their own, below this table.
        does not move (``make rate-sweep``, doc/characterization.rst), so the
        trim is a rescue. The loads went from 18 to 14 um and the tails and
        the bias's diode from 1 to 0.5 um, so every pair and tail keeps at
-       least 56 mV over VDSAT at both codes at every locked corner and
+       least 52.7 mV over VDSAT at both codes at every locked corner and
        crossing, and code 7 raises the gain everywhere.
      - ``make rate-sweep`` at codes 0 and 7, tt and ss_hot; ``make
-       headroom`` (102 mV at code 7, ss_hot) and ``make crossings`` (56 mV
+       headroom`` (100 mV at code 7, ss_hot) and ``make crossings`` (52.7 mV
        at ff_hot_low, trim_gain 1.036 to 1.041 at the crossings); the
        trim_gain and offset rows.
    * - DR26 capture-undecided
@@ -430,3 +430,79 @@ had a review of their own, below this table.
        strips of its own output, and a dummy rppd strip flanks each load.
      - The extracted netlist: 119.83 um of terminal perimeter on both OUTP
        and OUTN, 13.72 and 13.66 fF of wiring; the offset row's mean.
+
+The capture stage, the CKO delay, the preamplifier's new loads and tails,
+the capture bench, the rate sweep and the two new layouts were then reviewed
+by reading the diffs and by short schematic runs of the project's decks and
+of copies of them with other inputs. Six faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 10 24 24
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR28 capture-runt
+     - With 250 nV after a -200 mV decision at ss_hot the latch had decided
+       at LE fall (0.735 V apart), but T rose only to 0.474 V and fell back,
+       because the set pulse that the precharge cut short drove T's wire
+       through the set-reset pair. The bench's inputs (1 nV, 1 uV, 10 uV,
+       1 mV) missed that band.
+     - would block capture_glitches
+     - The pair carries only its own inputs and an inverter drives T; the
+       bench adds 0.3 uV cases of each sign.
+     - capture_glitches at every corner, with undecided and late cases in
+       the ss_hot record.
+   * - DR29 capture-levels
+     - alter takes six significant digits, so near a 0.42 mV threshold the
+       levels moved in 1 nV steps and the +-1 nV cases could land on one
+       level.
+     - voided a figure
+     - Whole microvolts on one source and the rest on another; the
+       measurement fails a run in which an input of 10 uV or more decides
+       against its sign.
+     - tests/test_capture.py; capture at every corner.
+   * - DR30 slice-resolve-mirror
+     - slice_resolve kept a 1 um diode against the 0.5 um tails, so its
+       tails ran at 1.45 to 1.51 times their current (108 against 74 uA at
+       tt in a copy of its mirror).
+     - voided a figure
+     - The bench's diode follows the cell.
+     - slice_resolve in the comparator's configuration.
+   * - DR31 rate-verdict
+     - The rate sweep called 300 MS/s at ss_hot clean although its own
+       phase run printed "EQN fell while CLK was low" (latch input -0.10 ns).
+     - voided a figure
+     - A rate is clean only when the clock phases print an order margin of
+       0 or more.
+     - tests/test_rate_sweep.py; ``make rate-sweep``.
+   * - DR32 offset-margin
+     - Scaling the sign-off offset (-1.90 mV mean, 3.79 mV sigma) by the
+       schematic's sigma growth with 14 um loads (3.05 to 3.53 mV) gave
+       -15.1 mV against 15 mV.
+     - would block offset
+     - None needed: with the symmetric outputs the extracted slice reads
+       -9.45 to +7.59 mV (mean -0.93, sigma 2.84 mV, 30 samples at tt,
+       ``signoff sim`` of the offset bench before the output inverter was
+       added).
+     - The offset row.
+   * - DR33 stale-wording
+     - The README's CKO and D times, its 0.39 V drop, the constraint's
+       0.1 uV and 2.2 ns, and the bias's zero-TC comment no longer held.
+     - wording
+     - Each is rewritten from the runs named beside it.
+     - This revision's documents.
+
+Checked and found sound in this review: an undecided latch at LE fall (both
+nodes rise through equal precharge devices and no pulse of the wrong sign
+appears), the capture bench's search reading and case windows, the phase
+order with the delayed CKO at 45 % and 55 % duty and at 300 MS/s at tt, the
+encoder register's setup (0.26 ns) and hold (0.24 ns) slack with the new
+input delay, the tail-to-diode ratio in every other bench, the headroom of
+devices the headroom bench does not probe, and the loads of the
+track-and-hold and ladder benches. Not checked in this review: the capture
+row on extracted slices, DRC and LVS of the new layouts beyond their own
+sign-off runs, and the rate sweep above 450 MS/s.

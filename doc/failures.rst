@@ -364,8 +364,30 @@ Mirror ratio in the bias benches
 
 After the tails went to 0.5 um with the bias's diode, bias_trim still loaded
 VBN with thirteen 1 um tails of its own and read 57.4 uA at tt. The copies of
-the tail in bias_trim, bias_loop and startup now follow the cell (79.5 uA at
-tt).
+the tail in bias_trim, bias_loop and startup were made to follow the cell
+(79.5 uA at tt). slice_resolve kept its own 1 um diode, so its tails ran at
+about 1.5 times their current until the review of these changes found it; it
+now has the cell's 0.5 um diode.
+
+Runts on T
+----------
+
+A latch that decides in the last 200 ps or so before LE falls starts a set
+or reset that the precharge cuts short. With the set-reset pair driving T's
+wire, such a pulse left a runt of up to 0.47 V on T that fell back (capture
+deck with 150 to 700 nV inputs at ss_hot, schematic). The pair now carries
+only its own inputs and an inverter drives T, so a cut-short pulse settles
+inside the pair, and the capture bench takes 0.3 uV cases too, which put the
+decision near LE's fall at ss_hot.
+
+Nanovolt levels
+---------------
+
+ngspice substitutes a control variable into alter with six significant
+digits, so a level near the 0.42 mV threshold of the capture bench moved in
+1 nV steps and the last halvings of the search changed nothing. The level is
+now split into whole microvolts on one source and the rest on another.
+
 
 Overlapping vias after the tail change
 --------------------------------------
@@ -380,6 +402,9 @@ Rate sweep settings
 
 signoff refuses a run whose deck does not use a parameter given with --at,
 so the clock-phase deck, which has no trim code, runs apart from the ramp and
-step decks at each rate. The headroom bench reads device operating points,
+step decks at each rate. The first verdict judged only the ramp and the step,
+and called 300 MS/s at ss_hot clean while the clock phases there were out of
+order (EQN fell while CLK was low); a rate is now clean only with every phase
+in order. The headroom bench reads device operating points,
 which the extracted slice renumbers, so it stays a schematic run outside CI
 (make headroom, make crossings).

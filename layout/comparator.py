@@ -242,7 +242,7 @@ def standard_cell(name):
 
 
 def capture(y):
-    """Gate, inverter and hold gate each side, mirrored with LN's side left; returns the inverter inputs, their height and the row's left edge."""
+    """Gate, inverter and hold gate each side, mirrored with LN's side left, and T's driver at the right end; returns the inverter inputs, their height and the row's left edge."""
     inverter, inverter_width, inverter_pins = standard_cell("sg13g2_inv_1")
     nor, nor_width, nor_pins = standard_cell("sg13g2_nor2_1")
     x0 = CENTER - 2 * nor_width - inverter_width
@@ -290,7 +290,7 @@ def capture(y):
     via("Metal2", "Metal3", CENTER - jog - 0.55, high)
     track(high, gate_a[0], CENTER - jog - 0.55)
 
-    # Route TN on Metal2
+    # Route HOLDN on Metal2
     via("Metal1", "Metal2", hold_y[0], out_y)
     via("Metal1", "Metal2", hold_b[1], pin_y)
     bend = CENTER
@@ -298,13 +298,38 @@ def capture(y):
     rect("Metal2", bend - 0.1, pin_y - 0.1, bend + 0.1, out_y + 0.1)
     track(pin_y, bend, hold_b[1])
 
-    # Route T on Metal3
-    # The pad under T's lower via points away from TN and clears LNB below.
+    # Route HOLD on Metal3
+    # The pad under HOLD's lower via points away from HOLDN and clears LPB below.
     stack(hold_y[1], out_y, "Metal1", "Metal3")
     stack(hold_b[0], pin_y, "Metal1", "Metal3", pad=(-0.375, -0.145, 0.145, 0.145))
     track(out_y, hold_y[1], hold_b[0], "Metal3")
     rect("Metal3", hold_b[0] - 0.1, pin_y, hold_b[0] + 0.1, out_y)
-    label("Metal3", "T", hold_y[1], out_y)
+
+    # Place T's driver at the right end
+    driver_x = 2 * CENTER - x0
+    top.insert(pya.DCellInstArray(inverter.cell_index(), pya.DTrans(driver_x, y)))
+    driver_in, driver_out = (grid(driver_x + inverter_pins[name].x) for name in ("A", "Y"))
+
+    # Take HOLDN to the driver below the row
+    # It drops from the bend on Metal4 and runs under the supply rail, so that it
+    # passes over no wire or gate of LN or LP. The run and its rise are repeated
+    # as a stub at the mirror point, because Magic couples them to LP from microns
+    # away and LN must see the same wire.
+    under, drop_y = grid(y - 0.4), grid((high + out_y) / 2)
+    stack(bend, drop_y, "Metal2", "Metal4")
+    rect("Metal2", bend - 0.145, pin_y - 0.1, bend + 0.145, drop_y + 0.1)
+    rect("Metal4", bend - 0.1, under, bend + 0.1, drop_y)
+    track(under, 2 * CENTER - driver_in, driver_in, "Metal4")
+    for x in (driver_in, 2 * CENTER - driver_in):
+        rect("Metal4", x - 0.1, under, x + 0.1, pin_y)
+    stack(driver_in, pin_y, "Metal1", "Metal4", pad=(-0.26, -0.145, 0.26, 0.145))
+
+    # Bring T up to Metal3
+    place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal3", "vn_columns": 1, "vn_rows": 1}, 0, 0,
+          pya.DTrans(1, False, driver_out, out_y))
+    for metal in ("Metal2", "Metal3"):
+        rect(metal, driver_out - 0.1, out_y - 0.4, driver_out + 0.1, out_y + 0.4)
+    label("Metal3", "T", driver_out, out_y)
     return inverter_in, pin_y, x0
 
 

@@ -66,6 +66,8 @@ def judge_case(rows, vdd, span):
     distance = value_at(rows, DISTANCE, (start + end) / 2)
     late = max(changes) - loads[0] if changes else None
     loaded = value_at(rows, T, loads[0]) > level
+    if abs(distance) >= 1e-5 and abs(split) >= 0.5 * vdd and (split > 0) != (distance > 0):
+        raise RecordError(f"case {number}: {distance:+.3g} V decided against its sign, so the threshold is off")
     return {"case": number, "distance": distance, "glitches": glitches,
             "undecided": abs(split) < 0.5 * vdd, "late": late,
             "captured": abs(split) >= 0.5 * vdd and loaded == (split > 0)}
@@ -123,7 +125,7 @@ def main():
     parser.add_argument("record", nargs="?", help="wrdata file of time le cko t lp ln vddd case distance; "
                         "default $SIGNOFF_DIR/capture.txt")
     parser.add_argument("--vdd", type=float, default=None)
-    parser.add_argument("--cases", type=int, default=16, help="number of cases the record must hold")
+    parser.add_argument("--cases", type=int, default=20, help="number of cases the record must hold")
     arguments = parser.parse_args()
 
     try:

@@ -87,7 +87,15 @@ def judge_run(out, vdd):
         raise SweepError(f"rate_phases printed no margins in {out}")
     tightest = min(margins, key=margins.get)
     findings.append(f"tightest phase {tightest} {margins[tightest]:.3f} ns")
-    clean = not errors and not missing and step["settle_error_mv"] <= SETTLE_LIMIT_MV
+    if "latch_input_ns" in phases:
+        findings.append(f"latch input {phases['latch_input_ns']:.3f} ns")
+
+    # every phase must come in order, and the deck prints no order margin
+    # when EQN fell while the latch resolved
+    in_order = phases.get("order_margin_ns", -1.0) >= 0.0
+    if not in_order:
+        findings.append("phase order broken")
+    clean = not errors and not missing and step["settle_error_mv"] <= SETTLE_LIMIT_MV and in_order
     return clean, findings
 
 
@@ -99,10 +107,10 @@ def bisect(clean_at, low, high, resolution):
     """
     if high <= low or resolution <= 0:
         raise SweepError(f"no range to search from {low} to {high} by {resolution}")
-    if clean_at(high):
-        return high, None
     if not clean_at(low):
         return None, low
+    if clean_at(high):
+        return high, None
     while high - low > resolution:
         middle = (low + high) / 2
         if clean_at(middle):

@@ -85,7 +85,7 @@ def judge(path, count):
 
 def test_clean_decisions_have_no_glitch(tmp_path):
     path = tmp_path / "capture.txt"
-    write_record(path, [(1e-3, 1, 0, 0.35, None), (-1e-3, 0, 1, 0.35, None)])
+    write_record(path, [(-1e-3, 1, 0, 0.35, None), (1e-3, 0, 1, 0.35, None)])
     cases = judge(path, 2)
     assert [case["glitches"] for case in cases] == [0, 0]
     assert all(case["captured"] for case in cases)
@@ -104,7 +104,7 @@ def test_dip_and_return_counts_one_glitch(tmp_path):
 
 def test_change_after_a_wrong_pulse_counts_two(tmp_path):
     path = tmp_path / "capture.txt"
-    write_record(path, [(1e-3, 0, 0, None, None), (-1e-3, 1, 0, 0.3, (0.1, 0.15))])
+    write_record(path, [(-1e-3, 0, 0, None, None), (-1e-3, 1, 0, 0.3, (0.1, 0.15))])
     cases = judge(path, 2)
     # the pulse swings T the other way and back before the decision moves it
     assert cases[1]["glitches"] in (2, 3)
@@ -221,3 +221,12 @@ def test_no_decision_anywhere_fails(tmp_path):
     write_record(path, [(1e-9, 1, None, None, None)])
     with pytest.raises(RecordError):
         capture.summarize(judge(path, 1))
+
+
+def test_large_input_deciding_against_its_sign_fails(tmp_path):
+    path = tmp_path / "capture.txt"
+    # +1 mV decided low: the threshold that the deck searched is wrong
+    write_record(path, [(1e-3, 1, 0, 0.35, None)])
+    rows = read_record(str(path), capture.COLUMNS)
+    with pytest.raises(RecordError):
+        capture.judge_case(rows, VDD, capture.case_spans(rows)[0])

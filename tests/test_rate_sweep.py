@@ -32,12 +32,13 @@ def test_bisection_brackets_the_limit(limit):
 def test_clean_high_rate_ends_the_search():
     clean_at, asked = counting(700.0)
     assert rate_sweep.bisect(clean_at, 300.0, 600.0, 25.0) == (600.0, None)
-    assert asked == [600.0]
+    assert asked == [300.0, 600.0]
 
 
 def test_failing_low_rate_gives_no_clean_rate():
-    clean_at, _ = counting(250.0)
+    clean_at, asked = counting(250.0)
     assert rate_sweep.bisect(clean_at, 300.0, 600.0, 25.0) == (None, 300.0)
+    assert asked == [300.0]
 
 
 def test_empty_range_fails():
@@ -63,6 +64,7 @@ def make_run(folder, ramp_levels, settle_mv, margins):
 
 IDEAL = [(k - 4) * 0.05 for k in range(1, 8)]
 MARGINS = {"trk_le_margin_ns": 0.35, "le_cko_margin_ns": 0.2, "order_margin_ns": 0.07}
+BROKEN = {"trk_le_margin_ns": 0.35, "le_cko_margin_ns": -0.1}
 
 
 def test_clean_run(tmp_path):
@@ -85,6 +87,13 @@ def test_moved_threshold_fails_and_is_named(tmp_path):
 def test_step_error_against_its_limit(tmp_path, settle_mv, clean):
     make_run(tmp_path, IDEAL, settle_mv, MARGINS)
     assert rate_sweep.judge_run(str(tmp_path), 1.2)[0] is clean
+
+
+def test_broken_phase_order_is_not_clean(tmp_path):
+    make_run(tmp_path, IDEAL, 3.1, BROKEN)
+    clean, findings = rate_sweep.judge_run(str(tmp_path), 1.2)
+    assert not clean
+    assert "phase order broken" in findings
 
 
 def test_missing_step_figure_fails(tmp_path):
