@@ -26,13 +26,13 @@ GDS := build/gds/comparator.gds build/gds/th.gds build/gds/ladder.gds
 
 layout: $(GDS)
 
-build/gds/comparator.gds: layout/comparator.py
+build/gds/comparator.gds: layout/comparator.py layout/drawing.py
 	$(PYTHON_EXE) layout/comparator.py $@
 
-build/gds/th.gds: layout/th.py
+build/gds/th.gds: layout/th.py layout/drawing.py
 	$(PYTHON_EXE) layout/th.py $@
 
-build/gds/ladder.gds: layout/ladder.py
+build/gds/ladder.gds: layout/ladder.py layout/drawing.py
 	$(PYTHON_EXE) layout/ladder.py $@
 
 # unit tests

@@ -137,6 +137,10 @@ while conversion < conversions
   resume
   let conversion = conversion + 1
 end
+* report the two thresholds the searches found
+let threshold_high_mv = threshold_high*1e3
+let threshold_low_mv = threshold_low*1e3
+print threshold_high_mv threshold_low_mv
 wrdata capture.txt v(latch_enable) v(cko) v(t4) v(xc4.xlat.lp) v(xc4.xlat.ln) v(vddd) v(case_mark) v(distance)
 .endc
 .end

@@ -2,12 +2,10 @@
 import os
 import sys
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
-sys.path[:0] = [os.path.join(KIT, "libs.tech", "klayout", "python"),
-                os.path.join(KIT, "libs.tech", "klayout", "python", "pycell4klayout-api", "source", "python")]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import pya
-import sg13g2_pycell_lib
+import drawing
+from drawing import KIT, WIRES, draw_tracks, grid, label, layout, place, pya, rect, stack, tap, track, um, via
 
 # Copy the schematic's sizes: total width, length, fingers (um)
 SIZES = {
@@ -29,93 +27,19 @@ SIZES = {
     "precharge": (1.0, 0.13, 1),
 }
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-}
-LABEL_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
-
 PITCH = 0.42          # track pitch on Metal2
 CENTER = 11.0         # axis of the mirrored blocks
 LEFT_VSS = 0.4        # Metal3 supply columns at the left edge
 LEFT_VDDA = 1.3
 LABEL_X = 2.2         # where clock and bias tracks are labelled
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("comparator")
+top = drawing.create("comparator")
 
 
 def finger(name):
     """Width of one finger, length and finger count of a device in SIZES."""
     width, length, count = SIZES[name]
     return width / count, length, count
-
-
-def um(value):
-    return f"{round(value, 4):g}u"
-
-
-def grid(value):
-    """The kit's drawing grid is 5 nm."""
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(layer, text, x, y):
-    top.shapes(layout.layer(*LABEL_LAYERS[layer])).insert(pya.DText(text, x, y))
-
-
-def place(pcell, params, x, y, transform=None):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    if cell is None:
-        raise SystemExit(f"comparator.py: the kit has no PCell {pcell}")
-    transform = transform or pya.DTrans(x, y)
-    transform.disp = pya.DVector(grid(transform.disp.x), grid(transform.disp.y))
-    top.insert(pya.DCellInstArray(cell.cell_index(), transform))
-    return cell
-
-
-def via(bottom, upper, x, y):
-    place("via_stack", {"b_layer": bottom, "t_layer": upper, "vn_columns": 1, "vn_rows": 1}, x, y)
-
-
-def stack(x, y, bottom, upper, pad=(-0.145, -0.26, 0.145, 0.26)):
-    """Vias from bottom to upper metal, with pads of legal area on the metals between."""
-    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-    via(bottom, upper, x, y)
-    for metal in metals[metals.index(bottom) + 1:metals.index(upper)]:
-        rect(metal, x + pad[0], y + pad[1], x + pad[2], y + pad[3])
-
-
-def track(y, x1, x2, layer="Metal2"):
-    rect(layer, min(x1, x2) - 0.145, y - 0.1, max(x1, x2) + 0.145, y + 0.1)
-
-
-# Horizontal tracks are drawn last, across every point that joined them.
-WIRES = {}
-
-
-def tap(net, x, y, layer="Metal2"):
-    WIRES.setdefault((layer, grid(y)), {}).setdefault(net, []).append(grid(x))
-
-
-def draw_tracks():
-    for (layer, y), nets in sorted(WIRES.items()):
-        spans = []
-        for net, xs in nets.items():
-            short = max(0.0, 0.5 - (max(xs) - min(xs))) / 2
-            spans.append((min(xs) - short, max(xs) + short, net))
-        spans.sort()
-        for (_, end, first), (start, _, second) in zip(spans, spans[1:]):
-            if start - end < 0.6:
-                raise SystemExit(f"comparator.py: {first} and {second} meet on {layer} at y = {y:g} um")
-        for x1, x2, net in spans:
-            track(y, x1, x2, layer)
 
 
 def riser(net, x, ys, ends=()):
@@ -152,51 +76,11 @@ def drop(x, y_from, y_track, net):
     CUTS.setdefault(y_track, []).append(x)
 
 
-def gate_pad(x, y, length, up):
-    """Poly contact beyond the diffusion edge at y; returns the far end of its Metal1."""
-    sign = 1 if up else -1
-    width = max(length, 0.3)
-    x, y = grid(x), grid(y)
-    rect("GatPoly", x - length / 2, y, x + length / 2, y + sign * 0.2)
-    rect("GatPoly", x - width / 2, y + sign * 0.15, x + width / 2, y + sign * 0.48)
-    rect("Cont", x - 0.08, y + sign * 0.25, x + 0.08, y + sign * 0.41)
-    rect("Metal1", x - 0.08, y + sign * 0.2, x + 0.08, y + sign * 0.46)
-    return y + sign * 0.46
+class Chain(drawing.Chain):
+    """Chain whose drops share a cut where two meet."""
 
-
-class Chain:
-    """Single-finger devices sharing their diffusion strips, left to right."""
-
-    def __init__(self, kind, width, lengths, x, y, strips, gates, gates_up):
-        assert len(strips) == len(gates) + 1 == len(lengths) + 1
-        x, y = grid(x), grid(y)
-        self.y, self.top, self.strips, self.gates = y, y + width, [], []
-        self.gates_up = gates_up
-        self.left = x
-        self.strips.append((x + 0.15, strips[0]))
-        for length, gate, strip in zip(lengths, gates, strips[1:]):
-            place(kind, {"w": um(width), "l": um(length), "ng": "1"}, x, y)
-            gate_x = x + 0.34 + length / 2
-            end = gate_pad(gate_x, self.top if gates_up else y, length, gates_up)
-            self.gates.append((gate_x, gate, end))
-            x += 0.38 + length
-            self.strips.append((x + 0.15, strip))
-        self.right = x + 0.3
-
-    def strip_end(self):
-        """Edge of the diffusion on the side away from the gates."""
-        return self.y if self.gates_up else self.top
-
-    def strips_to(self, tracks):
-        """Join every strip whose net has a track on the strip side."""
-        for x, net in self.strips:
-            if net in tracks:
-                drop(x, self.strip_end(), tracks[net], net)
-
-    def gates_to(self, tracks):
-        for x, net, end in self.gates:
-            if net in tracks:
-                drop(x, end, tracks[net], net)
+    def join(self, x, y_from, y_track, net):
+        drop(x, y_from, y_track, net)
 
 
 def dummy(kind, width, length, x, y, gates_up):
@@ -688,14 +572,4 @@ def slice_layout():
     draw_tracks()
 
 
-def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: comparator.py OUT.gds")
-    slice_layout()
-    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-    layout.write(sys.argv[1])
-    box = top.dbbox()
-    print(f"comparator.py: wrote {sys.argv[1]}, {box.width():.2f} x {box.height():.2f} um")
-
-
-main()
+drawing.run(slice_layout)

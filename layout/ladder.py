@@ -2,12 +2,10 @@
 import os
 import sys
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
-sys.path[:0] = [os.path.join(KIT, "libs.tech", "klayout", "python"),
-                os.path.join(KIT, "libs.tech", "klayout", "python", "pycell4klayout-api", "source", "python")]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import pya
-import sg13g2_pycell_lib
+import drawing
+from drawing import label, place, ptap, rect, um
 
 # Copy the schematic's segment size (um)
 SEGMENT_WIDTH = 2.0
@@ -37,46 +35,11 @@ RING_SIDE = 1.6                  # from the outer body edges to the ring's Metal
 BAR_WIDTH = 0.6
 EXIT = RING_TOP + TIE_HEIGHT + 1.0
 
-LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0)}
-LABEL_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25)}
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("ladder")
-
-
-def um(value):
-    return f"{round(value, 4):g}u"
-
-
-def grid(value):
-    """The kit's drawing grid is 5 nm."""
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(layer, text, x, y):
-    top.shapes(layout.layer(*LABEL_LAYERS[layer])).insert(pya.DText(text, x, y))
-
-
-def place(pcell, params, x, y):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    if cell is None:
-        raise SystemExit(f"ladder.py: the kit has no PCell {pcell}")
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(grid(x), grid(y))))
-    return cell
+drawing.create("ladder")
 
 
 def via(x, y):
     place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": VIA_COLUMNS, "vn_rows": 1}, x, y)
-
-
-def ptap(x, y, width, height):
-    place("ptap1", {"w": um(width), "l": um(height)}, x, y)
 
 
 def body_left(index):
@@ -139,16 +102,11 @@ def dummies(left, right):
         rect("Metal1", far_right + SEGMENT_WIDTH - 0.1, y - PAD_HALF, right, y + PAD_HALF)
 
 
-def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: ladder.py OUT.gds")
+# Assemble the ladder
+def ladder_layout():
     segments()
     gap_lines()
     dummies(*guard_ring())
-    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-    layout.write(sys.argv[1])
-    box = top.dbbox()
-    print(f"ladder.py: wrote {sys.argv[1]}, {box.width():.2f} x {box.height():.2f} um")
 
 
-main()
+drawing.run(ladder_layout)

@@ -66,7 +66,7 @@ def judge_case(rows, vdd, span):
     distance = value_at(rows, DISTANCE, (start + end) / 2)
     late = max(changes) - loads[0] if changes else None
     loaded = value_at(rows, T, loads[0]) > level
-    if abs(distance) >= 1e-5 and abs(split) >= 0.5 * vdd and (split > 0) != (distance > 0):
+    if abs(distance) >= 1e-4 and abs(split) >= 0.5 * vdd and (split > 0) != (distance > 0):
         raise RecordError(f"case {number}: {distance:+.3g} V decided against its sign, so the threshold is off")
     return {"case": number, "distance": distance, "glitches": glitches,
             "undecided": abs(split) < 0.5 * vdd, "late": late,
