@@ -6,8 +6,9 @@ SG13G2 at 1.2 V. It digitizes the IF signal of a low-IF receiver. Full scale is
 0.4 V peak-to-peak differential at 0.85 V common mode, so one LSB is 50 mV. Each
 of the seven comparators is a resistively loaded differential-difference
 preamplifier that stores its own offset on series capacitors, followed by a
-precharged track-and-latch. A 3-bit trim on pins sets the preamplifier
-current, and a tester procedure picks its code.
+precharged track-and-latch whose capture stage takes only a decided latch. A
+3-bit trim on pins sets the preamplifier current, and a tester procedure picks
+its code.
 
 Block diagram
 -------------
@@ -167,13 +168,19 @@ table, and the slice picture by layout/plot.py from its GDS.
 Trim procedure
 --------------
 
-The trim exists because the preamplifier gain, and with it the latch's share of
-the offset and the small-signal resolve time, follows the bias current. The
-trim moves no threshold, so the procedure can only recover a die whose latch
-is too slow to resolve the staircase's samples near a threshold. On the model
-it picks code 0 for every die that meets the overdrive row, and it picked 0 at
-every corner and mismatch sample of the run in the table. Run it on every die
-as follows.
+The bias already holds the tail current within 5 % over the locked corners,
+and the preamplifier loads follow its resistor spread, so the gain holds
+without the trim. The conversion rate is set by the clock generator's fixed
+delays, which the trim does not move (see Conversion rate below). The trim is
+a rescue for a die whose preamplifier gain comes out low: every code raises
+the gain (trim_gain in the table, and 1.036 to 1.041 at the crossings of the
+specification's ranges that the locked corners leave out), and every input
+pair and tail keeps at least 52.7 mV over VDSAT at code 7 at every corner and
+crossing (``make headroom`` and ``make crossings``, schematic). The trim moves
+no threshold, so the procedure can only recover a die whose latch is too slow
+to resolve the staircase's samples near a threshold. On the model it picks
+code 0 for every die that meets the overdrive row. Run it on every die as
+follows.
 
 1. Apply the nominal references and supplies and a 200 MS/s clock, and hold
    RST_N low for at least one clock period, then release it.
@@ -255,5 +262,9 @@ constant, fitted on the tail of a full-scale step, and no slewing.
 
 The rows latch_gain_4 and latch_gain_7 are unmet and stand in signoff/pending
 with their figures and the analysis of three attempts (doc/failures.rst).
-The headroom of the upper input pair at ss_hot and code 7, and two crossings
-of the ranges outside the locked corners, are listed there as well.
+The bias loop's missing crossover at ff_hot_low and the extraction's
+junction booking, which makes the extracted slice's figures pessimistic, are
+listed there as well.
+
+The bias and the clock generator are schematics, and the routes between the
+drawn blocks are estimated wire loads, because no top-level layout exists.

@@ -17,51 +17,6 @@ gwalia-flash is a 3-bit, 200 MS/s differential flash ADC hard macro for IHP SG13
 
 Comparator k compares HP - HN with Rk - R(8-k). Its two input pairs are crossed (pair A takes HP and Rk, pair B takes R(8-k) and HN), so each pair is balanced at the comparator's own threshold, as it was while zeroing. While the preamplifiers zero, the far ends of the series capacitors are held at VB, and the latch input pair sees the amplified difference from there. The latch precharges every inner node to VDDD while LE is low, so it keeps no trace of its last decision.
 
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| VINP, VINN | analog in | differential input, 0.85 V common mode |
-| REFP, REFN | analog in | ladder references, 0.95 V and 0.75 V |
-| CLK | in | sampling clock, 50 % duty; the input is sampled after CLK falls |
-| TRIM2..TRIM0 | in | preamplifier current trim, (64 + code)/64 |
-| RST_N | in | asynchronous reset of both encoder registers, active low |
-| D2..D0 | out | binary code of the sample taken after the CLK fall before last, changes about 1.6 ns after CLK rises (tt) |
-| VDDA, VDDD, VSS | supply | analog and digital 1.2 V, ground |
-
-## Timing
-
-Every phase is made by kit-cell delays from an edge of CLK, so the order of events does not depend on the clock period. Times are at tt, from the falling edge of CLK, as printed by the clockgen_phases bench (schematic) in the sign-off run of the results table.
-
-| Event | Time (ns) | What happens |
-|---|---|---|
-| ZRX, ZRO open, AMP closes | 0.19 to 0.48 | series capacitor far ends released, gates to the held input and taps |
-| TRK falls | 1.00 | track-and-hold samples |
-| LE rises | 1.36 | the latch decides and the capture stage takes the decision |
-| CLK rises | 2.50 | EQN shorts the preamplifier outputs, AMP opens, ZRO and ZRX close, the preamplifiers zero |
-| LE falls, CKO rises | 3.84, 3.91 | the latch precharges, the capture stages hold, the encoder registers the thermometer |
-| CKO rises again | 8.91 | the encoder registers the code of this sample on D |
-
-The latch keeps its input from LE until EQN, AMP or ZRX changes after CLK rises: 1.34 ns at tt and 0.73 ns at ss_hot (same run). It precharges for as long as CLK is high. The clock generator keeps its phase order with CLK high for 45 % and 55 % of the period and at 300 MS/s (rows clock_order_duty45, clock_order_duty55 and clock_order_300), but the converter's rows are taken with a 50 % clock. With 55 % the latch input lasts 0.48 ns at ss_hot, where a 5 mV decision needs 0.44 to 0.71 ns to separate the latch nodes by 50 mV (a run of the overdrive deck at ss_hot with the latch nodes written out, extracted slice).
-
-## Trim
-
-The trim adds (64 + code)/64 of the base tail current, up to 11 % at code 7. Because the load drop must leave the upper input pair in saturation at ss_hot, the drop is about 0.39 V at tt, and the extra current raises the preamplifier gain by only 1 to 4 % (row trim_gain, extracted slice at DC, in the run of the results table). The trim therefore moves the small-signal resolve time and the latch's share of the offset a little. It does not move the thresholds, the zeroing time or the track-and-hold.
-
-The tester sets the code by this procedure, which CI runs on the model at every corner and mismatch sample before it confirms the code on transistors:
-
-1. Reset the encoder with RST_N, then apply the nominal supplies, references and a 200 MS/s clock.
-2. Set the trim to code 0.
-3. Apply a staircase of the eight code centres (-175 to +175 mV in steps of 50 mV), each for at least four conversions, and record the codes.
-4. If every code from 0 to 7 appears, keep the trim code. Otherwise raise it by one and repeat from step 3.
-5. If no code up to 7 shows every code, reject the die.
-
-Because the trim moves no threshold, the procedure mostly screens for a latch too slow to resolve near a threshold. It picks code 0 for every die that meets the overdrive row, and at every corner and sample of the sign-off run below it picked code 0. Every transistor bench runs at code 0, and row trim_code_tt holds the procedure's code at tt to 0, so that the offset row is taken at the procedure's code.
-
-## Model
-
-model/flash_model.sv is a real-number SystemVerilog model of the macro, with the macro's pins and rtl/encoder.sv itself inside. It tracks the input with one time constant while CLK is high, applies the track-and-hold's gain error and pedestal as it samples, compares the sample with seven thresholds scaled from REFP - REFN, each with its own offset and a shift that follows the last sample, and loses a decision whose resolve time exceeds the CLK low time. Its parameters come only from two block decks that the convert and enob benches run through the sign-off header and netlist at the corner and mismatch sample of the run: benches/model_slices.inc searches each of seven slices' thresholds by halving, once after +200 mV and once after -200 mV, and benches/model_hold.inc steps the whole converter between full-scale levels. scripts/model_blocks.py turns their records into the parameter file, and doc/datasheet.rst gives the model's equations and how to run it.
-
 ## Results
 
 All figures in this table come from one run of `.ci/run` on a clean clone of commit c881fe3 with an empty HOME (signoff 1.6c, 2026-12-25), at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In that run every transistor bench simulates the seven comparator slices as extracted from their layout (capacitance only), and the track-and-hold, ladder, bias and clock generator as schematics, which the sign-off report labels "on the schematic". Where a row reads only blocks that stay schematic, or the model, the RTL or the routed encoder, the Netlist column says so. The model takes its parameters from block decks with extracted slices at the same corner and mismatch sample. The figure is the worst over the corners the row names. doc/datasheet.rst holds the same run's full table, written from its report by doc/results.py.
@@ -98,6 +53,62 @@ All figures in this table come from one run of `.ci/run` on a clean clone of com
 The first eleven rows and the logic and flow rows are the specification's; the others are the project's own, from its design reviews (doc/design_review.rst). The trim procedure picked code 0 at every corner in convert and at every corner and sample in enob. The four planted faults are caught: the start-up fault (startup row, at ss_cold only, a listed miss), the hold capacitor fault (enob_tt reads 2.152 against 2.7), the logic fault (logic_bench) and the layout fault in the comparator's configuration. The comparator's own configuration ends SIGNOFF PASS in the same run: DRC clean in the kit's deck, LVS matched, 1433 um2, 131 fF of extracted wiring, and its row slice_resolve (the slice alone, with its phases from bench sources) at 1.38 ns at ss_hot. What is open, with its reason, is in signoff/pending, which CI prints. The flash run ends SIGNOFF OPEN.
 
 Runs made outside CI, with their make targets, are recorded in doc/characterization.rst: the offset budget by device group, one-off offset runs at comparators 1 and 4, the headroom of every preamplifier device, a falling against a rising ramp, and the block benches at the crossings of the ranges.
+
+## Layout
+
+Three blocks are drawn with the kit's device cells, each by a short KLayout script in layout/, and each has its own sign-off configuration of kind analog with one row on the block alone (DRC clean in the kit's deck, LVS matched, extracted with capacitance only). The bias and the clock generator stay schematics, and the routes between the blocks (the hold nodes past seven slices, the ladder taps, VB and VBN) are estimated wire loads in cells/flash.spice, because no top-level layout exists yet.
+
+| Block | Drawn by | Area (um2) | Extracted wiring (fF) | Own row |
+|---|---|---|---|---|
+| comparator slice (preamplifier, series capacitors, switches, latch, capture) | layout/comparator.py | 1614.7 | 143.8 | slice_resolve |
+| track-and-hold | layout/th.py | 2361.8 | 76.4 | th_track |
+| ladder | layout/ladder.py | 297.2 | 15.7 | ladder_taps |
+| bias, clock generator | schematic | | | |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VINP, VINN | analog in | differential input, 0.85 V common mode |
+| REFP, REFN | analog in | ladder references, 0.95 V and 0.75 V |
+| CLK | in | sampling clock, 50 % duty; the input is sampled after CLK falls |
+| TRIM2..TRIM0 | in | preamplifier current trim, (64 + code)/64 |
+| RST_N | in | asynchronous reset of both encoder registers, active low |
+| D2..D0 | out | binary code of the sample taken after the CLK fall before last, changes about 1.6 ns after CLK rises (tt) |
+| VDDA, VDDD, VSS | supply | analog and digital 1.2 V, ground |
+
+## Timing
+
+Every phase is made by kit-cell delays from an edge of CLK, so the order of events does not depend on the clock period. Times are at tt, from the falling edge of CLK, as printed by the clockgen_phases bench (schematic) in the sign-off run of the results table.
+
+| Event | Time (ns) | What happens |
+|---|---|---|
+| ZRX, ZRO open, AMP closes | 0.19 to 0.48 | series capacitor far ends released, gates to the held input and taps |
+| TRK falls | 1.00 | track-and-hold samples |
+| LE rises | 1.36 | the latch decides and the capture stage takes the decision |
+| CLK rises | 2.50 | EQN shorts the preamplifier outputs, AMP opens, ZRO and ZRX close, the preamplifiers zero |
+| LE falls, CKO rises | 3.84, 3.91 | the latch precharges, the capture stages hold, the encoder registers the thermometer |
+| CKO rises again | 8.91 | the encoder registers the code of this sample on D |
+
+The latch keeps its input from LE until EQN, AMP or ZRX changes after CLK rises: 1.34 ns at tt and 0.73 ns at ss_hot (same run). It precharges for as long as CLK is high. The clock generator keeps its phase order with CLK high for 45 % and 55 % of the period and at 300 MS/s (rows clock_order_duty45, clock_order_duty55 and clock_order_300), but the converter's rows are taken with a 50 % clock. With 55 % the latch input lasts 0.48 ns at ss_hot, where a 5 mV decision needs 0.44 to 0.71 ns to separate the latch nodes by 50 mV (a run of the overdrive deck at ss_hot with the latch nodes written out, extracted slice).
+
+## Trim
+
+The trim adds (64 + code)/64 of the base tail current, up to 11 % at code 7. The VGS-over-R bias already holds the tail current within 5 % over the locked corners (77.4 to 84.2 uA at code 0, bias_trim, schematic), and the rppd loads follow the same resistor spread, so the load drop holds without any trim. What sets the highest conversion rate is the clock generator's fixed delays, which the trim does not move (`make rate-sweep`, doc/characterization.rst). The trim is therefore a rescue for a die whose preamplifier gain comes out low. Every code raises the gain (trim_gain 1.03 to 1.04 at every locked corner and at the crossings of the specification's ranges), and the 14 um loads and 0.5 um tails keep every input pair and tail at least 52.7 mV above VDSAT at code 7 everywhere (`make headroom` and `make crossings`, schematic). The extra current does not move the thresholds, the zeroing time or the track-and-hold.
+
+The tester sets the code by this procedure, which CI runs on the model at every corner and mismatch sample before it confirms the code on transistors:
+
+1. Reset the encoder with RST_N, then apply the nominal supplies, references and a 200 MS/s clock.
+2. Set the trim to code 0.
+3. Apply a staircase of the eight code centres (-175 to +175 mV in steps of 50 mV), each for at least four conversions, and record the codes.
+4. If every code from 0 to 7 appears, keep the trim code. Otherwise raise it by one and repeat from step 3.
+5. If no code up to 7 shows every code, reject the die.
+
+Because the trim moves no threshold, the procedure mostly screens for a latch too slow to resolve near a threshold. It picks code 0 for every die that meets the overdrive row, and at every corner and sample of the sign-off run below it picked code 0. Every transistor bench runs at code 0, and row trim_code_tt holds the procedure's code at tt to 0, so that the offset row is taken at the procedure's code.
+
+## Model
+
+model/flash_model.sv is a real-number SystemVerilog model of the macro, with the macro's pins and rtl/encoder.sv itself inside. It tracks the input with one time constant while CLK is high, applies the track-and-hold's gain error and pedestal as it samples, compares the sample with seven thresholds scaled from REFP - REFN, each with its own offset and a shift that follows the last sample, and loses a decision whose resolve time exceeds the CLK low time. Its parameters come only from two block decks that the convert and enob benches run through the sign-off header and netlist at the corner and mismatch sample of the run: benches/model_slices.inc searches each of seven slices' thresholds by halving, once after +200 mV and once after -200 mV, and benches/model_hold.inc steps the whole converter between full-scale levels. scripts/model_blocks.py turns their records into the parameter file, and doc/datasheet.rst gives the model's equations and how to run it.
 
 ## Running it
 
@@ -142,12 +153,12 @@ convert is 12 % over its budget of 48 core-minutes, because it now runs the mode
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block; flash.spice is the top level |
-| layout/ | the comparator slice's KLayout script and its plot |
+| layout/ | the KLayout scripts of the comparator slice, track-and-hold and ladder, their shared drawing helpers, and the script that draws a layout's picture |
 | rtl/ | encoder and its co-simulation wrapper |
 | model/ | real-number model of the macro and its bench |
 | flow/ | the encoder's OpenROAD flow script, configuration and constraints |
 | benches/ | ngspice decks, one per figure, the model's block decks and the encoder's logic benches |
-| scripts/ | ramp code, threshold, ENOB and layout rule measurements, the model's parameter extraction, the trim procedure, the convert and enob benches, the offset budget runs |
+| scripts/ | ramp code, threshold, capture, ENOB and layout rule measurements, the model's parameter extraction, the trim procedure, the convert and enob benches, the rate sweep, the offset budget runs |
 | tests/ | unit tests, encoder testbench, cases, planted faults |
 | signoff/ | configurations, the locked limits, open items, studies outside CI |
 | doc/ | datasheet and its curves, design review, design failures, characterization |
