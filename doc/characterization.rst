@@ -183,6 +183,42 @@ shorter tails had lowered the code 0 tail current by 1 % (bias_trim, 79.5
 against 80.3 uA at tt), and that takes 3 to 4 mV off the margins (52.7 mV at
 ff_hot_low and code 7).
 
+Conversion rate
+---------------
+
+``make rate-sweep`` finds the highest clock rate at which the converter is
+clean, at trim codes 0 and 7, at tt and ss_hot, by bisection from 300 to
+600 MS/s to within 25 MS/s, searching down to 200 MS/s where 300 MS/s fails.
+A rate is clean when the 136-sample ramp has no code error and no missing
+code, the track-and-hold's full-scale step error stays within the 12 mV of
+th_settle, and the clock generator keeps every phase in order (its phase deck
+at that period prints an order margin of 0 or more). The run was made on the
+schematics (``make rate-sweep RATE_FLAGS=--schematic``, 2026-12-26, commit
+8b80582; build/rate-sweep.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Highest clean (MS/s)
+     - Lowest failing (MS/s)
+     - Latch input at the highest clean rate (ns)
+@RATE_ROWS@
+
+The trim code does not move the limit at either corner: codes 0 and 7 give
+the same verdict and the same clock phases at every rate tried. What fails
+first is the clock generator's phase order, never the ramp or the step at
+the rates the bisection tried. LE rises a fixed 1.36 ns after CLK falls at tt
+(2.06 ns at ss_hot), and the latch keeps its input only until EQN, AMP or ZRX
+changes after CLK rises, so the latch input window shrinks with the half
+period: 0.50 ns at 300 MS/s and 0.17 ns at 375 MS/s at tt, -0.10 ns at
+300 MS/s at ss_hot, where LE rises after CLK. The ramp itself still converted
+without error at 450 MS/s at tt and at 300 MS/s at ss_hot, because its
+samples lie far from the thresholds, but a 5 mV decision needs 0.44 to 0.71 ns
+of latch input at ss_hot. The rate therefore rests on the kit-cell delays of
+the clock generator, which the preamplifier current does not change.
+
 Range crossings
 ---------------
 

@@ -171,10 +171,11 @@ def main():
     def search(corner, code):
         notes = {}
 
+        # a rate already run is not run again
         def clean_at(rate):
-            clean, findings = evaluate(corner, code, rate, arguments)
-            notes[rate] = (clean, findings)
-            return clean
+            if rate not in notes:
+                notes[rate] = evaluate(corner, code, rate, arguments)
+            return notes[rate][0]
 
         best, failing = bisect(clean_at, arguments.low, arguments.high, arguments.resolution)
         if best is None:
