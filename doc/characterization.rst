@@ -193,8 +193,11 @@ A rate is clean when the 136-sample ramp has no code error and no missing
 code, the track-and-hold's full-scale step error stays within the 12 mV of
 th_settle, and the clock generator keeps every phase in order (its phase deck
 at that period prints an order margin of 0 or more). The run was made on the
-schematics (``make rate-sweep RATE_FLAGS=--schematic``, 2026-12-26, commit
-8b80582; build/rate-sweep.txt).
+schematics (``make rate-sweep RATE_FLAGS=--schematic``, 2026-12-26, with the
+cells and benches of commit 05a7ac3, the same since 823e631; its printout is
+build/rate-sweep.txt). While it ran, a rate that failed at 300 MS/s was run a
+second time at the top of the lower search; the script now keeps each rate's
+verdict.
 
 .. list-table::
    :header-rows: 1
@@ -204,10 +207,30 @@ schematics (``make rate-sweep RATE_FLAGS=--schematic``, 2026-12-26, commit
      - Highest clean (MS/s)
      - Lowest failing (MS/s)
      - Latch input at the highest clean rate (ns)
-@RATE_ROWS@
+   * - tt
+     - 0
+     - 356
+     - 375
+     - 0.24
+   * - tt
+     - 7
+     - 356
+     - 375
+     - 0.24
+   * - ss_hot
+     - 0
+     - 225
+     - 250
+     - 0.46
+   * - ss_hot
+     - 7
+     - 225
+     - 250
+     - 0.46
 
 The trim code does not move the limit at either corner: codes 0 and 7 give
-the same verdict and the same clock phases at every rate tried. What fails
+the same verdict at every rate tried, and the clock phases do not depend on
+the code. What fails
 first is the clock generator's phase order, never the ramp or the step at
 the rates the bisection tried. LE rises a fixed 1.36 ns after CLK falls at tt
 (2.06 ns at ss_hot), and the latch keeps its input only until EQN, AMP or ZRX
@@ -217,7 +240,8 @@ period: 0.50 ns at 300 MS/s and 0.17 ns at 375 MS/s at tt, -0.10 ns at
 without error at 450 MS/s at tt and at 300 MS/s at ss_hot, because its
 samples lie far from the thresholds, but a 5 mV decision needs 0.44 to 0.71 ns
 of latch input at ss_hot. The rate therefore rests on the kit-cell delays of
-the clock generator, which the preamplifier current does not change.
+the clock generator, which the preamplifier current does not change. The
+highest clean rate at tt, 356 MS/s, lies above the 300 MS/s stretch row.
 
 Range crossings
 ---------------

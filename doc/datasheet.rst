@@ -109,6 +109,46 @@ D on the next rising edge of CLK. The delays in this table are the model's block
 (block decks with extracted slices) in the run of the table below, except
 TRK, which is the clockgen_phases bench's (schematic, same run).
 
+Decisions near a threshold
+--------------------------
+
+A comparator whose input lies very close to its threshold decides late,
+because its latch regenerates from a small difference. The capture stage
+sets T only for a decided latch, with one node low and the other back above
+an inverter's trip point, so a latch still undecided when LE falls leaves T
+at its previous value, and T never moves away from the final decision and
+back. The encoder then takes a code on one side of that threshold or the
+other, which for an input that close is an error of at most one LSB. CKO
+follows LE's fall by a delay gate, so a decision made as LE falls still
+reaches T before the encoder registers it.
+
+The capture bench searches the threshold of comparator 4 after full-scale
+decisions of each sign, applies 1 nV, 0.3 uV, 1 uV, 10 uV and 1 mV of each
+sign about it, and counts every change of T other than to the latch's final
+decision (row capture_glitches, 0 at every corner). From the times at which T
+changes for 10 uV and 1 mV it fits the latch's regeneration time constant and
+the input whose decision reaches T just at CKO. At ss_hot (@CAPTURE_RUN@) the
+time constant is @TAU@ ps and that input is @UNDECIDED@, and a 1 uV case was
+still undecided at LE's fall. For a full-scale input spread evenly over
++-0.2 V, a sample lies within @UNDECIDED@ of one of the seven thresholds with
+a probability of 7 x 2 x @UNDECIDED@ / 0.4 V = @PROB@, about @RATE@ samples a
+second at 200 MS/s. The hold capacitors alone add about 64 uV rms of kT/C noise
+per side (by calculation), far more than these distances, so in silicon such
+decisions are random in any case.
+
+Conversion rate
+---------------
+
+The macro is specified at 200 MS/s. The highest clean rate, with the ramp
+converted without a code error, the track-and-hold's step error within
+12 mV and every clock phase in order, is 356 MS/s at tt and 225 MS/s at
+ss_hot, at trim codes 0 and 7 alike (``make rate-sweep`` on the schematics,
+doc/characterization.rst). The limit is the clock generator's fixed delays:
+LE rises a fixed time after CLK falls (1.36 ns at tt, 2.06 ns at ss_hot), and
+the latch keeps its input only until shortly after CLK rises, so a shorter
+half period leaves the latch too little time with its input. The trim does
+not change these delays, so no trim code raises the rate.
+
 Electrical characteristics
 --------------------------
 
