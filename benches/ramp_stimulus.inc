@@ -1,8 +1,16 @@
 * Slow differential ramp through the converter, at trim code trim_code
+* The deck that includes it sets direction (1 rising, -1 falling), period,
+* trim_code, and which of how many equal segments of the ramp this run
+* converts, each lengthened by overlap conversions at both ends at the same
+* slope (segment=0 segments=1 overlap=0 for the whole ramp).
 .include $ROOT/cells/flash.spice
 
 .param settle=40n conversions=136 span=0.21
-.param ramp_end={settle + conversions*period}
+.param level_step={2*span/conversions}
+.param segment_conversions={conversions/segments + 2*overlap}
+.param first_level={direction*(-span + (segment*conversions/segments - overlap)*level_step)}
+.param last_level={direction*(-span + ((segment + 1)*conversions/segments + overlap)*level_step)}
+.param ramp_end={settle + segment_conversions*period}
 .csparam period={period}
 .csparam settle={settle}
 .csparam ramp_end={ramp_end}
@@ -23,7 +31,7 @@ rrst rst_source rst_n 1k
 .include $ROOT/benches/trim_pins.inc
 
 * differential ramp through 50 ohm per side
-vdiff diff 0 pwl(0 {-direction*span} {settle} {-direction*span} {ramp_end} {direction*span} {ramp_end + 10n} {direction*span})
+vdiff diff 0 pwl(0 {first_level} {settle} {first_level} {ramp_end} {last_level} {ramp_end + 10n} {last_level})
 binp inp_source 0 v = {vcm} + v(diff)/2
 binn inn_source 0 v = {vcm} - v(diff)/2
 rinp inp_source inp 50

@@ -6,16 +6,19 @@
 xmpp VINP TRKN HP VDDA sg13_lv_pmos w=40u l=0.13u ng=8
 * NMOS at the PMOS width so the two overlap kicks cancel
 xmnp VINP TRK HP VSS sg13_lv_nmos w=40u l=0.13u ng=8
-* half-size dummies in counter phase take back the channel charge
-xmdpp HP TRK HP VDDA sg13_lv_pmos w=20u l=0.13u ng=4
-xmdnp HP TRKN HP VSS sg13_lv_nmos w=20u l=0.13u ng=4
+* quarter-size dummies in counter phase take back the channel charge that
+* reaches the hold node: through the 50 ohm source most of it leaves by the
+* input, and half-size dummies took 0.5 % more gain (-4.02 % against -3.48 % at
+* ff_cold in the model's hold deck, extracted track-and-hold)
+xmdpp HP TRK HP VDDA sg13_lv_pmos w=10u l=0.13u ng=2
+xmdnp HP TRKN HP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 * 1 pF: comparator gates stay under 12 percent of it; kT/C is 64 uV
 xchp HP VSS cap_cmim w=25.8u l=25.8u
 
 * negative side
 xmpn VINN TRKN HN VDDA sg13_lv_pmos w=40u l=0.13u ng=8
 xmnn VINN TRK HN VSS sg13_lv_nmos w=40u l=0.13u ng=8
-xmdpn HN TRK HN VDDA sg13_lv_pmos w=20u l=0.13u ng=4
-xmdnn HN TRKN HN VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xmdpn HN TRK HN VDDA sg13_lv_pmos w=10u l=0.13u ng=2
+xmdnn HN TRKN HN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xchn HN VSS cap_cmim w=25.8u l=25.8u
 .ends th

@@ -11,8 +11,8 @@ from drawing import Chain, draw_tracks, label, ntap, place, ptap, pya, rect, sta
 SIZES = {
     "switch_n": (40.0, 0.13, 8),
     "switch_p": (40.0, 0.13, 8),
-    "dummy_n": (20.0, 0.13, 4),
-    "dummy_p": (20.0, 0.13, 4),
+    "dummy_n": (10.0, 0.13, 2),
+    "dummy_p": (10.0, 0.13, 2),
     "hold": (25.8, 25.8),
 }
 

@@ -53,7 +53,8 @@ def main():
         # confirm it on transistors with the slow ramp
         record = run.simulate("convert", f"convert: slow differential ramp at 200 MS/s, trim code {trim}",
                            "benches/ramp_stimulus.inc",
-                           {"direction": 1, "period": "5n", "trim_code": trim}, output="ramp.txt")
+                           {"direction": 1, "period": "5n", "trim_code": trim,
+                            "segment": 0, "segments": 1, "overlap": 0}, output="ramp.txt")
         figures = printed_figures(os.path.join(run.folder, "convert.log"))
         rows = ramp_codes.read_ramp(record)
         pairs = ramp_codes.samples(rows, run.vdd, RAMP_START)

@@ -161,7 +161,8 @@ def track_and_hold(hold):
         start = hold.period_start(conversion)
         target = hold.at("step", edge)
         tracked = target + (tracked - target) * residue
-        # LE rises as CKO falls
+        # CKO falls one delay gate after LE rises, while the hold nodes still
+        # hold: they move by less than 0.5 mV in between
         enable = hold.first_edge("cko", False, edge - PERIOD / 2, start + PERIOD)
         held = hold.at("hp", enable) - hold.at("hn", enable)
         points.append((tracked, held - tracked))
@@ -225,7 +226,9 @@ def clock_delays(blocks):
         clock_fall = blocks.first_edge("clk", False, start, start + PERIOD)
         latch.append(blocks.first_edge("latch_enable", True, clock_fall, start + PERIOD) - clock_fall)
         next_rise = blocks.first_edge("clk", True, start + PERIOD / 2, start + 1.5 * PERIOD)
-        register.append(blocks.first_edge("cko", True, next_rise, next_rise + PERIOD / 2) - next_rise)
+        # CKO follows LE's fall by a delay gate, and at a slow corner it rises
+        # after CLK has fallen again, so its edge is sought over a whole period
+        register.append(blocks.first_edge("cko", True, next_rise, next_rise + PERIOD) - next_rise)
     return sum(latch) / len(latch), sum(register) / len(register)
 
 

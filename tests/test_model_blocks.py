@@ -343,7 +343,8 @@ def resolve_time(overdrive, resolve5=RESOLVE5, regeneration=REGENERATION):
     return resolve5 - regeneration * math.log(overdrive / 5e-3)
 
 
-def slice_rows(thresholds, memories, resolve5=RESOLVE5, regeneration=REGENERATION, end=SLICE_END):
+def slice_rows(thresholds, memories, resolve5=RESOLVE5, regeneration=REGENERATION, end=SLICE_END,
+               register_rise=REGISTER_RISE):
     """Rows of the slice deck's record for comparators of the given thresholds.
 
     Every signal is drawn through corner points and the record holds every
@@ -360,7 +361,7 @@ def slice_rows(thresholds, memories, resolve5=RESOLVE5, regeneration=REGENERATIO
                      + [(n * PERIOD + PERIOD / 2 + TRACK_DELAY, 0.0) for n in range(periods)]),
         "latch_enable": steps(0.0, [(n * PERIOD + PERIOD / 2 + LATCH_RISE, VDD) for n in range(periods)]
                               + [(n * PERIOD + LATCH_FALL, 0.0) for n in range(1, periods)]),
-        "cko": steps(0.0, [(n * PERIOD + REGISTER_RISE, VDD) for n in range(1, periods)]
+        "cko": steps(0.0, [(n * PERIOD + register_rise, VDD) for n in range(1, periods)]
                      + [(n * PERIOD + PERIOD / 2 + LATCH_RISE, 0.0) for n in range(periods)]),
         "vddd": [(0.0, VDD)],
     }
@@ -428,6 +429,22 @@ def test_clock_delays_from_their_own_edges(slices):
     latch, register = model_blocks.clock_delays(slices)
     assert latch == pytest.approx(LATCH_RISE, abs=1e-12)
     assert register == pytest.approx(REGISTER_RISE, abs=1e-12)
+
+
+def test_register_edge_after_the_next_clock_fall():
+    # at ss_hot CKO rises 2.5 ns or more after CLK rises, after CLK has fallen
+    late = PERIOD / 2 + 0.2e-9
+    blocks = Blocks(slice_rows(THRESHOLDS, MEMORIES, register_rise=late), SLICE_SIGNALS)
+    latch, register = model_blocks.clock_delays(blocks)
+    assert latch == pytest.approx(LATCH_RISE, abs=1e-12)
+    assert register == pytest.approx(late, abs=1e-12)
+
+
+def test_record_without_a_register_edge_fails():
+    # CKO that never rises again after the first period
+    rows = slice_rows(THRESHOLDS, MEMORIES, register_rise=2 * SLICE_END)
+    with pytest.raises(RecordError):
+        model_blocks.clock_delays(Blocks(rows, SLICE_SIGNALS))
 
 
 def true_passes(thresholds, memories):
