@@ -162,8 +162,9 @@ def track_and_hold(hold):
         target = hold.at("step", edge)
         tracked = target + (tracked - target) * residue
         # CKO falls one delay gate after LE rises, while the hold nodes still
-        # hold: they move by less than 0.5 mV in between
-        enable = hold.first_edge("cko", False, edge - PERIOD / 2, start + PERIOD)
+        # hold: they move by less than 0.5 mV in between. At ss_hot that is
+        # after the next CLK rise, so the edge is sought after the sample edge.
+        enable = hold.first_edge("cko", False, edge, edge + PERIOD / 2)
         held = hold.at("hp", enable) - hold.at("hn", enable)
         points.append((tracked, held - tracked))
     pedestal, gain_error = fit_line(points)

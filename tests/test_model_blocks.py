@@ -240,7 +240,7 @@ def clock_points(periods):
     return steps(VDD, changes)
 
 
-def hold_record(path, tau, gain_error, pedestal, end=71e-9, signals=HOLD_SIGNALS):
+def hold_record(path, tau, gain_error, pedestal, end=71e-9, signals=HOLD_SIGNALS, register_fall=3.9e-9):
     """Write an ideal track-and-hold in the converter on a 10 ps grid.
 
     hp - hn follows the step with one time constant while TRK is high. Where
@@ -258,7 +258,7 @@ def hold_record(path, tau, gain_error, pedestal, end=71e-9, signals=HOLD_SIGNALS
     track = steps(0.0, [(n * PERIOD + 1.0e-9, VDD) for n in range(periods + 1)]
                   + [(n * PERIOD + 3.5e-9, 0.0) for n in range(periods + 1)])
     register = steps(0.0, [(n * PERIOD + 1.4e-9, VDD) for n in range(periods + 1)]
-                     + [(n * PERIOD + 3.9e-9, 0.0) for n in range(periods + 1)])
+                     + [(n * PERIOD + register_fall, 0.0) for n in range(periods + 1)])
     first_step = HOLD_FIRST_PERIOD * PERIOD + 0.3e-9
     changes = [(first_step + 2 * PERIOD * m, 0.2 if m % 2 == 0 else -0.2) for m in range(5)]
     step = steps(-0.2, changes)
@@ -308,6 +308,23 @@ def test_track_and_hold_known_answer(tmp_path, tau, gain_error, pedestal):
     # what is left of a full step after 2.5 ns of tracking, taken twice through the hold gain
     unsettled = (1 + gain_error) ** 2 * math.exp(-2.5e-9 / tau)
     assert found["residue"] == pytest.approx(unsettled, rel=0.05, abs=1e-5)
+
+
+def test_register_fall_after_the_next_clock_rise(tmp_path):
+    # at ss_hot CKO falls after the period in which the sample was taken
+    path = tmp_path / "hold.txt"
+    hold_record(path, 0.2e-9, -0.03, 0.2e-3, register_fall=5.3e-9)
+    found = model_blocks.track_and_hold(read_hold(path))
+    assert found["gain_error"] == pytest.approx(-0.03, rel=0.02)
+    assert found["pedestal"] == pytest.approx(0.2e-3, rel=0.02)
+
+
+def test_hold_record_without_a_register_fall_fails(tmp_path):
+    # CKO that falls before the sample edge is not the one after it
+    path = tmp_path / "hold.txt"
+    hold_record(path, 0.2e-9, -0.03, 0.2e-3, register_fall=2.0e-9)
+    with pytest.raises(RecordError):
+        model_blocks.track_and_hold(read_hold(path))
 
 
 def test_track_and_hold_too_short_fails(tmp_path):
