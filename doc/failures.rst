@@ -408,3 +408,58 @@ order (EQN fell while CLK was low); a rate is now clean only with every phase
 in order. The headroom bench reads device operating points,
 which the extracted slice renumbers, so it stays a schematic run outside CI
 (make headroom, make crossings).
+
+Register edge after the clock falls
+-----------------------------------
+
+With CKO one delay gate behind LE's fall, CKO rises 2.45 ns after CLK at
+ss_cold and more than 2.5 ns after it at ss_hot, where CLK has already fallen
+again. The model's block parameters sought that edge within half a period of
+CLK's rise, so in the clean-clone run of commit 6cef27b the convert run and
+the three enob runs at ss_hot stopped with "no rising cko edge". The edge is
+now sought over a whole period, and a test draws it 0.2 ns past CLK's fall.
+In the model CKO then still rises before the next decision reaches T, which
+changes only a latch delay after CLK falls, as in the circuit. The hold
+deck reads the hold nodes as CKO falls, one delay gate after LE rises, and at
+ss_hot that too lies past the end of the sample's period: the three enob
+runs at ss_hot of the next clean-clone run (commit eee67bb) stopped with "no
+falling cko edge". That edge is now sought within half a period after the
+sample edge, and a test draws it 0.3 ns into the next period.
+
+Hold gain error and the memory row
+----------------------------------
+
+In the same run memory_errors read 1 at ff_cold: comparator 1 called
+-155 mV high after a +200 mV sample. The model's slice deck showed no memory
+there (after_high1 0 mV), but a slice threshold of -148.5 mV and a hold gain
+error of -4.02 % put comparator 1's threshold at -155.1 mV at the input. Most
+of the gain error comes from the comparator gates: when AMP closes they pull
+the hold nodes 6 % of the way toward VCM, and the hold nodes recover for only
+about 0.4 ns before TRK falls (the model's hold deck at tt in that run: for
+-200 mV, -187.5 mV just after AMP closes, -195.0 mV as TRK falls and
+-193.7 mV held). The half-size dummies also took back more channel charge
+than reaches the hold node through a 50 ohm source. With dummies of 20, 15
+and 10 um the gain error was -4.02, -3.76 and -3.48 % at ff_cold and -3.12,
+-2.93 and -2.74 % at tt (the convert command's hold deck, one
+``signoff sim`` each). The dummies are now 10 um, and the memory bench passes
+at ff_cold. The rest of the gain error, about -3 %, still moves the outer
+thresholds 4 to 5 mV outward at the input, which is most of the 5 mV that the
+memory bench allows; a longer recovery before TRK falls or lower-resistance
+gate switches on the hold side would remove it.
+
+Sign-off time with the drawn blocks
+-----------------------------------
+
+The clean-clone run of commit 6cef27b took 30.4 minutes although the convert
+run and three enob runs at ss_hot had stopped early; with them the rows
+would have ended about three minutes later. The extraction gives every finger
+a device of its own (48 transistors for the track-and-hold's 12), and with the
+three drawn blocks a whole-converter deck ran 54 % longer than on schematics
+(the memory bench at tt, four runs side by side: 113 s on schematics, 158 s
+with the slices extracted, 174 s with all three blocks). The rows run in the
+locked order, so convert_300, behind the twelve enob runs, started at 13.5
+minutes and ran for 14.1. The 300 MS/s ramp now runs as four overlapping
+segments side by side, each on one thread (4.6 minutes at tt in a
+``signoff sim``), and every deck is solved with KLU (the memory bench at
+ff_cold, two runs side by side: 142 s against 158 s with the default solver,
+the same figure).
