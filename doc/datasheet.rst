@@ -95,17 +95,19 @@ tt from the falling edge of CLK that takes sample n.
      - 2.5
      - The preamplifiers zero and the track-and-hold tracks sample n + 1.
    * - CKO rises
-     - 3.92
-     - LE has fallen. The encoder registers the thermometer of sample n.
+     - 4.33
+     - LE has fallen one delay gate earlier. The encoder registers the
+       thermometer of sample n.
    * - CKO rises again
-     - 8.92
+     - 9.33
      - The encoder registers the code of sample n on D2..D0.
 
 So D2..D0 carry the code of sample n from about 9 ns after the CLK fall that
-took it (1.5 periods plus the CKO delay of 1.42 ns and the register's own
-delay) until the same point one period later. CKO rises 0.96 to 2.16 ns after
-CLK over the locked corners, and D follows it by the register's delay, so read
-D on the next rising edge of CLK. The delays in this table are the model's block-simulation figures at tt
+took it (1.5 periods plus the CKO delay of 1.83 ns and the register's own
+delay) until the same point one period later. CKO rises 1.25 to 2.78 ns after
+CLK over the locked corners (at ss_hot after CLK has fallen again, still
+before LE rises for the next sample), and D follows it by the register's
+delay, so read D on the next rising edge of CLK. The delays in this table are the model's block-simulation figures at tt
 (block decks with extracted slices) in the run of the table below, except
 TRK, which is the clockgen_phases bench's (schematic, same run).
 
@@ -127,12 +129,15 @@ decisions of each sign, applies 1 nV, 0.3 uV, 1 uV, 10 uV and 1 mV of each
 sign about it, and counts every change of T other than to the latch's final
 decision (row capture_glitches, 0 at every corner). From the times at which T
 changes for 10 uV and 1 mV it fits the latch's regeneration time constant and
-the input whose decision reaches T just at CKO. At ss_hot (@CAPTURE_RUN@) the
-time constant is @TAU@ ps and that input is @UNDECIDED@, and a 1 uV case was
-still undecided at LE's fall. For a full-scale input spread evenly over
-+-0.2 V, a sample lies within @UNDECIDED@ of one of the seven thresholds with
-a probability of 7 x 2 x @UNDECIDED@ / 0.4 V = @PROB@, about @RATE@ samples a
-second at 200 MS/s. The hold capacitors alone add about 64 uV rms of kT/C noise
+the input whose decision reaches T just at CKO. At ss_hot (the capture bench
+in the run of the table below: extracted slice, track-and-hold and ladder)
+the time constant is 204 ps and that input is 0.51 uV. There a +1 uV case
+reached T 464 ps before CKO, while the +1 nV and +0.3 uV cases after a
+full-scale decision of the other sign had not reached T at CKO and left it
+at its previous value. For a full-scale input spread evenly over +-0.2 V, a
+sample lies within 0.51 uV of one of the seven thresholds with a probability
+of 7 x 2 x 0.51 uV / 0.4 V = 1.8 x 10^-5, about 3,500 samples a second at
+200 MS/s. The hold capacitors alone add about 64 uV rms of kT/C noise
 per side (by calculation), far more than these distances, so in silicon such
 decisions are random in any case.
 
@@ -154,16 +159,16 @@ Electrical characteristics
 
 The table lists every row of the specification and the project's own rows
 from the design reviews, with the figure of one run: ``.ci/run`` on a clean
-clone of the commit named below the table, 2026-12-25, at the locked corners
+clone of the commit named below the table, 2026-12-26, at the locked corners
 tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold
 (1.32 V, -40 C). The result is the worst over the corners the row names, as the
 sign-off report prints it. In every transistor bench the seven comparator
-slices are extracted from their layout (capacitance only) and the
-track-and-hold, ladder, bias and clock generator are schematics with estimated
-wire loads. The model's figures take their parameters from block decks of the
+slices, the track-and-hold and the ladder are extracted from their layouts
+(capacitance only), the bias and clock generator are schematics, and the
+routes between the blocks are estimated wire loads. The model's figures take their parameters from block decks of the
 same kind at the same corner and mismatch sample. The rows read at tt alone
 with no corner (logic, flow and layout) come from the RTL, the routed encoder
-and the drawn slice. Every transistor row is taken at trim code 0, which the
+and the drawn blocks. Every transistor row is taken at trim code 0, which the
 procedure picked at every corner and sample of this run.
 
 .. include:: results.rst
@@ -172,15 +177,16 @@ Curves
 ------
 
 The curves are drawn by doc/plots.py from the records of the run in the
-table, and the slice picture by layout/plot.py from its GDS.
+table, and the layout pictures by layout/plot.py from the GDS that ``make``
+builds.
 
 .. figure:: ramp_codes.png
 
    Codes against a slow differential ramp at 200 MS/s and tt, transistors
-   (extracted comparator slices, other blocks as schematics) and the model at
-   the trim code the procedure picked. The model's transitions lie within 2.16 mV of the
-   transistors' here and within 3.71 mV at every corner (row model_agreement
-   in the run of the table).
+   (extracted slices, track-and-hold and ladder; bias and clock generator as
+   schematics) and the model at the trim code the procedure picked. The
+   model's transitions lie within 2.16 mV of the transistors' here and within
+   3.70 mV at every corner (row model_agreement in the run of the table).
 
 .. figure:: model_spectrum.png
 
@@ -191,19 +197,37 @@ table, and the slice picture by layout/plot.py from its GDS.
 .. figure:: th_step.png
 
    Hold nodes after full-scale steps in the whole converter at tt (the
-   model's track-and-hold deck, transistors).
+   model's track-and-hold deck, transistors, extracted blocks). The hold
+   nodes jump toward zero when AMP connects the comparator gates, shortly
+   after CLK falls, and have not fully recovered when TRK falls, which sets
+   most of the hold gain error.
 
 .. figure:: offset_histogram.png
 
    Offset of comparator 7 after cancellation over 30 fixed-seed mismatch
-   samples at tt, extracted slice, trim code 0. The dashed lines are the mean
-   plus and minus three sigma.
+   samples at tt, extracted slice, track-and-hold and ladder, trim code 0.
+   The dashed lines are the mean plus and minus three sigma.
 
 .. figure:: comparator_layout.png
 
    The comparator slice as drawn (preamplifier, series capacitors, input
-   switches and latch), 1433 um2, DRC clean and LVS matched in the comparator's own
-   sign-off run (``signoff run signoff/comparator.toml``, SIGNOFF PASS).
+   switches, latch and capture stage), 1614.7 um2, DRC clean and LVS matched
+   in the comparator's own sign-off run (``signoff run
+   signoff/comparator.toml``, SIGNOFF PASS, in the run of the table).
+
+.. figure:: th_layout.png
+
+   The track-and-hold as drawn: the two sides mirrored about one axis, each
+   with its transmission gate and dummies in one row above its 1 pF MIM hold
+   capacitor, 2361.8 um2, DRC clean and LVS matched in its own sign-off run
+   (``signoff run signoff/th.toml``, SIGNOFF PASS, in the run of the table).
+
+.. figure:: ladder_layout.png
+
+   The ladder as drawn: eight equal rppd segments in one row with a dummy at
+   each end, 297.2 um2, DRC clean and LVS matched in its own sign-off run
+   (``signoff run signoff/ladder.toml``, SIGNOFF PASS, in the run of the
+   table).
 
 Trim procedure
 --------------
@@ -306,5 +330,15 @@ The bias loop's missing crossover at ff_hot_low and the extraction's
 junction booking, which makes the extracted slice's figures pessimistic, are
 listed there as well.
 
-The bias and the clock generator are schematics, and the routes between the
-drawn blocks are estimated wire loads, because no top-level layout exists.
+The seven comparator slices (1614.7 um2 each), the track-and-hold
+(2361.8 um2) and the ladder (297.2 um2) are drawn; the bias and the clock
+generator are schematics, and the routes between the drawn blocks are
+estimated wire loads, because no top-level layout exists.
+
+The track-and-hold's gain is 2.1 to 3.6 % low over the locked corners
+(hold_gain_error in the model's parameter files of the run of the table),
+mostly because the comparator gates, which wait at VCM while the
+preamplifiers zero, take charge from the hold nodes when AMP closes and the
+hold nodes recover for only about 0.4 ns before TRK falls. It moves the outer
+thresholds up to about 5 mV outward at the input; the model includes it, and
+every row of the table is met with it (doc/failures.rst).

@@ -7,8 +7,9 @@ shown, its severity, the fix and the run that covers it. A second review of
 the plan, made by reading alone, added the trim headroom case at the end.
 
 Figures in the last column are from the ``signoff run signoff/flash.toml`` of
-the results table in README.md, with the comparator slices extracted from
-their layout and the other blocks as schematics, unless another run is named. "Now" means the run exists and is part of that sign-off run. "Waits"
+the results table in README.md as it stood when the entry was made, unless
+another run is named. The rows they cover run in every sign-off run, and the
+results table holds their present figures. "Now" means the run exists and is part of that sign-off run. "Waits"
 names what is missing. The failing cases are the review's hand calculations,
 not bench figures.
 
@@ -488,7 +489,8 @@ of copies of them with other inputs. Six faults were shown.
        -9.45 to +7.59 mV (mean -0.93, sigma 2.84 mV, 30 samples at tt,
        ``signoff sim`` of the offset bench before the output inverter was
        added).
-     - The offset row.
+     - The offset row: -11.35 to +6.53 mV with the extracted slice,
+       track-and-hold and ladder.
    * - DR33 stale-wording
      - The README's CKO and D times, its 0.39 V drop, the constraint's
        0.1 uV and 2.2 ns, and the bias's zero-TC comment no longer held.
@@ -506,3 +508,50 @@ devices the headroom bench does not probe, and the loads of the
 track-and-hold and ladder benches. Not checked in this review: the capture
 row on extracted slices, DRC and LVS of the new layouts beyond their own
 sign-off runs, and the rate sweep above 450 MS/s.
+
+The first two clean-clone runs of the design above (commits 6cef27b and
+eee67bb) showed three more faults, each found by a run rather than by
+reading. Their fixes were then read against the diffs and run in full in the
+sign-off run of the results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 10 24 24
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR34 clock-window
+     - With CKO one delay gate behind LE's fall, CKO rises 2.78 ns after CLK
+       at ss_hot and falls past the end of the sample's period, but the
+       model's block parameters sought both edges in the windows of the old
+       timing, so the convert run and the enob runs at ss_hot stopped.
+     - voided function, enob, model_agreement and vb_min at ss_hot
+     - CKO's rise is sought over a whole period after CLK rises, and its
+       fall within half a period after the sample edge.
+     - tests/test_model_blocks.py (edges drawn 0.2 and 0.3 ns into the next
+       period); convert and enob at ss_hot.
+   * - DR35 hold-gain
+     - memory_errors read 1 at ff_cold: comparator 1 called -155 mV high,
+       because its threshold at the input lay at -155.1 mV (-148.5 mV on the
+       slice and a hold gain error of -4.02 %).
+     - blocked memory_errors at ff_cold
+     - The track-and-hold's dummies went from half size to 10 um, which
+       matches the charge that reaches the hold node through a 50 ohm source
+       (-3.48 % at ff_cold). The rest of the gain error, from the comparator
+       gates' charge when AMP closes, stays and is described in the
+       datasheet and in doc/failures.rst.
+     - memory_errors at every corner; hold_gain_error in the convert runs'
+       parameter files (-2.1 to -3.6 %).
+   * - DR36 signoff-time
+     - With the three drawn blocks a converter deck ran 54 % longer, and
+       convert_300, handed out behind the twelve enob runs, started at 13.5
+       minutes and ran for 14.1; the run of 6cef27b took 30.4 minutes with
+       its ss_hot runs stopped early.
+     - would break the 30-minute CI time
+     - Every deck is solved with KLU, the 300 MS/s ramp runs as four
+       overlapping segments side by side, and the project's rows with the
+       longest runs come first among its rows.
+     - tests/test_convert_rate.py; the run time in README.md.

@@ -462,4 +462,8 @@ minutes and ran for 14.1. The 300 MS/s ramp now runs as four overlapping
 segments side by side, each on one thread (4.6 minutes at tt in a
 ``signoff sim``), and every deck is solved with KLU (the memory bench at
 ff_cold, two runs side by side: 142 s against 158 s with the default solver,
-the same figure).
+the same figure). In the clean-clone run of commit e209efc the whole of CI
+then took 28.8 minutes, but the four capture runs, whose row stood last but
+one, were handed out at 20 to 22 minutes and ended the rows at 26.0 minutes,
+before the faults' 2.8 minutes. The project's rows with the longest runs
+(capture, memory and the nominal enob run) now come first among its rows.

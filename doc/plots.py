@@ -46,7 +46,7 @@ def ramp_plot(run):
 
     figure, axes = plt.subplots(figsize=SIZE)
     axes.step([v * 1e3 for v, _ in transistor], [c for _, c in transistor], where="post",
-              label="transistors, extracted slices")
+              label="transistors, extracted blocks")
     axes.step([v * 1e3 for v, _ in model], [c + 0.08 for _, c in model], where="post",
               linestyle="--", label="model (offset by 0.08 for clarity)")
     axes.set_xlabel("VINP - VINN at the sampling edge (mV)")

@@ -19,40 +19,44 @@ Comparator k compares HP - HN with Rk - R(8-k). Its two input pairs are crossed 
 
 ## Results
 
-All figures in this table come from one run of `.ci/run` on a clean clone of commit c881fe3 with an empty HOME (signoff 1.6c, 2026-12-25), at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In that run every transistor bench simulates the seven comparator slices as extracted from their layout (capacitance only), and the track-and-hold, ladder, bias and clock generator as schematics, which the sign-off report labels "on the schematic". Where a row reads only blocks that stay schematic, or the model, the RTL or the routed encoder, the Netlist column says so. The model takes its parameters from block decks with extracted slices at the same corner and mismatch sample. The figure is the worst over the corners the row names. doc/datasheet.rst holds the same run's full table, written from its report by doc/results.py.
+All figures in this table come from one run of `.ci/run` on a clean clone of commit 97b7e6d with an empty HOME (signoff 1.6c, 2026-12-26), at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In that run every transistor bench simulates the seven comparator slices, the track-and-hold and the ladder as extracted from their layouts (capacitance only), and the bias and clock generator as schematics; the sign-off report labels a row "on the schematic" whenever any block of its bench is a schematic. Where a row reads only blocks that stay schematic, or the model, the RTL or the routed encoder, the Netlist column says so. The model takes its parameters from block decks with the same extracted blocks at the same corner and mismatch sample. The figure is the worst over the corners the row names. doc/datasheet.rst holds the same run's full table, written from its report by doc/results.py.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt: code errors on a 136-sample ramp, 200 MS/s | 0 | 0 | tt | extracted slices | met |
-| function: the same at every corner | 0 | 0 | all four | extracted slices | met |
-| missing_codes | 0 | 0 | all four | extracted slices | met |
-| th_settle: error after a full-scale step (mV) | 12 | 5.26 | ss_cold | extracted slices | met |
-| offset: comparator 7, mean and 3 sigma of 30 samples (mV) | +-15 | -13.28 to +9.48 | tt | extracted slice | met |
-| overdrive: 5 mV resolved to full level (ns) | 2.0 | 1.49 | ss_hot | extracted slice | met |
-| power at 200 MS/s (mW) | 4.0 | 2.17 | tt | extracted slices | met |
+| function_tt: code errors on a 136-sample ramp, 200 MS/s | 0 | 0 | tt | extracted blocks | met |
+| function: the same at every corner | 0 | 0 | all four | extracted blocks | met |
+| missing_codes | 0 | 0 | all four | extracted blocks | met |
+| th_settle: error after a full-scale step (mV) | 12 | 6.27 | ss_cold | extracted blocks | met |
+| offset: comparator 7, mean and 3 sigma of 30 samples (mV) | +-15 | -11.35 to +6.53 | tt | extracted slice, track-and-hold and ladder | met |
+| overdrive: 5 mV resolved to full level (ns) | 2.0 | 1.59 | ss_hot | extracted slice, track-and-hold and ladder | met |
+| power at 200 MS/s (mW) | 4.0 | 2.23 | tt | extracted blocks | met |
 | startup: current after a slow ramp over the reference | 0.95 to 1.05 | 1.00 | all four | schematic | met |
-| enob: -0.5 dBFS near Nyquist, 3 samples a corner (bit) | at least 2.7 | 2.995 (up to 3.016) | ss_hot | model | met |
-| model_agreement: model against transistor thresholds (mV) | 10 | 3.71 (1.97 at ff_cold) | ss_hot | model and extracted slices | met |
-| rate_300: code errors at 300 MS/s (stretch) | 0 | 0 | tt | extracted slices | met |
+| enob: -0.5 dBFS near Nyquist, 3 samples a corner (bit) | at least 2.7 | 2.961 (up to 3.008) | ss_hot | model | met |
+| model_agreement: model against transistor thresholds (mV) | 10 | 3.70 (0.73 at best) | ss_hot | model and extracted blocks | met |
+| rate_300: code errors at 300 MS/s (stretch) | 0 | 0 | tt | extracted blocks, ramp in four segments | met |
 | logic_bench, logic_reset: failed checks, unknown bits | 0 | 0, 0 | | RTL and model in Icarus | met |
-| flow_routing, flow_setup, flow_hold: violations, slack (ns) | 0, at least 0 | 0, 1.023, 0.250 | slow and fast | routed encoder | met |
-| preamp_gain_match: gain of preamplifier 7 over 4 | 0.9 to 1.1 | 0.992 | ss_hot | extracted slice, DC | met |
-| trim_gain: gain at code 7 over code 0 | at least 1 | 1.012 | ss_hot | extracted slice, DC | met |
-| load_drop at code 7 (V) | 0.6 | 0.454 | ss_hot | extracted slice, DC | met |
-| latch_gain_4, latch_gain_7: hold nodes to latch inputs | at least 2.3 | 1.58, 1.34 | ss_hot | extracted slices | unmet, pending (1.68 and 1.62 at tt) |
-| clock_order, clock_order_duty45, clock_order_duty55 (ns) | at least 0 | 0.041 | ff_cold | schematic | met |
-| clock_order_300 (ns, stretch) | at least 0 | 0.071 | tt | schematic | met |
-| memory_errors: 5 mV after a full-scale opposite decision | 0 | 0 | all four | extracted slices | met |
+| flow_routing, flow_setup, flow_hold: violations, slack (ns) | 0, at least 0 | 0, 0.313, 0.253 | slow and fast | routed encoder | met |
+| capture_glitches: changes of T other than to the final decision, 1 nV to 1 mV about threshold 4 | 0 | 0 | all four | extracted slice, track-and-hold and ladder | met |
+| memory_errors: 5 mV after a full-scale opposite decision | 0 | 0 | all four | extracted blocks | met |
 | enob_tt: ENOB with nominal devices (bit) | at least 2.7 | 3.019 | tt | model | met |
+| preamp_gain_match: gain of preamplifier 7 over 4 | 0.9 to 1.1 | 0.999 | ss_hot | extracted slices and ladder, DC | met |
+| trim_gain: gain at code 7 over code 0 | at least 1 | 1.040 | ss_hot | extracted slices and ladder, DC | met |
+| load_drop at code 7 (V) | 0.6 | 0.361 | ss_hot | extracted slices and ladder, DC | met |
+| latch_gain_4, latch_gain_7: hold nodes to latch inputs | at least 2.3 | 1.39, 1.31 | ss_hot | extracted blocks | unmet, pending (1.49 and 1.46 at tt) |
+| clock_order, clock_order_duty45, clock_order_duty55 (ns) | at least 0 | 0.050 | ff_cold | schematic | met |
+| clock_order_300 (ns, stretch) | at least 0 | 0.073 | tt | schematic | met |
 | encoder_bridges: codes read wrong through the co-simulation bridges | 0 | 0 | all four | bridges and RTL | met |
 | trim_code_tt: the procedure's code at tt | at most 0 | 0 | tt | model | met |
-| vb_min: lowest VB over the ramp (V) | at least 0.75 | 0.756 | ss_cold | extracted slices | met |
-| bias_phase_margin (degrees) | at least 45 | 61.2 | ss_cold | schematic | met |
-| tie_distance, wide_space: violations on the slice's GDS | 0 | 0, 0 | | layout | met |
+| vb_min: lowest VB over the ramp (V) | at least 0.75 | 0.757 | ss_cold | extracted blocks | met |
+| bias_phase_margin (degrees) | at least 45 | 61.8 | ss_cold | schematic | met |
+| tie_distance, wide_space: violations on the GDS of the slice, track-and-hold and ladder | 0 | 0 each | | layout | met |
+| slice_resolve: the slice alone, 5 mV to full level (ns) | 2.0 | 1.47 | ss_hot | extracted slice alone | met |
+| th_track: tracking error after a full-scale step (mV) | 12 | 1.66 | ff_cold | extracted track-and-hold alone | met |
+| ladder_taps: largest tap error (mV) | 2.5 | 0.94 | ff_cold | extracted ladder alone | met |
 
-The first eleven rows and the logic and flow rows are the specification's; the others are the project's own, from its design reviews (doc/design_review.rst). The trim procedure picked code 0 at every corner in convert and at every corner and sample in enob. The four planted faults are caught: the start-up fault (startup row, at ss_cold only, a listed miss), the hold capacitor fault (enob_tt reads 2.152 against 2.7), the logic fault (logic_bench) and the layout fault in the comparator's configuration. The comparator's own configuration ends SIGNOFF PASS in the same run: DRC clean in the kit's deck, LVS matched, 1433 um2, 131 fF of extracted wiring, and its row slice_resolve (the slice alone, with its phases from bench sources) at 1.38 ns at ss_hot. What is open, with its reason, is in signoff/pending, which CI prints. The flash run ends SIGNOFF OPEN.
+The first eleven rows and the logic and flow rows are the specification's; the others are the project's own, from its design reviews (doc/design_review.rst); the last three are the rows of the comparator's, track-and-hold's and ladder's own configurations, each of which ends SIGNOFF PASS in the same run (DRC clean in the kit's deck, LVS matched). "Extracted blocks" means the seven slices, the track-and-hold and the ladder. The trim procedure picked code 0 at every corner in convert and at every corner and sample in enob. The planted faults are caught: the start-up fault (startup row, at ss_cold only, a listed miss), the hold capacitor fault (enob_tt reads 2.13 against 2.7), the logic fault (logic_bench, 21 failed checks) and the layout fault in the comparator's configuration. What is open, with its reason, is in signoff/pending, which CI prints. The flash run ends SIGNOFF OPEN.
 
-Runs made outside CI, with their make targets, are recorded in doc/characterization.rst: the offset budget by device group, one-off offset runs at comparators 1 and 4, the headroom of every preamplifier device, a falling against a rising ramp, and the block benches at the crossings of the ranges.
+Runs made outside CI, with their make targets, are recorded in doc/characterization.rst: the offset budget by device group, one-off offset runs at comparators 1 and 4, the headroom of every preamplifier device, a falling against a rising ramp, the block benches at the crossings of the ranges, and the highest clean conversion rate.
 
 ## Layout
 
@@ -61,7 +65,7 @@ Three blocks are drawn with the kit's device cells, each by a short KLayout scri
 | Block | Drawn by | Area (um2) | Extracted wiring (fF) | Own row |
 |---|---|---|---|---|
 | comparator slice (preamplifier, series capacitors, switches, latch, capture) | layout/comparator.py | 1614.7 | 143.8 | slice_resolve |
-| track-and-hold | layout/th.py | 2361.8 | 76.4 | th_track |
+| track-and-hold | layout/th.py | 2361.8 | 72.3 | th_track |
 | ladder | layout/ladder.py | 297.2 | 15.7 | ladder_taps |
 | bias, clock generator | schematic | | | |
 
@@ -74,7 +78,7 @@ Three blocks are drawn with the kit's device cells, each by a short KLayout scri
 | CLK | in | sampling clock, 50 % duty; the input is sampled after CLK falls |
 | TRIM2..TRIM0 | in | preamplifier current trim, (64 + code)/64 |
 | RST_N | in | asynchronous reset of both encoder registers, active low |
-| D2..D0 | out | binary code of the sample taken after the CLK fall before last, changes about 1.6 ns after CLK rises (tt) |
+| D2..D0 | out | binary code of each sample, registered at the second CKO rise after the CLK fall that took it; D changes about 1.9 ns after CLK rises at tt and 2.8 ns at ss_hot (CKO rises 1.80 and 2.75 ns after CLK in clockgen_phases, and D follows it by 0.06 ns through the co-simulation bridges in the convert ramp) |
 | VDDA, VDDD, VSS | supply | analog and digital 1.2 V, ground |
 
 ## Timing
@@ -85,10 +89,10 @@ Every phase is made by kit-cell delays from an edge of CLK, so the order of even
 |---|---|---|
 | ZRX, ZRO open, AMP closes | 0.19 to 0.48 | series capacitor far ends released, gates to the held input and taps |
 | TRK falls | 1.00 | track-and-hold samples |
-| LE rises | 1.36 | the latch decides and the capture stage takes the decision |
+| LE rises | 1.35 | the latch decides and the capture stage takes the decision |
 | CLK rises | 2.50 | EQN shorts the preamplifier outputs, AMP opens, ZRO and ZRX close, the preamplifiers zero |
-| LE falls, CKO rises | 3.84, 3.91 | the latch precharges, the capture stages hold, the encoder registers the thermometer |
-| CKO rises again | 8.91 | the encoder registers the code of this sample on D |
+| LE falls, CKO rises | 3.84, 4.30 | the latch precharges, the capture stages hold, and one delay gate later the encoder registers the thermometer |
+| CKO rises again | 9.30 | the encoder registers the code of this sample on D |
 
 The latch keeps its input from LE until EQN, AMP or ZRX changes after CLK rises: 1.34 ns at tt and 0.73 ns at ss_hot (same run). It precharges for as long as CLK is high. The clock generator keeps its phase order with CLK high for 45 % and 55 % of the period and at 300 MS/s (rows clock_order_duty45, clock_order_duty55 and clock_order_300), but the converter's rows are taken with a 50 % clock. With 55 % the latch input lasts 0.48 ns at ss_hot, where a 5 mV decision needs 0.44 to 0.71 ns to separate the latch nodes by 50 mV (a run of the overdrive deck at ss_hot with the latch nodes written out, extracted slice).
 
@@ -114,7 +118,7 @@ model/flash_model.sv is a real-number SystemVerilog model of the macro, with the
 
 You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Python 3 with pytest, NumPy and the klayout module, OpenROAD with its flow scripts under `$FLOW_HOME`, Yosys and KLayout, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-Run the block decks, the trim procedure on the model and the slow ramp at the chosen code at the typical corner, and print each sample's input, code and ideal code (13.0 minutes on one core in a fresh clone, run after its CI run of commit e25c970):
+Run the block decks, the trim procedure on the model and the slow ramp at the chosen code at the typical corner, and print each sample's input, code and ideal code (the same run as the convert bench's at tt, which took 19.4 minutes on one core beside seven other runs in the sign-off run of the results table):
 
     make convert-tt
 
@@ -129,24 +133,25 @@ Run the encoder's self-checking bench around the model and its reset test, and t
     make logic
     make flow
 
-CI (`.ci/run`) builds the encoder image and the slice's GDS from source, runs `make test`, then `make signoff` (`signoff run` on each configuration in signoff/), and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. Other targets record design runs: `make preamp-dc`, `make latch-gain`, `make th-corners`, `make headroom`, `make offset-k1-k4`, `make offset-budget`, `make convert-falling` and `make crossings` (signoff/studies/studies.toml holds their extra corners and benches). The datasheet's curves are drawn from a sign-off run by `python3 doc/plots.py build/signoff/flash/spec`, which needs matplotlib.
+CI (`.ci/run`) builds the encoder image and the GDS of the slice, the track-and-hold and the ladder from source, runs `make test`, then `make signoff` (`signoff run` on each configuration in signoff/), and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. Other targets record design runs: `make preamp-dc`, `make latch-gain`, `make th-corners`, `make headroom`, `make offset-k1-k4`, `make offset-budget`, `make convert-falling`, `make crossings` and `make rate-sweep` (signoff/studies/studies.toml holds their extra corners and benches). The datasheet's curves are drawn from a sign-off run by `python3 doc/plots.py build/signoff/flash/spec`, which needs matplotlib.
 
 ## Run time
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 27.0 minutes on 8 cores (the run of the results table), against the 30 minutes that CI aims at. A second clean-clone run, of commit e7e7548 with `make convert-tt` on one of the eight cores beside it, took 28.8 minutes and gave the same figures. The flash configuration's rows took 23.7 minutes of it and its faults 2.3 minutes. The convert bench and, behind it in the row order, convert_300 set the wall time: each convert run takes about 14 minutes (its two block decks, the trim procedure on the model and the 136-sample transistor ramp), and convert_300 starts only once the earlier rows' runs have been handed out. Each run's time is read from its run folder, and the budget is the plan's, in core-minutes.
+The whole of `.ci/run` on a clean clone with an empty HOME took 28.1 minutes on 8 cores (the run of the results table), against the 30 minutes that CI aims at; an earlier clean-clone run of the same design with the project's rows in another order, commit e209efc, took 28.8 minutes and gave the same figures. The flash configuration's rows took 25.0 minutes and its faults 2.4 minutes, of which the hold capacitor fault's nominal enob run took all but a few seconds. The convert bench sets the wall time: its four runs, the first to be handed out, hold four of the eight cores for 15 to 21 minutes each (two block decks, the trim procedure on the model and the 136-sample transistor ramp), while the rows after them fill the other four cores and then all eight; the last run ends at 25.7 minutes. Each run's time is read from its run folder (the time between its first and last file), and the budget is the plan's, in core-minutes.
 
 | Bench | Runs | Core-minutes | Budget |
 |---|---|---|---|
-| convert | 4 | 53.9 (longest 14.2) | 48 |
-| enob | 13 | 30.2 (longest 2.7) | 72 |
-| offset | 30 | 18.7 | 30 |
-| convert_300 | 1 | 11.2 | 8 |
-| memory | 4 | 7.3 | none |
-| th_step and startup | 8 | 5.7 | 8 |
-| latch_gain, flow, overdrive, clockgen benches and the rest | 43 | 4.8 | 10 for logic and flow |
-| total | 103 | 131.8 | about 200 |
+| convert | 4 | 74.0 (longest 21.3) | 48 |
+| enob | 13 | 42.1 (longest 4.0) | 72 |
+| convert_300 | 1, as four segments side by side | 28.1 (7.2 of wall time) | 8 |
+| capture | 4 | 21.1 (longest 5.7) | none |
+| offset | 30 | 20.3 | 30 |
+| memory | 4 | 11.6 | none |
+| th_step and startup | 8 | 7.6 | 8 |
+| latch_gain, flow, overdrive, clockgen benches and the rest | 33 | 6.3 | 10 for logic and flow |
+| total | 97, of which convert_300 runs four simulations | 211.1 | about 200 |
 
-convert is 12 % over its budget of 48 core-minutes, because it now runs the model's block decks before the ramp, and convert_300 is 40 % over its budget of 8. Both stay inside the half that the plan allows before a bench counts as a design problem.
+The plan counts a bench that exceeds its budget by half as a design problem to fix, and two do. convert is 54 % over its budget of 48 core-minutes and convert_300 3.5 times its budget of 8: with the track-and-hold, ladder and slices drawn, the extraction gives every finger a transistor of its own, and a whole-converter deck runs about 1.5 times as long as on schematics (doc/failures.rst). The four segments of convert_300 convert 1.5 times the simulated time of one ramp, for their settling and overlap, and ran while every core was busy. Fewer and wider fingers in the slice's layout, which would leave the extracted netlist fewer transistors, are the fix in view; it is not made yet.
 
 ## Layout of the repository
 
