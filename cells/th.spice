@@ -8,8 +8,9 @@ xmpp VINP TRKN HP VDDA sg13_lv_pmos w=40u l=0.13u ng=8
 xmnp VINP TRK HP VSS sg13_lv_nmos w=40u l=0.13u ng=8
 * quarter-size dummies in counter phase take back the channel charge that
 * reaches the hold node: through the 50 ohm source most of it leaves by the
-* input, and half-size dummies took 0.5 % more gain (-4.02 % against -3.48 % at
-* ff_cold in the model's hold deck, extracted track-and-hold)
+* input, and half-size dummies took 0.5 % more gain (-4.02 % at ff_cold in
+* the model's hold deck in the clean-clone run of 6cef27b, against -3.48 % with
+* these dummies in a signoff sim of convert on that tree; extracted blocks)
 xmdpp HP TRK HP VDDA sg13_lv_pmos w=10u l=0.13u ng=2
 xmdnp HP TRKN HP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 * 1 pF: comparator gates stay under 12 percent of it; kT/C is 64 uV

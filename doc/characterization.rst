@@ -250,9 +250,11 @@ The locked corners leave out three crossings of the specification's ranges:
 fast transistors at 85 C and 1.08 V with bcs passives (ff_hot_low), slow
 transistors at 85 C and 1.08 V with bcs passives (ss_bcs), and fast
 transistors at -40 C and 1.32 V with wcs passives (ff_wcs). ``make crossings``
-runs each block's shortest bench there (2026-12-26, commit 083eb29,
-build/crossings with the comparator, track-and-hold and ladder extracted, and
-build/headroom-crossings on the schematic).
+runs each block's shortest bench there (2026-12-26, on the tree of commit
+2f6faf8, build/crossings with the comparator, track-and-hold and ladder
+extracted, and build/headroom-crossings on the schematic). An earlier run, of
+commit 083eb29, came before the bias's core resistor was shortened, and
+found a phase margin of 168 degrees and a start-up ratio of 1 at ss_bcs.
 
 .. list-table::
    :header-rows: 1
@@ -262,43 +264,43 @@ build/headroom-crossings on the schematic).
      - ss_bcs
      - ff_wcs
    * - th_step (th_settle, mV)
-     - 2.39
-     - 3.25
-     - 6.18
+     - 1.86
+     - 2.90
+     - 5.85
    * - overdrive (ns)
-     - 1.30
-     - 1.61
-     - 0.68
+     - 1.34
+     - 1.64
+     - 0.71
    * - memory (memory_errors)
      - 0
      - 0
      - 0
    * - startup (current ratio)
      - 1
-     - 1
+     - none: the reference run's 100.7 uA is above the bench's 100 uA window
      - 1
    * - bias_trim (tail current at code 0, uA)
-     - 82.0
-     - 99.3
-     - 64.8
+     - 83.2
+     - 100.7
+     - 65.7
    * - bias_loop (phase margin, degrees)
      - no crossover
-     - 168
-     - 49.2
+     - no crossover
+     - 49.8
    * - clockgen_phases (order margin, ns)
      - 0.076
      - 0.113
      - 0.050
    * - preamp_dc (gain of preamplifier 4)
-     - 1.58
-     - 1.77
-     - 2.27
+     - 1.59
+     - 1.78
+     - 2.29
    * - preamp_dc (trim_gain)
-     - 1.036
-     - 1.040
+     - 1.035
+     - 1.039
      - 1.041
    * - preamp_dc (load_drop at code 7, V)
-     - 0.32
+     - 0.33
      - 0.38
      - 0.31
    * - headroom (code 0 and code 7, mV)
@@ -306,11 +308,15 @@ build/headroom-crossings on the schematic).
      - 80, 64
      - 226, 216
 
-Every block keeps working at the three crossings, every pair and tail keeps
-at least 52.7 mV over VDSAT at both trim codes, and code 7 raises the gain at
-each of them. At ff_hot_low the bias loop gain is below unity at every
-frequency, so the loop cannot oscillate, but bias_loop prints no phase margin
-because there is no crossover (listed in signoff/pending).
+Every pair and tail keeps at least 52.7 mV over VDSAT at both trim codes, and
+code 7 raises the gain at each crossing. At ff_hot_low and ss_bcs the bias
+loop gain is below unity at every frequency (0.995 at 10 Hz at ss_bcs), so the
+loop cannot oscillate, but bias_loop prints no phase margin because there is
+no crossover. At ss_bcs the bias gives 100.7 uA per tail at code 0, 26 % over
+the 80 uA it gives at tt, and the start-up bench, which judges a ramp only
+against a reference run between 60 and 100 uA, prints no ratio there; the
+ramp run ends at the same 100.65 uA as the reference. Both stand in
+signoff/pending.
 
 Falling against rising ramp
 ---------------------------

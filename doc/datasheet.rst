@@ -237,7 +237,7 @@ and the preamplifier loads follow its resistor spread, so the gain holds
 without the trim. The conversion rate is set by the clock generator's fixed
 delays, which the trim does not move (see Conversion rate below). The trim is
 a rescue for a die whose preamplifier gain comes out low: every code raises
-the gain (trim_gain in the table, and 1.036 to 1.041 at the crossings of the
+the gain (trim_gain in the table, and 1.035 to 1.041 at the crossings of the
 specification's ranges that the locked corners leave out), and every input
 pair and tail keeps at least 52.7 mV over VDSAT at code 7 at every corner and
 crossing (``make headroom`` and ``make crossings``, schematic). The trim moves
@@ -326,8 +326,9 @@ constant, fitted on the tail of a full-scale step, and no slewing.
 
 The rows latch_gain_4 and latch_gain_7 are unmet and stand in signoff/pending
 with their figures and the analysis of three attempts (doc/failures.rst).
-The bias loop's missing crossover at ff_hot_low and the extraction's
-junction booking, which makes the extracted slice's figures pessimistic, are
+The bias loop's missing crossover at ff_hot_low and ss_bcs, the start-up
+bench's missing ratio at ss_bcs, where the tail current reaches 100.7 uA
+(doc/characterization.rst), and the extraction's junction booking, which makes the extracted slice's figures pessimistic, are
 listed there as well.
 
 The seven comparator slices (1614.7 um2 each), the track-and-hold
@@ -336,7 +337,8 @@ generator are schematics, and the routes between the drawn blocks are
 estimated wire loads, because no top-level layout exists.
 
 The track-and-hold's gain is 2.1 to 3.6 % low over the locked corners
-(hold_gain_error in the model's parameter files of the run of the table),
+(hold_gain_error in the model's parameter files of the run of the table,
+from the model's hold deck with the extracted blocks),
 mostly because the comparator gates, which wait at VCM while the
 preamplifiers zero, take charge from the hold nodes when AMP closes and the
 hold nodes recover for only about 0.4 ns before TRK falls. It moves the outer

@@ -536,11 +536,13 @@ sign-off run of the results table.
    * - DR35 hold-gain
      - memory_errors read 1 at ff_cold: comparator 1 called -155 mV high,
        because its threshold at the input lay at -155.1 mV (-148.5 mV on the
-       slice and a hold gain error of -4.02 %).
+       slice and a hold gain error of -4.02 %; clean-clone run of 6cef27b,
+       extracted blocks).
      - blocked memory_errors at ff_cold
      - The track-and-hold's dummies went from half size to 10 um, which
        matches the charge that reaches the hold node through a 50 ohm source
-       (-3.48 % at ff_cold). The rest of the gain error, from the comparator
+       (-3.48 % at ff_cold, ``signoff sim`` of convert, extracted blocks).
+       The rest of the gain error, from the comparator
        gates' charge when AMP closes, stays and is described in the
        datasheet and in doc/failures.rst.
      - memory_errors at every corner; hold_gain_error in the convert runs'

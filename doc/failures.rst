@@ -440,9 +440,10 @@ about 0.4 ns before TRK falls (the model's hold deck at tt in that run: for
 -193.7 mV held). The half-size dummies also took back more channel charge
 than reaches the hold node through a 50 ohm source. With dummies of 20, 15
 and 10 um the gain error was -4.02, -3.76 and -3.48 % at ff_cold and -3.12,
--2.93 and -2.74 % at tt (the convert command's hold deck, one
-``signoff sim`` each). The dummies are now 10 um, and the memory bench passes
-at ff_cold. The rest of the gain error, about -3 %, still moves the outer
+-2.93 and -2.74 % at tt (the convert command's hold deck, extracted blocks,
+one ``signoff sim`` each on the tree of commit 6cef27b with KLU). The dummies
+are now 10 um, and the memory bench passes at every corner (clean-clone run of
+commit 97b7e6d, extracted blocks). The rest of the gain error, about -3 %, still moves the outer
 thresholds 4 to 5 mV outward at the input, which is most of the 5 mV that the
 memory bench allows; a longer recovery before TRK falls or lower-resistance
 gate switches on the hold side would remove it.
@@ -455,15 +456,35 @@ run and three enob runs at ss_hot had stopped early; with them the rows
 would have ended about three minutes later. The extraction gives every finger
 a device of its own (48 transistors for the track-and-hold's 12), and with the
 three drawn blocks a whole-converter deck ran 54 % longer than on schematics
-(the memory bench at tt, four runs side by side: 113 s on schematics, 158 s
-with the slices extracted, 174 s with all three blocks). The rows run in the
+(the memory bench at tt on the tree of commit 6cef27b, four ``signoff sim``
+runs side by side: 113 s with every block a schematic, 158 s with the slices
+extracted, 174 s with all three blocks extracted). The rows run in the
 locked order, so convert_300, behind the twelve enob runs, started at 13.5
 minutes and ran for 14.1. The 300 MS/s ramp now runs as four overlapping
 segments side by side, each on one thread (4.6 minutes at tt in a
-``signoff sim``), and every deck is solved with KLU (the memory bench at
-ff_cold, two runs side by side: 142 s against 158 s with the default solver,
-the same figure). In the clean-clone run of commit e209efc the whole of CI
+``signoff sim`` of the tree of commit eee67bb, extracted blocks), and every
+deck is solved with KLU (the memory bench at ff_cold on the tree of commit
+6cef27b, extracted blocks, two runs side by side: 142 s against 158 s with the
+default solver, the same figure). In the clean-clone run of commit e209efc the whole of CI
 then took 28.8 minutes, but the four capture runs, whose row stood last but
 one, were handed out at 20 to 22 minutes and ended the rows at 26.0 minutes,
 before the faults' 2.8 minutes. The project's rows with the longest runs
 (capture, memory and the nominal enob run) now come first among its rows.
+
+Crossings after the bias change
+-------------------------------
+
+The crossings table of doc/characterization.rst came from a run of commit
+083eb29, before the bias's core resistor was shortened to bring the tail
+current at code 0 back to 80 uA at tt. Run again on the final tree, the
+crossings show that the shorter resistor also raised the current at ss_bcs
+(slow transistors, 85 C, 1.08 V, bcs passives) to 100.7 uA per tail. There
+the bias loop gain falls below unity at every frequency (0.995 at 10 Hz), so
+bias_loop finds no phase margin, as at ff_hot_low, and the start-up bench,
+which accepts a reference run only between 60 and 100 uA, prints no ratio,
+although its ramp run ends at the same current as the reference. Every other
+bench works at ss_bcs, and no locked corner is affected. A bias whose current
+spreads less with the passives, which would bring ss_bcs back inside the
+window, is not made yet; both crossings stand in signoff/pending. A change to
+a shared block now gets its crossing runs again before its figures are
+quoted.

@@ -28,14 +28,6 @@ RAMP_START = 42e-9
 TRIM_CODE = 0
 
 
-def segment_levels(segment, segments=SEGMENTS, overlap=OVERLAP, conversions=CONVERSIONS, span=SPAN):
-    """First and last input level of one rising segment, as the deck computes them."""
-    step = 2 * span / conversions
-    first = -span + (segment * conversions / segments - overlap) * step
-    last = -span + ((segment + 1) * conversions / segments + overlap) * step
-    return first, last
-
-
 def largest_gap(inputs, low=-SPAN, high=SPAN):
     """Widest stretch of [low, high] that no judged sample input falls in, V."""
     if not inputs:
@@ -70,10 +62,10 @@ def simulate_segment(run, segment):
     folder = os.path.join(run.folder, f"segment{segment}")
     os.makedirs(folder, exist_ok=True)
     part = Run(folder=folder, header=run.header, netlist=run.netlist)
-    first, last = segment_levels(segment)
+    # benches/ramp_stimulus.inc computes the segment's levels
     record = part.simulate("convert_300",
                            f"convert_300: ramp segment {segment} of {SEGMENTS} at 300 MS/s, "
-                           f"{first * 1e3:.1f} to {last * 1e3:.1f} mV, trim code {TRIM_CODE}",
+                           f"trim code {TRIM_CODE}",
                            "benches/ramp_stimulus.inc",
                            {"direction": 1, "period": PERIOD, "trim_code": TRIM_CODE,
                             "segment": segment, "segments": SEGMENTS, "overlap": OVERLAP},

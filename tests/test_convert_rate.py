@@ -1,4 +1,4 @@
-"""Segmented ramp at 300 MS/s: segment levels, coverage and judgement"""
+"""Segmented ramp at 300 MS/s: coverage and judgement"""
 
 import os
 import subprocess
@@ -12,6 +12,11 @@ from conftest import SCRIPTS
 from record import RecordError
 
 STEP = 2 * 0.21 / 136
+
+
+def segment_range(segment, overlap=4):
+    """First and last level of a rising segment, as benches/ramp_stimulus.inc sets them."""
+    return (-0.21 + (segment * 34 - overlap) * STEP, -0.21 + ((segment + 1) * 34 + overlap) * STEP)
 
 
 def ramp_pairs(first, last, count, wrong=()):
@@ -30,31 +35,11 @@ def segment_pairs(lost_start=1, lost_end=3, wrong=None):
     """Pairs of each segment, less the samples a run loses at its ends."""
     pairs = []
     for segment in range(4):
-        first, last = convert_rate.segment_levels(segment)
+        first, last = segment_range(segment)
         count = 34 + 2 * 4 + 1
         levels = ramp_pairs(first, last, count, (wrong or {}).get(segment, ()))
         pairs.append(levels[lost_start:count - lost_end])
     return pairs
-
-
-def test_whole_ramp_is_one_segment():
-    first, last = convert_rate.segment_levels(0, segments=1, overlap=0)
-    assert first == pytest.approx(-0.21)
-    assert last == pytest.approx(0.21)
-
-
-def test_segments_overlap_by_their_margins():
-    # a step is 3.09 mV; each segment is 34 conversions plus 4 at each end
-    assert STEP == pytest.approx(3.0882e-3, rel=1e-4)
-    first, _ = convert_rate.segment_levels(1)
-    assert first == pytest.approx(-0.21 + 30 * STEP)
-    for segment in range(4):
-        first, last = convert_rate.segment_levels(segment)
-        assert last - first == pytest.approx(42 * STEP)
-    for segment in range(3):
-        _, last = convert_rate.segment_levels(segment)
-        next_first, _ = convert_rate.segment_levels(segment + 1)
-        assert last - next_first == pytest.approx(8 * STEP)
 
 
 def test_largest_gap_in_either_order():
@@ -89,7 +74,7 @@ def test_unjudged_stretch_fails():
     # segments without their overlap lose the samples at each boundary
     pairs = []
     for segment in range(4):
-        first, last = convert_rate.segment_levels(segment, overlap=0)
+        first, last = segment_range(segment, overlap=0)
         pairs.append(ramp_pairs(first, last, 35)[1:-3] * 2)
     with pytest.raises(RecordError):
         convert_rate.judge_segments(pairs)

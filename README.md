@@ -78,7 +78,7 @@ Three blocks are drawn with the kit's device cells, each by a short KLayout scri
 | CLK | in | sampling clock, 50 % duty; the input is sampled after CLK falls |
 | TRIM2..TRIM0 | in | preamplifier current trim, (64 + code)/64 |
 | RST_N | in | asynchronous reset of both encoder registers, active low |
-| D2..D0 | out | binary code of each sample, registered at the second CKO rise after the CLK fall that took it; D changes about 1.9 ns after CLK rises at tt and 2.8 ns at ss_hot (CKO rises 1.80 and 2.75 ns after CLK in clockgen_phases, and D follows it by 0.06 ns through the co-simulation bridges in the convert ramp) |
+| D2..D0 | out | binary code of each sample, registered at the second CKO rise after the CLK fall that took it; D changes about 1.9 ns after CLK rises at tt and 2.8 ns at ss_hot (CKO rises 1.80 and 2.75 ns after CLK in clockgen_phases, schematic, and D follows it by 0.06 ns through the co-simulation bridges in the convert ramp at tt, extracted blocks; both in the run of the results table) |
 | VDDA, VDDD, VSS | supply | analog and digital 1.2 V, ground |
 
 ## Timing
