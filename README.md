@@ -118,7 +118,7 @@ model/flash_model.sv is a real-number SystemVerilog model of the macro, with the
 
 You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Python 3 with pytest, NumPy and the klayout module, OpenROAD with its flow scripts under `$FLOW_HOME`, Yosys and KLayout, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-Run the block decks, the trim procedure on the model and the slow ramp at the chosen code at the typical corner, and print each sample's input, code and ideal code (the same run as the convert bench's at tt, which took 19.4 minutes on one core beside seven other runs in the sign-off run of the results table):
+Run the block decks, the trim procedure on the model and the slow ramp at the chosen code at the typical corner, and print each sample's input, code and ideal code (the same run as the convert bench's at tt: 13.4 minutes on one core alone, in a fresh clone of commit db2354a after its CI run, and 19.4 minutes beside seven other runs in the sign-off run of the results table):
 
     make convert-tt
 
