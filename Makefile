@@ -7,7 +7,7 @@ CONFIG := signoff/flash.toml
 STUDIES := signoff/studies/studies.toml
 
 .PHONY: all test test-scripts test-encoder convert-tt signoff preamp-dc th-corners latch-gain clean
-.PHONY: convert-falling offset-k1-k4 crossings headroom offset-budget layout logic flow rate-sweep capture-ss-hot
+.PHONY: convert-falling offset-k1-k4 crossings headroom offset-budget layout logic flow rate-sweep capture-ss-hot memory-duty
 
 all: build/encoder.vvp layout
 
@@ -22,7 +22,7 @@ build/encoder_tb.vvp: tests/encoder_tb.sv rtl/encoder.sv
 
 # drawn blocks
 PYTHON_EXE ?= python3
-GDS := build/gds/comparator.gds build/gds/th.gds build/gds/ladder.gds
+GDS := build/gds/comparator.gds build/gds/th.gds build/gds/ladder.gds build/gds/clockgen.gds
 
 layout: $(GDS)
 
@@ -34,6 +34,9 @@ build/gds/th.gds: layout/th.py layout/drawing.py
 
 build/gds/ladder.gds: layout/ladder.py layout/drawing.py
 	$(PYTHON_EXE) layout/ladder.py $@
+
+build/gds/clockgen.gds: layout/clockgen.py layout/drawing.py cells/clockgen.spice
+	$(PYTHON_EXE) layout/clockgen.py $@
 
 # unit tests
 test: test-scripts test-encoder
@@ -97,6 +100,10 @@ latch-gain: build/encoder.vvp $(GDS)
 convert-falling: build/encoder.vvp $(GDS)
 	-$(SIGNOFF) sim $(STUDIES) convert convert_falling --corner tt,ss_cold -j 4 --out build/convert-falling
 
+# 5 mV decisions after full-scale opposite ones with CLK high 45 and 55 percent
+memory-duty: build/encoder.vvp $(GDS)
+	-$(SIGNOFF) sim $(STUDIES) memory_duty45 memory_duty55 --corner ss_hot,ss_cold -j 4 --out build/memory-duty
+
 # one-off mismatch runs at comparators 1 and 4
 offset-k1-k4: $(GDS)
 	$(SIGNOFF) sim $(STUDIES) offset_k1 offset_k4 --corner tt -j 6 --out build/offset-k1-k4
@@ -115,11 +122,11 @@ offset-budget:
 headroom:
 	-$(SIGNOFF) sim $(STUDIES) headroom --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/headroom
 
-# highest clean rate at trim codes 0 and 7, tt and ss_hot, by bisection from 300 to 600 MS/s
-# (RATE_FLAGS=--schematic runs it on the schematics)
+# highest clean rate at trim codes 0 and 7 at the four locked corners, by
+# bisection from 300 to 600 MS/s (RATE_FLAGS=--schematic runs it on the schematics)
 RATE_FLAGS ?=
 rate-sweep: build/encoder.vvp $(GDS)
-	$(PYTHON) scripts/rate_sweep.py --corners tt,ss_hot --codes 0,7 --jobs 1 $(RATE_FLAGS) --out build/rate-sweep | tee build/rate-sweep.txt
+	$(PYTHON) scripts/rate_sweep.py --corners tt,ss_hot,ss_cold,ff_cold --codes 0,7 --jobs 1 $(RATE_FLAGS) --out build/rate-sweep | tee build/rate-sweep.txt
 
 # capture of vanishing inputs at ss_hot, with every case listed
 capture-ss-hot: build/encoder.vvp $(GDS)

@@ -125,6 +125,7 @@ foreach code 0 7
     let k = k + 1
   end
   echo bias_loop: code $code has loop gain $&dcgain at 10 Hz and $&crossings unity crossings
+  let dcgain$code = dcgain
   let found$code = 0
   if opgood eq 0
     echo bias_loop: code $code has no margin because the operating point is not the intended one
@@ -147,7 +148,11 @@ foreach code 0 7
   end
 end
 
-* Print the margins and the worst of the two codes
+* Print the low-frequency loop gains, then the margins and the worst of the two codes
+* The gain at 10 Hz stands for the DC gain, and its sign is kept, so a negative figure is
+* positive feedback.
+echo loop_gain0_dc = $&dcgain0
+echo loop_gain7_dc = $&dcgain7
 if found0 eq 1
   echo phase_margin0_deg = $&margin0
   echo crossover0_hz = $&crossover0

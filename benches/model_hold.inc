@@ -19,7 +19,7 @@ rrst rst_source rst_n 1k
 
 * full-scale levels, two conversions each, changing 0.3 ns after CLK rises
 * The seven comparators load the hold nodes as in the converter, because
-* their kick while the switches open is part of the hold error.
+* the charge their gates take when AMP closes is part of the hold error.
 vstep step 0 pulse(-0.2 0.2 30.3n 50p 50p {2*period - 50p} {4*period})
 binp inp_source 0 v = {vcm} + v(step)/2
 binn inn_source 0 v = {vcm} - v(step)/2
@@ -33,7 +33,7 @@ cd2 d2 0 20f
 
 .control
 set num_threads=1
-save v(clk) v(xadc.trk) v(xadc.cko) v(vddd) v(step) v(xadc.hp) v(xadc.hn)
+save v(clk) v(xadc.trk) v(xadc.amp) v(xadc.cko) v(vddd) v(step) v(xadc.hp) v(xadc.hn)
 tran 50p 71n
-wrdata hold.txt v(clk) v(xadc.trk) v(xadc.cko) v(vddd) v(step) v(xadc.hp) v(xadc.hn)
+wrdata hold.txt v(clk) v(xadc.trk) v(xadc.amp) v(xadc.cko) v(vddd) v(step) v(xadc.hp) v(xadc.hn)
 .endc

@@ -22,19 +22,20 @@ xdiode vbn_diode vbn_diode 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 rvbn vbn_diode vbn 1k
 
 * Clock the phases in the converter's order, CLK falling at 0 and rising at 2.5 ns
-vzrxn zrxn_source 0 pulse(0 {vdd} 0.165n 50p 50p 2.51n 5n)
+* The edges are those of the clockgen_phases bench at tt.
+vzrxn zrxn_source 0 pulse({vdd} 0 3.08n 50p 50p 0.71n 5n)
 rzrxn zrxn_source zrxn 100
-vzro zro_source 0 pulse(0 {vdd} 2.725n 50p 50p 2.5n 5n)
+vzro zro_source 0 pulse(0 {vdd} 3.175n 50p 50p 0.696n 5n)
 rzro zro_source zro 100
-vzron zron_source 0 pulse({vdd} 0 2.725n 50p 50p 2.5n 5n)
+vzron zron_source 0 pulse({vdd} 0 3.267n 50p 50p 0.665n 5n)
 rzron zron_source zron 100
-vamp amp_source 0 pulse(0 {vdd} 0.455n 50p 50p 2.07n 5n)
+vamp amp_source 0 pulse({vdd} 0 2.804n 50p 50p 1.262n 5n)
 ramp amp_source amp 100
-vampn ampn_source 0 pulse({vdd} 0 0.455n 50p 50p 2.07n 5n)
+vampn ampn_source 0 pulse(0 {vdd} 2.869n 50p 50p 1.299n 5n)
 rampn ampn_source ampn 100
-veqn eqn_source 0 pulse({vdd} 0 2.525n 50p 50p 0.2n 5n)
+veqn eqn_source 0 pulse({vdd} 0 2.9n 50p 50p 0.401n 5n)
 reqn eqn_source eqn 100
-vle le_source 0 pulse(0 {vdd} 1.325n 50p 50p 2.5n 5n)
+vle le_source 0 pulse(0 {vdd} 0.792n 50p 50p 2.464n 5n)
 rle le_source latch_enable 100
 
 * Hold 0, -200, +155, +200 and +145 mV, each from 0.3 ns after CLK rises

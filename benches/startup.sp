@@ -43,29 +43,41 @@ vsense_ref sense_ref 0 0.3
 xwirevb_ref vb_ref 0 cparasitic c=200f
 .ic v(xbias_ref.xcore.X)=0.52 v(xbias_ref.xcore.Y)=0.39 v(xbias_ref.PG)=0.65 v(xbias_ref.xcore.S)=0
 
+* Hold a third bias off with its mirror gate line on the supply
+* Its tail current is the leakage that a bias which never started would carry.
+voff supply_off 0 {vdd}
+roff supply_off vdda_off 10
+xbias_off 0 0 0 vbn_off vb_off vdda_off 0 vdda_off vdda_off bias_core
+xload_off vbn_off drain_off 0 tail_load
+vload_off drain_off 0 0.3
+xmeasure_off sense_off vbn_off 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+vsense_off sense_off 0 0.3
+xwirevb_off vb_off 0 cparasitic c=200f
+
 .control
 set num_threads=1
-echo startup: transient of both runs to 20 us
+echo startup: transient of the three runs to 20 us
 tran 5n 20u
 let last = length(time) - 1
 let tail_ramp = -i(vsense_ramp)[last]
 let tail_ref = -i(vsense_ref)[last]
+let tail_off = -i(vsense_off)[last]
 let tail_ua = tail_ref * 1e6
 let vb_v = v(vb_ref)[last]
 echo startup: ramp run ends at $&tail_ramp A
+echo startup: held-off run ends at $&tail_off A
 echo tail_ua = $&tail_ua
 echo vb_v = $&vb_v
 
-* Print no ratio unless the reference reaches 80 uA within 25 %
-if tail_ua > 60
-  if tail_ua < 100
-    let current_ratio = tail_ramp / tail_ref
-    echo current_ratio = $&current_ratio
-  else
-    echo startup: reference run above 100 uA so no ratio
-  end
+* Print no ratio unless the reference run carries 100 times the held-off current
+* A reference that stayed off would make the ratio one of two leakages, which says nothing
+* about start-up. The held-off run carries most at ff_hot_low, about a thousandth of the
+* reference there.
+if tail_ref > 100 * abs(tail_off)
+  let current_ratio = tail_ramp / tail_ref
+  echo current_ratio = $&current_ratio
 else
-  echo startup: reference run below 60 uA so no ratio
+  echo startup: reference run not above 100 times the held-off current so no ratio
 end
 .endc
 

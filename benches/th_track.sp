@@ -1,4 +1,4 @@
-th_track: the track-and-hold alone, tracking error at the sampling edge after full-scale steps
+th_track: the track-and-hold alone with its comparator inputs, hold error at the latch edge after full-scale steps
 
 .param period=5n
 
@@ -10,17 +10,12 @@ vddd vddd 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p {period/2 - 50p} {period})
 rclk clk_source clk 50
 
-* drive TRK and TRKN as the clock generator's last stages do
-xtrk_pre track_drive clk vddd 0 sg13g2_inv_2
-xtrkn_pre1 track_mid clk vddd 0 sg13g2_inv_2
-xtrkn_pre2 trackn_drive track_mid vddd 0 sg13g2_inv_2
-xtrk_align1 track_drive trackn_drive vddd 0 sg13g2_inv_1
-xtrk_align2 trackn_drive track_drive vddd 0 sg13g2_inv_1
-xtrk trk track_drive vddd 0 sg13g2_inv_8
-xtrkn trkn trackn_drive vddd 0 sg13g2_inv_8
+* drive every phase from the clock generator itself
+.include $ROOT/cells/clockgen.spice
+xclock clk trk trkn zrxn zro zron amp ampn latch_enable cko eqn vddd 0 clockgen
 
-* steps of 0.4 V each period, in the middle of the hold time
-vdiff diff 0 pulse(-0.2 0.2 {1n + 0.75*period} 50p 50p {period - 50p} {2*period})
+* steps of 0.4 V each period, 0.25 ns after CLK rises while the T/H still holds
+vdiff diff 0 pulse(-0.2 0.2 {1n + period + 0.25n} 50p 50p {period - 50p} {2*period})
 binp inp_source 0 v = {vcm} + v(diff)/2
 binn inn_source 0 v = {vcm} - v(diff)/2
 rinp inp_source inp 50
@@ -28,17 +23,79 @@ rinn inn_source inn 50
 
 xdut inp inn hp hn trk trkn vdda 0 th
 
-* seven comparator inputs on each hold node
-* 188 fF: one extracted comparator (build/extracted/comparator.spice) draws 26.3 fF
-* at tt, 25.9 fF at ss_hot and 26.8 fF at ff_cold from HP for a 0.2 V step against
-* an opposite one on HN, with AMP closed as at the sampling edge; seven times the
-* largest is 188 fF, the typical value of an 11.14 um square cap_cmim.
-xloadp hp 0 cap_cmim w=11.14u l=11.14u
-xloadn hn 0 cap_cmim w=11.14u l=11.14u
+* ladder taps and common mode through the ladder's 216 ohm segments
+vtap1 tap1_source 0 0.775
+rtap1 tap1_source r1 190
+vtap2 tap2_source 0 0.8
+rtap2 tap2_source r2 325
+vtap3 tap3_source 0 0.825
+rtap3 tap3_source r3 405
+vtap4 tap4_source 0 {vcm}
+rtap4 tap4_source r4 430
+vtap5 tap5_source 0 0.875
+rtap5 tap5_source r5 405
+vtap6 tap6_source 0 0.9
+rtap6 tap6_source r6 325
+vtap7 tap7_source 0 0.925
+rtap7 tap7_source r7 190
+
+* tail bias, 80 uA a tail as in the converter
+ivbn vdda vbn_diode 40u
+xdiode vbn_diode vbn_diode 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+rvbn vbn_diode vbn 1k
+
+* comparator k's input network: switches, pairs, tails and loads as in its preamplifier
+.subckt input_network HP HN RA RB VCM VBN AMP AMPN ZRO ZRON VDDA VSS
+xsap1 HP AMPN GA VDDA sg13_lv_pmos w=2u l=0.13u
+xsan1 HP AMP GA VSS sg13_lv_nmos w=1u l=0.13u
+xsap2 RA AMPN GB VDDA sg13_lv_pmos w=2u l=0.13u
+xsan2 RA AMP GB VSS sg13_lv_nmos w=1u l=0.13u
+xsap3 RB AMPN GC VDDA sg13_lv_pmos w=2u l=0.13u
+xsan3 RB AMP GC VSS sg13_lv_nmos w=1u l=0.13u
+xsap4 HN AMPN GD VDDA sg13_lv_pmos w=2u l=0.13u
+xsan4 HN AMP GD VSS sg13_lv_nmos w=1u l=0.13u
+xszp1 VCM ZRON GA VDDA sg13_lv_pmos w=2u l=0.13u
+xszn1 VCM ZRO GA VSS sg13_lv_nmos w=1u l=0.13u
+xszp2 VCM ZRON GB VDDA sg13_lv_pmos w=2u l=0.13u
+xszn2 VCM ZRO GB VSS sg13_lv_nmos w=1u l=0.13u
+xszp3 VCM ZRON GC VDDA sg13_lv_pmos w=2u l=0.13u
+xszn3 VCM ZRO GC VSS sg13_lv_nmos w=1u l=0.13u
+xszp4 VCM ZRON GD VDDA sg13_lv_pmos w=2u l=0.13u
+xszn4 VCM ZRO GD VSS sg13_lv_nmos w=1u l=0.13u
+xma1 OUTN GA SA VSS sg13_lv_nmos w=12u l=0.2u ng=2
+xma2 OUTP GB SA VSS sg13_lv_nmos w=12u l=0.2u ng=2
+xmb1 OUTN GC SB VSS sg13_lv_nmos w=12u l=0.2u ng=2
+xmb2 OUTP GD SB VSS sg13_lv_nmos w=12u l=0.2u ng=2
+xna1 OUTP GA OUTP VSS sg13_lv_nmos w=6u l=0.2u
+xna2 OUTN GB OUTN VSS sg13_lv_nmos w=6u l=0.2u
+xnb1 OUTP GC OUTP VSS sg13_lv_nmos w=6u l=0.2u
+xnb2 OUTN GD OUTN VSS sg13_lv_nmos w=6u l=0.2u
+xmta SA VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xmtb SB VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xrlp VDDA OUTP VSS rppd w=1u l=14u b=0
+xrln VDDA OUTN VSS rppd w=1u l=14u b=0
+.ends input_network
+
+* seven comparators on the hold nodes, with the route past them
+xin1 hp hn r1 r7 r4 vbn amp ampn zro zron vdda 0 input_network
+xin2 hp hn r2 r6 r4 vbn amp ampn zro zron vdda 0 input_network
+xin3 hp hn r3 r5 r4 vbn amp ampn zro zron vdda 0 input_network
+xin4 hp hn r4 r4 r4 vbn amp ampn zro zron vdda 0 input_network
+xin5 hp hn r5 r3 r4 vbn amp ampn zro zron vdda 0 input_network
+xin6 hp hn r6 r2 r4 vbn amp ampn zro zron vdda 0 input_network
+xin7 hp hn r7 r1 r4 vbn amp ampn zro zron vdda 0 input_network
+xwhp hp 0 cparasitic c=30f
+xwhn hn 0 cparasitic c=30f
+
+* load the other phases as the slices do
+xload_zrxn zrxn 0 cparasitic c=150f
+xload_le latch_enable 0 cparasitic c=150f
+xload_eqn eqn 0 cparasitic c=100f
+xload_cko cko 0 cparasitic c=20f
 
 .control
 set num_threads=1
-save v(diff) v(trk) v(trkn) v(hp) v(hn) v(vddd)
+save v(diff) v(trk) v(latch_enable) v(hp) v(hn) v(vddd)
 echo "th_track: 9 clock periods"
 tran 10p 47n
 let half = 0.5*v(vddd)[length(v(vddd)) - 1]
@@ -47,23 +104,25 @@ let worst_up = 0
 let worst_down = 0
 let missed = 0
 
-* judge eight sampling edges, rising steps before the even ones
+* judge eight sampling edges at the latch edge, rising steps before the even ones
 let edge = 2
 while edge <= 9
   let sample_time = 0
   meas tran sample_time when v(trk)=$&half fall=$&edge > /dev/null
-  let close_time = 0
-  meas tran close_time when v(trkn)=$&half rise=$&edge > /dev/null
+  let latch_time = 0
+  meas tran latch_time when v(latch_enable)=$&half rise=1 td=$&sample_time > /dev/null
   if sample_time lt 1e-9
     let missed = missed + 1
   end
-  if close_time lt 1e-9
+  if latch_time lt sample_time
     let missed = missed + 1
   end
-  meas tran held find hold at=$&sample_time > /dev/null
+  meas tran held find hold at=$&latch_time > /dev/null
   meas tran target find v(diff) at=$&sample_time > /dev/null
-  let error = abs(held - target)*1e3
-  if edge % 2 eq 0
+  let signed_error = (held - target)*1e3
+  echo "th_track: edge $&edge, target $&target V, error $&signed_error mV at LE"
+  let error = abs(signed_error)
+  if target gt 0
     if error gt worst_up
       let worst_up = error
     end

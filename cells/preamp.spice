@@ -2,25 +2,30 @@
 
 .subckt preamp HP HN RA RB VCM XP XN VB VBN AMP AMPN ZRO ZRON ZRXN EQN VDDA VSS
 * input switches: gates to the signal and taps while amplifying
-* TG 1/0.13 PMOS with 0.5/0.13 NMOS: 5 to 9 kohm at 0.75 to 0.95 V, a few fF on the hold node
-xsap1 HP AMPN GA VDDA sg13_lv_pmos w=1u l=0.13u
-xsan1 HP AMP GA VSS sg13_lv_nmos w=0.5u l=0.13u
-xsap2 RA AMPN GB VDDA sg13_lv_pmos w=1u l=0.13u
-xsan2 RA AMP GB VSS sg13_lv_nmos w=0.5u l=0.13u
-xsap3 RB AMPN GC VDDA sg13_lv_pmos w=1u l=0.13u
-xsan3 RB AMP GC VSS sg13_lv_nmos w=0.5u l=0.13u
-xsap4 HN AMPN GD VDDA sg13_lv_pmos w=1u l=0.13u
-xsan4 HN AMP GD VSS sg13_lv_nmos w=0.5u l=0.13u
+* TG 2/0.13 PMOS with 1/0.13 NMOS: 2.5 to 4.5 kohm at 0.75 to 0.95 V, so the
+* gates follow the hold nodes well within the track half-period after AMP
+* closes; 4/0.13 with 2/0.13 settled no faster in the converter and spread
+* the offset by its own charge
+xsap1 HP AMPN GA VDDA sg13_lv_pmos w=2u l=0.13u
+xsan1 HP AMP GA VSS sg13_lv_nmos w=1u l=0.13u
+xsap2 RA AMPN GB VDDA sg13_lv_pmos w=2u l=0.13u
+xsan2 RA AMP GB VSS sg13_lv_nmos w=1u l=0.13u
+xsap3 RB AMPN GC VDDA sg13_lv_pmos w=2u l=0.13u
+xsan3 RB AMP GC VSS sg13_lv_nmos w=1u l=0.13u
+xsap4 HN AMPN GD VDDA sg13_lv_pmos w=2u l=0.13u
+xsan4 HN AMP GD VSS sg13_lv_nmos w=1u l=0.13u
 
 * zeroing switches: all four gates to VCM
-xszp1 VCM ZRON GA VDDA sg13_lv_pmos w=1u l=0.13u
-xszn1 VCM ZRO GA VSS sg13_lv_nmos w=0.5u l=0.13u
-xszp2 VCM ZRON GB VDDA sg13_lv_pmos w=1u l=0.13u
-xszn2 VCM ZRO GB VSS sg13_lv_nmos w=0.5u l=0.13u
-xszp3 VCM ZRON GC VDDA sg13_lv_pmos w=1u l=0.13u
-xszn3 VCM ZRO GC VSS sg13_lv_nmos w=0.5u l=0.13u
-xszp4 VCM ZRON GD VDDA sg13_lv_pmos w=1u l=0.13u
-xszn4 VCM ZRO GD VSS sg13_lv_nmos w=0.5u l=0.13u
+* the input switches' size, sharing their diffusions; 1/0.13 and 0.5/0.13
+* reset the gates too slowly for the zeroing time and left part of the offset
+xszp1 VCM ZRON GA VDDA sg13_lv_pmos w=2u l=0.13u
+xszn1 VCM ZRO GA VSS sg13_lv_nmos w=1u l=0.13u
+xszp2 VCM ZRON GB VDDA sg13_lv_pmos w=2u l=0.13u
+xszn2 VCM ZRO GB VSS sg13_lv_nmos w=1u l=0.13u
+xszp3 VCM ZRON GC VDDA sg13_lv_pmos w=2u l=0.13u
+xszn3 VCM ZRO GC VSS sg13_lv_nmos w=1u l=0.13u
+xszp4 VCM ZRON GD VDDA sg13_lv_pmos w=2u l=0.13u
+xszn4 VCM ZRO GD VSS sg13_lv_nmos w=1u l=0.13u
 
 * pair A: HP against RA
 * 12/0.2 at 40 uA: gm/ID about 11, a few fF on the hold node

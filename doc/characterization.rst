@@ -318,6 +318,75 @@ against a reference run between 60 and 100 uA, prints no ratio there; the
 ramp run ends at the same 100.65 uA as the reference. Both stand in
 signoff/pending.
 
+The two bias benches were then changed to print what they see, and run again
+on the working tree of commit bc5a90a with uncommitted changes to
+benches/bias_loop.sp and benches/startup.sp, the bias on the schematic
+(2026-12-26, ``signoff sim signoff/flash.toml bias_loop startup --corner
+tt,ss_hot,ss_cold,ff_cold -j 2`` and ``signoff sim
+signoff/studies/studies.toml bias_loop startup --corner ff_hot_low,ss_bcs,ff_wcs
+-j 2``, with bias_trim at the same corners for the tail current). bias_loop now
+prints each trim code's loop gain at 10 Hz beside its phase margin, and says
+in its log where the gain never reaches unity. The startup bench no longer
+accepts its reference run by a fixed 60 to 100 uA window. It takes the ratio
+once the reference carries 100 times the current of a third bias held off
+with its mirror gate line on the supply, which carries at most 75 nA (at
+ff_hot_low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain at 10 Hz, code 0
+     - Phase margin (degrees)
+     - Start-up ratio
+     - Tail current at code 0 (uA)
+   * - tt
+     - 1.79
+     - 87.5
+     - 1.00
+     - 80.6
+   * - ss_hot
+     - 1.24
+     - 122.3
+     - 1.00
+     - 77.4
+   * - ss_cold
+     - 2.45
+     - 61.8
+     - 1.00
+     - 76.7
+   * - ff_cold
+     - 2.60
+     - 62.0
+     - 1.00
+     - 84.2
+   * - ff_hot_low
+     - 0.952
+     - no crossover
+     - 1.00
+     - 83.2
+   * - ss_bcs
+     - 0.995
+     - no crossover
+     - 1.00
+     - 100.7
+   * - ff_wcs
+     - 3.02
+     - 49.8
+     - 1.00
+     - 65.7
+
+Code 7 gives the same loop gains within 0.005 and margins 1 to 3 degrees
+wider. At ff_hot_low and ss_bcs the loop gain stays below unity at every
+frequency, so the loop cannot reach -1 and is stable, but the
+bias_phase_margin row has no figure there. The ramp run starts at every
+corner, ss_bcs included, so this replaces the startup cell of the first table.
+Against tt, the tail current at code 0 moves by -4.8 to +4.5 % over the locked
+corners and by -18.5 to +24.9 % over the crossings, and the rppd loads follow
+the same spread. On a copy of the same tree with tests/faults/no_startup.patch
+applied, the startup bench still gives a ratio of 3.1e-7 at ss_cold and 1.00
+at tt, ss_hot and ff_cold.
+
 Falling against rising ramp
 ---------------------------
 

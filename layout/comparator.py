@@ -9,10 +9,10 @@ from drawing import KIT, WIRES, draw_tracks, grid, label, layout, place, pya, re
 
 # Copy the schematic's sizes: total width, length, fingers (um)
 SIZES = {
-    "input_switch_n": (0.5, 0.13, 1),
-    "input_switch_p": (1.0, 0.13, 1),
-    "zero_switch_n": (0.5, 0.13, 1),
-    "zero_switch_p": (1.0, 0.13, 1),
+    "input_switch_n": (1.0, 0.13, 1),
+    "input_switch_p": (2.0, 0.13, 1),
+    "zero_switch_n": (1.0, 0.13, 1),
+    "zero_switch_p": (2.0, 0.13, 1),
     "pair": (12.0, 0.2, 2),
     "neutralizer": (6.0, 0.2, 1),
     "tail": (8.0, 0.5, 2),

@@ -12,6 +12,7 @@ import sg13g2_pycell_lib
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0),
 }
 LABEL_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -79,6 +80,11 @@ def place(pcell, params, x, y, transform=None):
 
 def via(bottom, upper, x, y):
     place("via_stack", {"b_layer": bottom, "t_layer": upper, "vn_columns": 1, "vn_rows": 1}, x, y)
+
+
+def cut(layer, x, y):
+    """One via cut; the metals above and below must enclose it by the kit's rules."""
+    rect(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def stack(x, y, bottom, upper, pad=(-0.145, -0.26, 0.145, 0.26)):

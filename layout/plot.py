@@ -5,7 +5,7 @@ import sys
 import pya
 
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-HEIGHT = 1500  # pixels
+LONGEST = 1500  # pixels, the longer side
 
 
 def main():
@@ -28,10 +28,12 @@ def main():
 
     # keep the picture's shape that of the cell
     box = view.active_cellview().cell.dbbox()
-    width = max(1, round(HEIGHT * box.width() / box.height()))
+    scale = LONGEST / max(box.width(), box.height())
+    width = max(1, round(scale * box.width()))
+    height = max(1, round(scale * box.height()))
     os.makedirs(os.path.dirname(os.path.abspath(png)), exist_ok=True)
-    view.save_image(png, width, HEIGHT)
-    print(f"plot.py: wrote {png}, {width} x {HEIGHT} pixels, {os.path.getsize(png) // 1024} kB, "
+    view.save_image(png, width, height)
+    print(f"plot.py: wrote {png}, {width} x {height} pixels, {os.path.getsize(png) // 1024} kB, "
           f"cell {box.width():.2f} x {box.height():.2f} um")
 
 

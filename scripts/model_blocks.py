@@ -20,7 +20,7 @@ SLICES = 7
 SLICE_SIGNALS = (["clk", "trk", "latch_enable", "cko", "vddd"]
                  + [f"diff{k}" for k in range(1, 8)] + [f"t{k}" for k in range(1, 8)]
                  + [name for k in range(1, 8) for name in (f"lp{k}", f"ln{k}")])
-HOLD_SIGNALS = ["clk", "trk", "cko", "vddd", "step", "hp", "hn"]
+HOLD_SIGNALS = ["clk", "trk", "amp", "cko", "vddd", "step", "hp", "hn"]
 HOLD_FIRST_PERIOD = 6
 HOLD_CONVERSIONS = 8
 
@@ -60,7 +60,7 @@ class Blocks:
 
     def decision(self, slice_number, conversion):
         # read from the capture stage where the search read it
-        time = self.period_start(conversion + 1) + PERIOD / 2 + 0.3e-9
+        time = self.period_start(conversion + 1) + 1e-9
         value = self.at(f"t{slice_number}", time)
         if 0.2 * self.vdd < value < 0.8 * self.vdd:
             raise RecordError(f"t{slice_number} at {value:.3f} V is no logic level at {time:g} s")
@@ -122,7 +122,7 @@ def thresholds_and_memory(blocks):
 def track_and_hold(hold):
     """Tracking time constant, then the hold error at the latch edge."""
     # fit the exponential tail of each full step from 0.8 of the step down to
-    # 2 mV of error, before CLK falls and the comparator gates kick the hold nodes
+    # 2 mV of error, before AMP closes and the comparator gates take their charge
     constants, track_times = [], []
     for conversion in range(1, HOLD_CONVERSIONS):
         edge = hold.sample_edge(conversion)
@@ -133,10 +133,10 @@ def track_and_hold(hold):
         before = hold.at("step", edge - PERIOD)
         if abs(before - target) < 0.3:
             continue
-        clock_fall = hold.first_edge("clk", False, start, edge)
+        amplify = hold.first_edge("amp", True, rise, edge)
         tail = []
         for row in hold.rows:
-            if rise < row[0] < clock_fall:
+            if rise < row[0] < amplify:
                 error = abs(row[hold.column["hp"]] - row[hold.column["hn"]] - target)
                 if 2e-3 < error < 0.8 * abs(before - target):
                     tail.append((row[0], math.log(error)))
@@ -161,9 +161,8 @@ def track_and_hold(hold):
         start = hold.period_start(conversion)
         target = hold.at("step", edge)
         tracked = target + (tracked - target) * residue
-        # CKO falls one delay gate after LE rises, while the hold nodes still
-        # hold: they move by less than 0.5 mV in between. At ss_hot that is
-        # after the next CLK rise, so the edge is sought after the sample edge.
+        # CKO falls one delay gate after LE rises, once the comparators'
+        # gates have taken their charge, while the hold nodes still hold
         enable = hold.first_edge("cko", False, edge, edge + PERIOD / 2)
         held = hold.at("hp", enable) - hold.at("hn", enable)
         points.append((tracked, held - tracked))

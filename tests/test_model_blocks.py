@@ -28,11 +28,14 @@ RESOLUTION = LAST_STEP / 2 + 1e-9
 SLICE_END = (FIRST_PERIOD + CONVERSIONS) * PERIOD + 3e-9
 
 # phases of the slice record from the CLK edges, as in the timing table
-TRACK_DELAY = 1.0e-9
-LATCH_RISE = 1.36e-9
-LATCH_FALL = 1.34e-9
-REGISTER_RISE = 1.41e-9
+TRACK_DELAY = 0.2e-9
+LATCH_RISE = 0.33e-9
+LATCH_FALL = 0.16e-9
+REGISTER_RISE = 0.61e-9
 CAPTURE_DELAY = 0.5e-9
+# TRK in the hold record, after the level changes 0.3 ns after CLK rises
+HOLD_TRACK_RISE = 0.35e-9
+HOLD_TRACK_FALL = 2.7e-9
 
 # latch of the slice record: resolve time at 5 mV and its slope against log overdrive
 RESOLVE5 = 0.5e-9
@@ -116,9 +119,10 @@ def test_slice_deck_runs_the_search_that_the_script_reads():
     assert deck_numbers(name, r"if conversion ge (\d+)") == {PASS_LENGTH}
     assert deck_numbers(name, r"let pass_start = ([1-9]\d*)") == {PASS_LENGTH}
     assert deck_numbers(name, r"let size\$k = ([\d.]+)") == {0.016}
-    # the last decision is read 0.3 ns after CLK falls in the period after the last trial
+    # the last decision is read 1 ns after CLK rises in the period after the last trial
+    assert deck_numbers(name, r"let read_time = \(\d+ \+ conversion - 1\)\*5e-9 \+ (\S+)$") == {1e-9}
     end = deck_numbers(name, r"^tran \S+ (\d+)n")
-    assert min(end) * 1e-9 >= (FIRST_PERIOD + CONVERSIONS) * PERIOD + 2.8e-9
+    assert min(end) * 1e-9 >= (FIRST_PERIOD + CONVERSIONS) * PERIOD + 1e-9
 
 
 def test_hold_deck_steps_where_the_script_reads():
@@ -240,12 +244,13 @@ def clock_points(periods):
     return steps(VDD, changes)
 
 
-def hold_record(path, tau, gain_error, pedestal, end=71e-9, signals=HOLD_SIGNALS, register_fall=3.9e-9):
+def hold_record(path, tau, gain_error, pedestal, end=71e-9, signals=HOLD_SIGNALS, register_fall=3.3e-9):
     """Write an ideal track-and-hold in the converter on a 10 ps grid.
 
     hp - hn follows the step with one time constant while TRK is high. Where
     TRK falls it takes (1 + gain_error) times the tracked value plus the
-    pedestal and keeps it until TRK rises.
+    pedestal and keeps it until TRK rises. AMP closes within the tracking
+    time, where the fit of the time constant must end.
     """
     grid = 10
     period = round(PERIOD * 1e12)
@@ -255,9 +260,11 @@ def hold_record(path, tau, gain_error, pedestal, end=71e-9, signals=HOLD_SIGNALS
 
     # draw the clock phases and the step levels
     clock = clock_points(periods)
-    track = steps(0.0, [(n * PERIOD + 1.0e-9, VDD) for n in range(periods + 1)]
-                  + [(n * PERIOD + 3.5e-9, 0.0) for n in range(periods + 1)])
-    register = steps(0.0, [(n * PERIOD + 1.4e-9, VDD) for n in range(periods + 1)]
+    track = steps(0.0, [(n * PERIOD + HOLD_TRACK_RISE, VDD) for n in range(periods + 1)]
+                  + [(n * PERIOD + HOLD_TRACK_FALL, 0.0) for n in range(periods + 1)])
+    amplify = steps(0.0, [(n * PERIOD + 1.3e-9, VDD) for n in range(periods + 1)]
+                    + [(n * PERIOD + 0.3e-9, 0.0) for n in range(periods + 1)])
+    register = steps(0.0, [(n * PERIOD + 0.6e-9, VDD) for n in range(periods + 1)]
                      + [(n * PERIOD + register_fall, 0.0) for n in range(periods + 1)])
     first_step = HOLD_FIRST_PERIOD * PERIOD + 0.3e-9
     changes = [(first_step + 2 * PERIOD * m, 0.2 if m % 2 == 0 else -0.2) for m in range(5)]
@@ -269,19 +276,21 @@ def hold_record(path, tau, gain_error, pedestal, end=71e-9, signals=HOLD_SIGNALS
     # follow the hold nodes period by period
     difference = numpy.empty(len(times))
     held = -0.2
+    rise, fall = round(HOLD_TRACK_RISE * 1e12), round(HOLD_TRACK_FALL * 1e12)
     for index, time_ps in enumerate(times_ps):
         phase = time_ps % period
         start = time_ps - phase
-        if 1000 <= phase <= 3500:
-            target = float(at(step, (start + 1000) * 1e-12))
-            difference[index] = target + (held - target) * math.exp(-(phase - 1000) * 1e-12 / tau)
-            if phase == 3500:
+        if rise <= phase <= fall:
+            target = float(at(step, (start + rise) * 1e-12))
+            difference[index] = target + (held - target) * math.exp(-(phase - rise) * 1e-12 / tau)
+            if phase == fall:
                 held = (1 + gain_error) * difference[index] + pedestal
         else:
             difference[index] = held
 
     columns = {
-        "clk": at(clock, times), "trk": at(track, times), "cko": at(register, times),
+        "clk": at(clock, times), "trk": at(track, times), "amp": at(amplify, times),
+        "cko": at(register, times),
         "vddd": numpy.full(len(times), VDD), "step": at(step, times),
         "hp": 0.85 + difference / 2, "hn": 0.85 - difference / 2,
     }
@@ -305,15 +314,15 @@ def test_track_and_hold_known_answer(tmp_path, tau, gain_error, pedestal):
     assert found["tau"] == pytest.approx(tau, rel=0.02)
     assert found["gain_error"] == pytest.approx(gain_error, rel=0.02)
     assert found["pedestal"] == pytest.approx(pedestal, rel=0.02)
-    # what is left of a full step after 2.5 ns of tracking, taken twice through the hold gain
-    unsettled = (1 + gain_error) ** 2 * math.exp(-2.5e-9 / tau)
+    # what is left of a full step after the tracking time, taken twice through the hold gain
+    unsettled = (1 + gain_error) ** 2 * math.exp(-(HOLD_TRACK_FALL - HOLD_TRACK_RISE) / tau)
     assert found["residue"] == pytest.approx(unsettled, rel=0.05, abs=1e-5)
 
 
-def test_register_fall_after_the_next_clock_rise(tmp_path):
-    # at ss_hot CKO falls after the period in which the sample was taken
+def test_register_fall_long_after_the_sample(tmp_path):
+    # at ss_hot CKO falls 1.2 ns after CLK, past the low half's middle
     path = tmp_path / "hold.txt"
-    hold_record(path, 0.2e-9, -0.03, 0.2e-3, register_fall=5.3e-9)
+    hold_record(path, 0.2e-9, -0.03, 0.2e-3, register_fall=4.4e-9)
     found = model_blocks.track_and_hold(read_hold(path))
     assert found["gain_error"] == pytest.approx(-0.03, rel=0.02)
     assert found["pedestal"] == pytest.approx(0.2e-3, rel=0.02)
@@ -527,8 +536,8 @@ def test_script_prints_the_parameters(block_records):
     assert values["tau_ns"] == pytest.approx(0.2, rel=0.02)
     assert values["hold_gain_error"] == pytest.approx(-0.03, rel=0.02)
     assert values["hold_pedestal_mv"] == pytest.approx(0.2, rel=0.02)
-    assert values["latch_delay_ns"] == pytest.approx(1.36, abs=1e-3)
-    assert values["cko_delay_ns"] == pytest.approx(1.41, abs=1e-3)
+    assert values["latch_delay_ns"] == pytest.approx(LATCH_RISE * 1e9, abs=1e-3)
+    assert values["cko_delay_ns"] == pytest.approx(REGISTER_RISE * 1e9, abs=1e-3)
     for k in range(1, 8):
         assert values[f"code2.threshold{k}_mv"] == pytest.approx(GRID_THRESHOLDS[k - 1] * 1e3, abs=1e-3)
         assert values[f"code2.after_high{k}_mv"] == pytest.approx(GRID_MEMORIES[k - 1] * 1e3, abs=1e-3)
