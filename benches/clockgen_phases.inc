@@ -79,7 +79,7 @@ meas tran at_trkn_rise when v(trkn)=$&half rise=1 td=$&clock_next > /dev/null
 meas tran at_le_rise when v(le)=$&half rise=1 td=$&clock_next > /dev/null
 meas tran clock_after when v(clk)=$&half rise=1 td=$&clock_next > /dev/null
 
-* find the lowest EQN while the latch is enabled
+* find the lowest EQN while the latch has its input, from LE rising to CLK rising
 meas tran eqn_low_min min v(eqn) from=$&at_le_rise to=$&clock_after > /dev/null
 
 * average the supply current over two whole periods
@@ -196,9 +196,9 @@ print trk_fall_ns trkn_rise_ns le_rise_ns trk_high_ns
 print le_amp_margin_ns amp_zro_margin_ns amp_zrx_margin_ns zro_eq_margin_ns
 print zrx_zro_margin_ns zro_amp_margin_ns amp_trk_margin_ns trk_le_margin_ns le_cko_margin_ns cko_le_margin_ns precharge_margin_ns
 print latch_input_ns le_window_ns zeroing_ns recovery_ns precharge_ns
-* EQN must stay high while the latch resolves
+* EQN must stay high while the latch has its input
 if eqn_low_min < half
-  echo "EQN fell while the latch was enabled"
+  echo "EQN fell before CLK rose"
 else
   print order_margin_ns
 end

@@ -19,33 +19,34 @@ vhn hn_source 0 {vcm - 0.05}
 rhn hn_source hn 100
 
 * Clock the phases in the converter's order, CLK falling at 0 and rising at 2.5 ns
-vzro zro_source 0 pulse(0 {vdd} 2.725n 50p 50p 2.5n 5n)
+* The edges are those of the clockgen_phases bench at tt.
+vzro zro_source 0 pulse(0 {vdd} 3.175n 50p 50p 0.696n 5n)
 rzro zro_source zro 100
-vzron zron_source 0 pulse({vdd} 0 2.725n 50p 50p 2.5n 5n)
+vzron zron_source 0 pulse({vdd} 0 3.267n 50p 50p 0.665n 5n)
 rzron zron_source zron 100
-vamp amp_source 0 pulse(0 {vdd} 0.455n 50p 50p 2.07n 5n)
+vamp amp_source 0 pulse({vdd} 0 2.804n 50p 50p 1.262n 5n)
 ramp amp_source amp 100
-vampn ampn_source 0 pulse({vdd} 0 0.455n 50p 50p 2.07n 5n)
+vampn ampn_source 0 pulse(0 {vdd} 2.869n 50p 50p 1.299n 5n)
 rampn ampn_source ampn 100
 
 * Preamplifier gates of one slice, with the schematic's switch and pair sizes
 .subckt slice_gates HP HN RA RB VCM AMP AMPN ZRO ZRON OUT VDDA VSS
-xsap1 HP AMPN GA VDDA sg13_lv_pmos w=1u l=0.13u
-xsan1 HP AMP GA VSS sg13_lv_nmos w=0.5u l=0.13u
-xsap2 RA AMPN GB VDDA sg13_lv_pmos w=1u l=0.13u
-xsan2 RA AMP GB VSS sg13_lv_nmos w=0.5u l=0.13u
-xsap3 RB AMPN GC VDDA sg13_lv_pmos w=1u l=0.13u
-xsan3 RB AMP GC VSS sg13_lv_nmos w=0.5u l=0.13u
-xsap4 HN AMPN GD VDDA sg13_lv_pmos w=1u l=0.13u
-xsan4 HN AMP GD VSS sg13_lv_nmos w=0.5u l=0.13u
-xszp1 VCM ZRON GA VDDA sg13_lv_pmos w=1u l=0.13u
-xszn1 VCM ZRO GA VSS sg13_lv_nmos w=0.5u l=0.13u
-xszp2 VCM ZRON GB VDDA sg13_lv_pmos w=1u l=0.13u
-xszn2 VCM ZRO GB VSS sg13_lv_nmos w=0.5u l=0.13u
-xszp3 VCM ZRON GC VDDA sg13_lv_pmos w=1u l=0.13u
-xszn3 VCM ZRO GC VSS sg13_lv_nmos w=0.5u l=0.13u
-xszp4 VCM ZRON GD VDDA sg13_lv_pmos w=1u l=0.13u
-xszn4 VCM ZRO GD VSS sg13_lv_nmos w=0.5u l=0.13u
+xsap1 HP AMPN GA VDDA sg13_lv_pmos w=2u l=0.13u
+xsan1 HP AMP GA VSS sg13_lv_nmos w=1u l=0.13u
+xsap2 RA AMPN GB VDDA sg13_lv_pmos w=2u l=0.13u
+xsan2 RA AMP GB VSS sg13_lv_nmos w=1u l=0.13u
+xsap3 RB AMPN GC VDDA sg13_lv_pmos w=2u l=0.13u
+xsan3 RB AMP GC VSS sg13_lv_nmos w=1u l=0.13u
+xsap4 HN AMPN GD VDDA sg13_lv_pmos w=2u l=0.13u
+xsan4 HN AMP GD VSS sg13_lv_nmos w=1u l=0.13u
+xszp1 VCM ZRON GA VDDA sg13_lv_pmos w=2u l=0.13u
+xszn1 VCM ZRO GA VSS sg13_lv_nmos w=1u l=0.13u
+xszp2 VCM ZRON GB VDDA sg13_lv_pmos w=2u l=0.13u
+xszn2 VCM ZRO GB VSS sg13_lv_nmos w=1u l=0.13u
+xszp3 VCM ZRON GC VDDA sg13_lv_pmos w=2u l=0.13u
+xszn3 VCM ZRO GC VSS sg13_lv_nmos w=1u l=0.13u
+xszp4 VCM ZRON GD VDDA sg13_lv_pmos w=2u l=0.13u
+xszn4 VCM ZRO GD VSS sg13_lv_nmos w=1u l=0.13u
 xma1 OUT GA SA VSS sg13_lv_nmos w=12u l=0.2u ng=2
 xma2 OUT GB SA VSS sg13_lv_nmos w=12u l=0.2u ng=2
 xmb1 OUT GC SB VSS sg13_lv_nmos w=12u l=0.2u ng=2
@@ -111,13 +112,13 @@ set dc_error = "$&worst"
 set dc_ordered = "$&ordered"
 echo "ladder_taps: DC error $dc_error mV, taps in order $dc_ordered"
 
-* Read the taps at the latch edge, 1.35 ns after CLK falls, in the third and fourth periods
+* Read the taps at the latch edge, 0.82 ns after CLK falls, in the third and fourth periods
 echo "ladder_taps: 4 clock periods"
 tran 5p 20.5n
 let span = v(refp_source)[0] - v(refn_source)[0]
 let latched = 0
 let found = 1
-foreach edge 11.35n 16.35n
+foreach edge 10.82n 15.82n
   foreach k 1 2 3 4 5 6 7
     let tap = -1
     meas tran tap find v(r$k) at=$edge > /dev/null

@@ -113,8 +113,9 @@ end
 * search each threshold twice by halving, every trial after a full-scale level
 * Conversions 0 to 11 put +200 mV before each trial and 12 to 23 put -200 mV,
 * so the two searches differ by what the comparator decided just before.
-* A trial's decision is read from the capture stage 1 ns after CLK rises in
-* the next conversion, once LE has fallen and before the next decision.
+* A trial's decision is read from the capture stage 2.3 ns after CLK rises in
+* the next conversion, once LE has fallen and CKO has risen at every corner,
+* and before the next decision.
 tran 50p 138n
 let conversion = 0
 while conversion < 24
@@ -123,7 +124,7 @@ while conversion < 24
     let pass_start = 12
   end
   let position = conversion - pass_start
-  let read_time = (3 + conversion - 1)*5e-9 + 1e-9
+  let read_time = (3 + conversion - 1)*5e-9 + 2.3e-9
   let half = 0.5*v(vddd)[length(v(vddd)) - 1]
   foreach k 1 2 3 4 5 6 7
     let nominal = ($k - 4)*0.05

@@ -27,9 +27,9 @@ xamplify amplify clock_p zero_end VDDD VSS sg13g2_nand2_2
 * Cross-coupled gates order the pre-driver nodes one stage apart, ZRXN, ZRO,
 * ZRON, AMP, AMPN when the zeroing ends and AMP, AMPN, ZRXN, ZRO, ZRON when it
 * starts. The outputs have equal loads and like drivers, so they keep that order.
-* nor2_2: one inv_16 and one inv_4 input
+* nor2_2: one inv_8 and one inv_4 input
 xzrx_gate zero_on amplify amp_on VDDD VSS sg13g2_nor2_2
-* inv_4: light stages into an inv_8 each, about 40 ps
+* inv_4: light stages into the output drivers, about 40 ps
 xzro_pre zero_off zero_on VDDD VSS sg13g2_inv_4
 xzron_pre zero_on_late zero_off VDDD VSS sg13g2_inv_4
 * inv_2: senses the ZRON pre-driver for the amplify gate
@@ -38,12 +38,12 @@ xzero_sense zero_done zero_on_late VDDD VSS sg13g2_inv_2
 xamp_gate amp_off zero_done amplify VDDD VSS sg13g2_nand2_2
 * inv_4: AMPN pre-driver, also read back by the zeroing gate
 xampn_pre amp_on amp_off VDDD VSS sg13g2_inv_4
-* inv_16: a NOR drives it with a slow edge; an inv_8 here left ZRXN only 40 ps ahead of ZRO
-xzrx ZRXN zero_on VDDD VSS sg13g2_inv_16
-* inv_8: 150 fF of seven slices and wire in about 80 ps
-xzro ZRO zero_off VDDD VSS sg13g2_inv_8
+* inv_8: 14 far-end PMOS switches of 4 um and wire, about 100 fF
+xzrx ZRXN zero_on VDDD VSS sg13g2_inv_8
+* inv_4 on the NMOS gates, 28 um and wire, inv_8 on the PMOS gates, 56 um and wire
+xzro ZRO zero_off VDDD VSS sg13g2_inv_4
 xzron ZRON zero_on_late VDDD VSS sg13g2_inv_8
-xamp AMP amp_off VDDD VSS sg13g2_inv_8
+xamp AMP amp_off VDDD VSS sg13g2_inv_4
 xampn AMPN amp_on VDDD VSS sg13g2_inv_8
 
 * drive the track-and-hold clocks from CLK itself
@@ -80,12 +80,12 @@ xle LE le_drive VDDD VSS sg13g2_inv_8
 
 * equalize the preamplifier outputs from the start of zeroing until the zeroing switches close
 * The outputs are shorted while the gates still float at the held input,
-* because outputs released then run off again. EQN stays off while CLK is
-* low, so the latch input is never shorted while it resolves.
+* because outputs released then run off again. EQN stays off until CLK
+* rises, so the latch input is never shorted while the latch has it.
 * nor2_1: the ZRON pre-driver ends it, two stages after ZRO has closed
 xeq_gate eq_true amplify zero_on_late VDDD VSS sg13g2_nor2_1
-* inv_8: 7 equalizer gates of about 10 fF and wire
-xeq EQN eq_true VDDD VSS sg13g2_inv_8
+* inv_4: 7 equalizer gates of 3 um and wire
+xeq EQN eq_true VDDD VSS sg13g2_inv_4
 
 * clock the encoder register after LE falls, once every capture stage holds
 * A latch that decides just before LE falls reaches T up to 0.3 ns later,

@@ -488,3 +488,57 @@ spreads less with the passives, which would bring ss_bcs back inside the
 window, is not made yet; both crossings stand in signoff/pending. A change to
 a shared block now gets its crossing runs again before its figures are
 quoted.
+
+Zeroing squeezed by the high half
+---------------------------------
+
+The first clock generator with phases from both CLK edges ended the zeroing
+two delay gates after CLK rose, so that AMP closed early in the high half and
+the hold nodes had time to recover. Zeroing then left only 0.13 ns between
+EQN releasing the preamplifier outputs and ZRX opening at tt, and the offset
+of comparator 7 spread from -9.8..+0.6 mV to -18.5..+0.7 mV over eight
+mismatch samples (sigma 3.36 against 6.28 mV, ``signoff sim`` of the offset
+bench at tt, extracted blocks, clock generator as schematic): most of each
+preamplifier's offset was still on its way to the outputs when the series
+capacitors stored them. A longer delay chain restores the offset at tt but,
+because kit-cell delays grow by about 1.55 times at ss_hot, it pushes AMP
+past the CLK fall there. Two changes resolved it. The preamplifier's input
+and zeroing switches went from 1/0.5 um to 2/1 um, which resets the gates to
+VCM and lets them follow the hold nodes in half the time (eight samples then
+read -6.9..+0.1 mV, sigma 2.72). The sample moved one delay gate after the
+CLK fall, which gives the hold nodes 1.13 ns to recover at ss_hot, and LE
+became half a period wide from just after the sample, so that a small input
+still has the full half period to regenerate. Switches of 4/2 um settled no
+faster in the converter (4.40 against 4.31 mV of hold error at ss_hot) and
+spread the offset to sigma 4.99 mV over the same eight samples.
+
+Hold nodes floating at the operating point
+------------------------------------------
+
+With the sample taken as CLK falls, the hold nodes float at time zero, where
+every bench starts with CLK low. The converter's operating point at ss_cold
+then failed in gmin and source stepping, with the latch nodes of comparator 1
+singular, and the transient operating point failed too (th_step at ss_cold).
+A run of the same deck without KLU, or with ``rshunt=1e12``, converged. The
+converter's sign-off options now add 1 Tohm from every node to ground, which
+gives the hold capacitors a time constant of a second.
+
+Step during the sample
+----------------------
+
+The first th_step and th_track of the new timing changed their input 0.8 ns
+after CLK fell, which was during the hold at tt but before TRK fell at
+ss_hot, once the sample had moved one delay gate later. th_track then read
+7.1 mV at ss_hot from the step itself. Both benches now change the input
+0.25 ns after CLK rises, before TRK rises at every corner, so the
+track-and-hold sees every step from the start of its tracking time.
+
+Equalizer gate too weak
+-----------------------
+
+Driving EQN straight from a nand2_2, to release the outputs sooner after the
+gates are reset, made EQN rise 0.32 ns after ZRON fell at tt instead of
+0.2 ns with the and2 and inv_8 it had, because a nand2_2 pulls 100 fF of
+equalizer gates up slowly (clockgen_phases, schematic). A nor2_1 from ZRON's
+pre-driver into the inv_8 releases EQN 0.08 ns after ZRON falls and 0.18 ns
+after ZRO closes.

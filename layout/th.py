@@ -9,10 +9,10 @@ from drawing import Chain, draw_tracks, label, ntap, place, ptap, pya, rect, sta
 
 # Copy the schematic's sizes: total width, length, fingers (um)
 SIZES = {
-    "switch_n": (80.0, 0.13, 8),
-    "switch_p": (80.0, 0.13, 8),
-    "dummy_n": (40.0, 0.13, 4),
-    "dummy_p": (40.0, 0.13, 4),
+    "switch_n": (80.0, 0.13, 4),
+    "switch_p": (80.0, 0.13, 4),
+    "dummy_n": (40.0, 0.13, 2),
+    "dummy_p": (40.0, 0.13, 2),
     "hold": (25.8, 25.8),
 }
 

@@ -59,8 +59,9 @@ class Blocks:
         return self.first_edge("trk", False, start + PERIOD / 4, start + PERIOD)
 
     def decision(self, slice_number, conversion):
-        # read from the capture stage where the search read it
-        time = self.period_start(conversion + 1) + 1e-9
+        # read from the capture stage where the search read it, after CKO
+        # has risen and before the next decision
+        time = self.period_start(conversion + 1) + 2.3e-9
         value = self.at(f"t{slice_number}", time)
         if 0.2 * self.vdd < value < 0.8 * self.vdd:
             raise RecordError(f"t{slice_number} at {value:.3f} V is no logic level at {time:g} s")

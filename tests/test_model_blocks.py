@@ -28,14 +28,14 @@ RESOLUTION = LAST_STEP / 2 + 1e-9
 SLICE_END = (FIRST_PERIOD + CONVERSIONS) * PERIOD + 3e-9
 
 # phases of the slice record from the CLK edges, as in the timing table
-TRACK_DELAY = 0.2e-9
-LATCH_RISE = 0.33e-9
-LATCH_FALL = 0.16e-9
-REGISTER_RISE = 0.61e-9
+TRACK_DELAY = 0.76e-9
+LATCH_RISE = 0.82e-9
+LATCH_FALL = 0.83e-9
+REGISTER_RISE = 1.3e-9
 CAPTURE_DELAY = 0.5e-9
 # TRK in the hold record, after the level changes 0.3 ns after CLK rises
-HOLD_TRACK_RISE = 0.35e-9
-HOLD_TRACK_FALL = 2.7e-9
+HOLD_TRACK_RISE = 0.75e-9
+HOLD_TRACK_FALL = 3.26e-9
 
 # latch of the slice record: resolve time at 5 mV and its slope against log overdrive
 RESOLVE5 = 0.5e-9
@@ -119,10 +119,10 @@ def test_slice_deck_runs_the_search_that_the_script_reads():
     assert deck_numbers(name, r"if conversion ge (\d+)") == {PASS_LENGTH}
     assert deck_numbers(name, r"let pass_start = ([1-9]\d*)") == {PASS_LENGTH}
     assert deck_numbers(name, r"let size\$k = ([\d.]+)") == {0.016}
-    # the last decision is read 1 ns after CLK rises in the period after the last trial
-    assert deck_numbers(name, r"let read_time = \(\d+ \+ conversion - 1\)\*5e-9 \+ (\S+)$") == {1e-9}
+    # the last decision is read 2.3 ns after CLK rises in the period after the last trial
+    assert deck_numbers(name, r"let read_time = \(\d+ \+ conversion - 1\)\*5e-9 \+ (\S+)$") == {2.3e-9}
     end = deck_numbers(name, r"^tran \S+ (\d+)n")
-    assert min(end) * 1e-9 >= (FIRST_PERIOD + CONVERSIONS) * PERIOD + 1e-9
+    assert min(end) * 1e-9 >= (FIRST_PERIOD + CONVERSIONS) * PERIOD + 2.3e-9
 
 
 def test_hold_deck_steps_where_the_script_reads():
@@ -244,7 +244,7 @@ def clock_points(periods):
     return steps(VDD, changes)
 
 
-def hold_record(path, tau, gain_error, pedestal, end=71e-9, signals=HOLD_SIGNALS, register_fall=3.3e-9):
+def hold_record(path, tau, gain_error, pedestal, end=71e-9, signals=HOLD_SIGNALS, register_fall=3.8e-9):
     """Write an ideal track-and-hold in the converter on a 10 ps grid.
 
     hp - hn follows the step with one time constant while TRK is high. Where
@@ -262,9 +262,9 @@ def hold_record(path, tau, gain_error, pedestal, end=71e-9, signals=HOLD_SIGNALS
     clock = clock_points(periods)
     track = steps(0.0, [(n * PERIOD + HOLD_TRACK_RISE, VDD) for n in range(periods + 1)]
                   + [(n * PERIOD + HOLD_TRACK_FALL, 0.0) for n in range(periods + 1)])
-    amplify = steps(0.0, [(n * PERIOD + 1.3e-9, VDD) for n in range(periods + 1)]
-                    + [(n * PERIOD + 0.3e-9, 0.0) for n in range(periods + 1)])
-    register = steps(0.0, [(n * PERIOD + 0.6e-9, VDD) for n in range(periods + 1)]
+    amplify = steps(0.0, [(n * PERIOD + 1.64e-9, VDD) for n in range(periods + 1)]
+                    + [(n * PERIOD + 0.33e-9, 0.0) for n in range(periods + 1)])
+    register = steps(0.0, [(n * PERIOD + 1.3e-9, VDD) for n in range(periods + 1)]
                      + [(n * PERIOD + register_fall, 0.0) for n in range(periods + 1)])
     first_step = HOLD_FIRST_PERIOD * PERIOD + 0.3e-9
     changes = [(first_step + 2 * PERIOD * m, 0.2 if m % 2 == 0 else -0.2) for m in range(5)]
@@ -320,9 +320,9 @@ def test_track_and_hold_known_answer(tmp_path, tau, gain_error, pedestal):
 
 
 def test_register_fall_long_after_the_sample(tmp_path):
-    # at ss_hot CKO falls 1.2 ns after CLK, past the low half's middle
+    # at ss_hot CKO falls 2 ns after CLK falls, 0.8 ns after the sample
     path = tmp_path / "hold.txt"
-    hold_record(path, 0.2e-9, -0.03, 0.2e-3, register_fall=4.4e-9)
+    hold_record(path, 0.2e-9, -0.03, 0.2e-3, register_fall=4.5e-9)
     found = model_blocks.track_and_hold(read_hold(path))
     assert found["gain_error"] == pytest.approx(-0.03, rel=0.02)
     assert found["pedestal"] == pytest.approx(0.2e-3, rel=0.02)
