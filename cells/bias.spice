@@ -49,9 +49,12 @@ xleg1 VBN PG LEG1 VDDA sg13_lv_pmos w=1u l=2u ng=1 ; 1 unit
 xleg2 VBN PG LEG2 VDDA sg13_lv_pmos w=2u l=2u ng=2 ; 2 units
 
 * Divide VDDA for VB
-xrtop VDDA VB VSS rppd w=0.5u l=44u b=0 ; about 23 kohm, VB at 0.78 of VDDA, 12 uA
-xrmid VB VMID VSS rppd w=0.5u l=76u b=0 ; about 39 kohm
-xrbottom VMID VSS VSS rppd w=0.5u l=76u b=0 ; same as xrmid
+* The latch inputs return to VB about 0.1 V low as ZRX closes, because LE's
+* rise pulls them down through the latch input pair, and at ss_cold a 101 kohm
+* divider let VB sag to 0.72 V; a quarter of that holds it above 0.75 V.
+xrtop VDDA VB VSS rppd w=0.5u l=11u b=0 ; about 6 kohm, VB at 0.78 of VDDA, 48 uA
+xrmid VB VMID VSS rppd w=0.5u l=19u b=0 ; about 10 kohm
+xrbottom VMID VSS VSS rppd w=0.5u l=19u b=0 ; same as xrmid
 xcvb VB VSS cap_cmim w=52u l=52u ; about 4 pF, so the charge of 14 latch inputs returning to VB as ZRX closes dips it by under 50 mV
 
 * Estimate wire loads

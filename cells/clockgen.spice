@@ -66,15 +66,16 @@ xtrk_align2 trackn_drive track_drive VDDD VSS sg13g2_inv_1
 xtrk TRK track_drive VDDD VSS sg13g2_inv_16
 xtrkn TRKN trackn_drive VDDD VSS sg13g2_inv_16
 
-* enable the latch for half a period from just after the sample
-* LE follows TRK by one short delay gate at every corner. The latch has its
-* input until the preamplifiers start zeroing after CLK rises, and LE stays
-* high a little longer so that a small input can finish regenerating.
+* enable the latch from just after the sample until the zeroing starts
+* LE follows TRK by one short delay gate at every corner and falls with AMP
+* after CLK rises, before ZRX closes. A latch still enabled then pulls its
+* inputs about 0.1 V below VB through its input pair, and fourteen of them
+* returning to VB at once dipped VB to 0.72 V at ss_cold.
 * inv_1 and dlygate4sd1_1 from the sample node
 xsample_sense sample_n sample VDDD VSS sg13g2_inv_1
 xlatch_delay latch_late sample_n VDDD VSS sg13g2_dlygate4sd1_1
-* inv_2: drives the LE inv_8
-xle_pre le_drive latch_late VDDD VSS sg13g2_inv_2
+* nand2_2: the zeroing phase ends the window
+xle_gate le_drive latch_late amplify VDDD VSS sg13g2_nand2_2
 * inv_8: 150 fF of seven latch tails and precharge gates
 xle LE le_drive VDDD VSS sg13g2_inv_8
 

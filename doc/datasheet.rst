@@ -27,10 +27,12 @@ Block diagram
 
 Comparator k compares VINP - VINN with (k - 4) x (REFP - REFN)/4, which is
 (k - 4) x 50 mV with the nominal references. Its thermometer output T[k] is 1
-above that threshold. While CLK is high the track-and-hold tracks and every
-preamplifier zeroes with its inputs shorted to the ladder's middle tap. While
-CLK is low the track-and-hold holds, the preamplifiers amplify the held input
-against their own taps, and the latches decide.
+above that threshold. While CLK is high the track-and-hold tracks. Each
+preamplifier first zeroes with its inputs shorted to the ladder's middle tap,
+then connects to the hold nodes and its own taps and follows the input, while
+the hold nodes recover from the charge that its gates take. The
+track-and-hold samples just after CLK falls, and the latches decide while CLK
+is low.
 
 Pins
 ----
@@ -71,45 +73,59 @@ Pins
 Timing
 ------
 
-Every internal phase is made by kit-cell delays from an edge of CLK, so the
-order of events does not depend on the clock period. The table gives times at
-tt from the falling edge of CLK that takes sample n.
+Every internal phase is made by kit-cell delays from an edge of CLK. The
+rising edge starts the preamplifiers' zeroing, which a chain of delay gates
+ends inside the high half, and the falling edge starts the sample and the
+latch. The table gives times at tt and ss_hot from the falling edge of CLK
+that takes sample n, from the clockgen_phases bench (extracted clock
+generator with the slices' and track-and-hold's gates as its load) in the run
+of the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 64
+   :widths: 22 12 12 54
 
    * - Event
-     - Time (ns)
+     - tt (ns)
+     - ss_hot (ns)
      - What happens
-   * - CLK falls
-     - 0
-     - The preamplifiers stop zeroing and connect to the hold nodes.
    * - TRK falls
-     - 1.0
+     - 0.77
+     - 1.20
      - The track-and-hold samples.
    * - LE rises
-     - 1.39
+     - 0.83
+     - 1.32
      - The latches decide and the capture stages take the decisions.
    * - CLK rises
-     - 2.5
-     - The preamplifiers zero and the track-and-hold tracks sample n + 1.
+     - 2.50
+     - 2.50
+     - AMP opens and EQN shorts the preamplifier outputs, then ZRX and ZRO
+       close and the preamplifiers zero. TRK rises 0.73 ns (tt) after CLK.
+   * - LE falls
+     - 3.34
+     - 3.83
+     - The latches precharge and the capture stages hold.
    * - CKO rises
-     - 4.33
-     - LE has fallen one delay gate earlier. The encoder registers the
-       thermometer of sample n.
+     - 3.86
+     - 4.64
+     - The encoder registers the thermometer of sample n.
+   * - AMP closes
+     - 4.06
+     - 4.94
+     - ZRX and ZRO have opened and the offsets are stored. The preamplifiers
+       follow the tracked input of sample n + 1.
    * - CKO rises again
-     - 9.33
+     - 8.86
+     - 9.64
      - The encoder registers the code of sample n on D2..D0.
 
-So D2..D0 carry the code of sample n from about 9 ns after the CLK fall that
-took it (1.5 periods plus the CKO delay of 1.83 ns and the register's own
-delay) until the same point one period later. CKO rises 1.25 to 2.78 ns after
-CLK over the locked corners (at ss_hot after CLK has fallen again, still
-before LE rises for the next sample), and D follows it by the register's
-delay, so read D on the next rising edge of CLK. The delays in this table are the model's block-simulation figures at tt
-(block decks with extracted slices) in the run of the table below, except
-TRK, which is the clockgen_phases bench's (schematic, same run).
+So D2..D0 carry the code of sample n from one register delay after the
+second CKO rise that follows the CLK fall that took it, until the same point
+one period later. CKO rises 1.36 ns (tt) to 2.14 ns (ss_hot) after CLK rises,
+so read D on the next falling edge of CLK. The latch has its input for
+1.99 ns (tt) and 1.69 ns (ss_hot) and LE stays high for half a period, so a
+small input can finish regenerating after the preamplifiers start zeroing.
 
 Decisions near a threshold
 --------------------------
@@ -163,8 +179,8 @@ clone of the commit named below the table, 2026-12-26, at the locked corners
 tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold
 (1.32 V, -40 C). The result is the worst over the corners the row names, as the
 sign-off report prints it. In every transistor bench the seven comparator
-slices, the track-and-hold and the ladder are extracted from their layouts
-(capacitance only), the bias and clock generator are schematics, and the
+slices, the track-and-hold, the ladder and the clock generator are extracted
+from their layouts (capacitance only), the bias is a schematic, and the
 routes between the blocks are estimated wire loads. The model's figures take their parameters from block decks of the
 same kind at the same corner and mismatch sample. The rows read at tt alone
 with no corner (logic, flow and layout) come from the RTL, the routed encoder
@@ -183,8 +199,8 @@ builds.
 .. figure:: ramp_codes.png
 
    Codes against a slow differential ramp at 200 MS/s and tt, transistors
-   (extracted slices, track-and-hold and ladder; bias and clock generator as
-   schematics) and the model at the trim code the procedure picked. The
+   (extracted slices, track-and-hold, ladder and clock generator; bias as a
+   schematic) and the model at the trim code the procedure picked. The
    model's transitions lie within 2.16 mV of the transistors' here and within
    3.70 mV at every corner (row model_agreement in the run of the table).
 
@@ -211,7 +227,7 @@ builds.
 .. figure:: comparator_layout.png
 
    The comparator slice as drawn (preamplifier, series capacitors, input
-   switches, latch and capture stage), 1614.7 um2, DRC clean and LVS matched
+   switches, latch and capture stage), 1650.9 um2, DRC clean and LVS matched
    in the comparator's own sign-off run (``signoff run
    signoff/comparator.toml``, SIGNOFF PASS, in the run of the table).
 
@@ -219,8 +235,17 @@ builds.
 
    The track-and-hold as drawn: the two sides mirrored about one axis, each
    with its transmission gate and dummies in one row above its 1 pF MIM hold
-   capacitor, 2361.8 um2, DRC clean and LVS matched in its own sign-off run
+   capacitor, TH_AREA um2, DRC clean and LVS matched in its own sign-off run
    (``signoff run signoff/th.toml``, SIGNOFF PASS, in the run of the table).
+
+.. figure:: clockgen_layout.png
+
+   The clock generator as drawn: the kit's standard cells in abutted rows,
+   read from cells/clockgen.spice, with the TRK and TRKN drivers and their
+   pre-drivers mirrored side by side in the top row and the ten phase outputs
+   leaving on its top edge, CG_AREA um2, DRC clean and LVS matched in its own
+   sign-off run (``signoff run signoff/clockgen.toml``, SIGNOFF PASS, in the
+   run of the table).
 
 .. figure:: ladder_layout.png
 
@@ -331,9 +356,9 @@ bench's missing ratio at ss_bcs, where the tail current reaches 100.7 uA
 (doc/characterization.rst), and the extraction's junction booking, which makes the extracted slice's figures pessimistic, are
 listed there as well.
 
-The seven comparator slices (1614.7 um2 each), the track-and-hold
-(2361.8 um2) and the ladder (297.2 um2) are drawn; the bias and the clock
-generator are schematics, and the routes between the drawn blocks are
+The seven comparator slices (1650.9 um2 each), the track-and-hold
+(TH_AREA um2), the ladder (297.2 um2) and the clock generator (CG_AREA um2) are
+drawn. The bias is a schematic, and the routes between the drawn blocks are
 estimated wire loads, because no top-level layout exists.
 
 The track-and-hold's gain is 2.1 to 3.6 % low over the locked corners

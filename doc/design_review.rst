@@ -557,3 +557,140 @@ sign-off run of the results table.
        overlapping segments side by side, and the project's rows with the
        longest runs come first among its rows.
      - tests/test_convert_rate.py; the run time in README.md.
+
+Review of the hold charge and the clock phases
+----------------------------------------------
+
+A review of the design with the track-and-hold and ladder drawn, by reading
+the netlists, benches, layout scripts and documents and by short runs of
+copies of th_step and overdrive with more nodes saved, found the three faults
+below. Their fixes change the clock generator's phases, so the new phases had
+a review of their own, made by reading the changed netlists, benches and
+scripts and by short runs of the clock generator, track-and-hold and slice
+decks on the tree of commit 1a30f73 (DR40 to DR42). The sign-off run of
+that tree found DR43 and DR44. Figures in the last column are from the
+sign-off run of the results table in README.md unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 10 24 24
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR37 hold-kick
+     - th_step at ss_cold read 6.90 to 7.46 mV of error at LE's rise (3.7 %
+       of a 200 mV step), because AMP closed only 0.63 ns before TRK fell
+       and the seven comparators' gates took their charge from the hold
+       nodes too late to be restored. The dummies had been cut to a quarter
+       of the main switches to offset part of it, and th_track, with fixed
+       capacitors on the hold nodes, read 1.66 mV.
+     - loses margin; a specified part changed; two rows under-read
+     - The preamplifiers now zero early in CLK's high half and AMP closes
+       1.71 ns (tt) and 1.27 ns (ss_hot) before the sample. The
+       track-and-hold switches are 80 um with half-size 40 um dummies and
+       inv_16 drivers, and the preamplifier's input and zeroing switches
+       2/1 um, so that the gates follow the hold nodes in time. th_step reads
+       the hold nodes at LE's rise, and th_track loads them with seven
+       comparator input networks that the clock generator switches from VCM.
+     - th_settle at every corner (HOLD_TH_STEP); th_track (HOLD_TH_TRACK);
+       hold_gain_error in the convert runs' parameter files (HOLD_GAIN).
+   * - DR38 rate-fixed-delays
+     - LE rose a fixed 1.36 ns (tt) and 2.06 ns (ss_hot) after CLK fell and
+       the latch's input ended shortly after CLK rose, so the highest clean
+       rate was 356 MS/s at tt and 225 MS/s at ss_hot at any trim code.
+     - loses margin
+     - CLK's rising edge starts the zeroing and its falling edge the sample,
+       one delay gate later, and LE, which rises one short delay gate after
+       the sample and stays high for half a period. The latch has its input
+       for 1.99 ns (tt) and 1.69 ns (ss_hot) of the 2.5 ns low half, and AMP
+       closes inside the high half at every locked corner.
+     - clock_order, clock_order_duty45, clock_order_duty55 and
+       clock_order_300; ``make rate-sweep`` and ``make memory-duty``
+       (doc/characterization.rst).
+   * - DR39 crossing-benches
+     - At ss_bcs the bias loop's gain stays below unity (0.995 at 10 Hz), so
+       bias_loop printed no margin, and the start-up bench accepted its
+       reference only between 60 and 100 uA and printed nothing at
+       100.7 uA.
+     - two pending reasons void; wording
+     - bias_loop prints the low-frequency loop gain of both codes beside the
+       phase margin. The start-up bench accepts its reference once it
+       carries 100 times the current of a third bias held off. The README
+       gives the crossings' spread of the tail current.
+     - ``make crossings``; crossing_startup closed, and crossing_bias_loop
+       closed because a loop gain below unity at every frequency is stable
+       (doc/characterization.rst).
+   * - DR40 fixed-zeroing
+     - The zeroing ends a fixed delay after CLK rises, so at 300 MS/s AMP
+       closed 0.82 ns after CLK fell at ss_hot and left the hold nodes
+       0.38 ns to recover; a copy of th_track at a 3.333 ns period read
+       12.2 mV at ss_hot and 8.97 mV at ss_cold against 0.16 mV at tt (tree
+       of commit 1a30f73, drawn clock generator).
+     - loses margin at rates above 200 MS/s at the slow corners
+     - Smaller drivers on the light phases brought AMP's closing 0.12 ns
+       earlier at ss_hot. A shorter zeroing time left part of the offset
+       uncancelled at tt (doc/failures.rst), so the zeroing time stays, and
+       the slow corners' highest clean rate is stated.
+     - ``make rate-sweep`` (doc/characterization.rst).
+   * - DR41 equalizer-window
+     - The clock generator's comment said that EQN stays off while CLK is
+       low so that the latch is never shorted while it resolves, but LE now
+       stays high until 0.84 ns (tt) to 1.33 ns (ss_hot) after CLK rises,
+       after EQN has fallen, and the phase bench's message said the same
+       of a window that ends as CLK rises.
+     - wording
+     - The comment and the message now speak of the latch's input, which
+       ends as CLK rises. A decision that is still regenerating then goes on
+       without its input; a review deck of seven comparator-4 slices at
+       ss_hot decided all 28 trials of 0.25 to 6 mV right after full-scale
+       levels (tree of commit 1a30f73).
+     - clockgen_phases; capture_glitches and memory_errors at every corner.
+   * - DR42 stale-phases
+     - benches/ladder_taps.sp still drove the old phases, the model deck's
+       comment placed its read after LE's fall where LE fell later, the
+       track-and-hold's comment claimed 1.1 ns of recovery that a 45 % clock
+       at ss_hot cut to 0.88 ns (commit 1a30f73), th_track's row spoke of the sampling
+       edge, and the README's and datasheet's timing no longer held.
+     - wording
+     - Each is rewritten from the runs named beside it, and ladder_taps
+       drives the phases of clockgen_phases at tt.
+     - ladder_taps; this revision's documents.
+   * - DR43 decision-read
+     - The convert run at ss_hot stopped: the model's slice deck read each
+       trial's decision 1 ns after CLK rose, where T3 stood at 0.696 V,
+       because LE now falls 1.33 ns after CLK rises there and a decision can
+       still be captured after it (sign-off run of commit 1a30f73).
+     - voided function, enob and model_agreement at ss_hot
+     - The decision is read 2.3 ns after CLK rises, after CKO at every
+       corner and before the next decision.
+     - tests/test_model_blocks.py; convert and enob at every corner.
+   * - DR44 clock-extraction-time
+     - The extraction gives every finger of the clock generator's cells a
+       device of its own, 348 against about 100 in the schematic, and the
+       one-slice offset deck ran 1.8 times as long as before (179 s against
+       100 s side by side); the convert command passed its 30-minute
+       time-out in the sign-off run of commit 1a30f73.
+     - would break the 30-minute CI time
+     - The light phases (AMP, ZRO, EQN) are driven by inv_4 and ZRXN by an
+       inv_8, which leaves 292 devices, and the track-and-hold has fingers of
+       20 um. The convert bench's time-out is 45 minutes.
+     - The run time in README.md.
+
+Checked and found sound in the review of the new phases (tree of commit
+1a30f73, drawn clock generator): the phase order with CLK high for 45 % and
+55 % of the period at ss_hot and ff_cold and at 300 MS/s at ss_hot; with 55 %
+at ss_hot the latch has its input for 1.47 ns and precharges for at least
+2.24 ns. The capture stage holds while XP and XN return to VB with LE still
+high. The encoder register's timing against CKO: LE rises 1.94 ns after CKO
+at ff_cold with a 45 % clock, which the constraint's minimum input delay of
+1 ns covers, and CKO follows LE's fall by 0.30 to 0.73 ns. The places where
+the model's block decks read the hold value and the AMP window for the time
+constant, the fixed-time stimuli of every bench (each changes at least
+0.14 ns before TRK rises), the loads of the phase bench against the
+netlists, and the four planted faults' patches, which still apply. Not
+checked in that review: the whole-converter decks, mismatch, DRC and LVS of
+the clock generator's layout beyond its own sign-off run, and the effect of
+the 2/1 um preamplifier switches on offset, which the offset row covers.

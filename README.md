@@ -60,14 +60,15 @@ Runs made outside CI, with their make targets, are recorded in doc/characterizat
 
 ## Layout
 
-Three blocks are drawn with the kit's device cells, each by a short KLayout script in layout/, and each has its own sign-off configuration of kind analog with one row on the block alone (DRC clean in the kit's deck, LVS matched, extracted with capacitance only). The bias and the clock generator stay schematics, and the routes between the blocks (the hold nodes past seven slices, the ladder taps, VB and VBN) are estimated wire loads in cells/flash.spice, because no top-level layout exists yet.
+Four blocks are drawn with the kit's cells, each by a short KLayout script in layout/, and each has its own sign-off configuration of kind analog with one row on the block alone (DRC clean in the kit's deck, LVS matched, extracted with capacitance only). The comparator slice, track-and-hold and ladder use the kit's device cells. The clock generator places the kit's standard cells in abutted rows by coordinates, read from cells/clockgen.spice, and joins them with one Metal3 track per net, with the TRK and TRKN drivers and their pre-drivers mirrored side by side and the phase outputs leaving on the edge that faces the slices. The bias stays a schematic, and the routes between the blocks (the hold nodes past seven slices, the ladder taps, VB and VBN) are estimated wire loads in cells/flash.spice, because no top-level layout exists yet.
 
 | Block | Drawn by | Area (um2) | Extracted wiring (fF) | Own row |
 |---|---|---|---|---|
-| comparator slice (preamplifier, series capacitors, switches, latch, capture) | layout/comparator.py | 1614.7 | 143.8 | slice_resolve |
-| track-and-hold | layout/th.py | 2361.8 | 72.3 | th_track |
+| comparator slice (preamplifier, series capacitors, switches, latch, capture) | layout/comparator.py | 1650.9 | 146.4 | slice_resolve |
+| track-and-hold | layout/th.py | TH_AREA | TH_WIRING | th_track |
 | ladder | layout/ladder.py | 297.2 | 15.7 | ladder_taps |
-| bias, clock generator | schematic | | | |
+| clock generator | layout/clockgen.py | CG_AREA | CG_WIRING | clockgen_order |
+| bias | schematic | | | |
 
 ## Pins
 
@@ -78,27 +79,33 @@ Three blocks are drawn with the kit's device cells, each by a short KLayout scri
 | CLK | in | sampling clock, 50 % duty; the input is sampled after CLK falls |
 | TRIM2..TRIM0 | in | preamplifier current trim, (64 + code)/64 |
 | RST_N | in | asynchronous reset of both encoder registers, active low |
-| D2..D0 | out | binary code of each sample, registered at the second CKO rise after the CLK fall that took it; D changes about 1.9 ns after CLK rises at tt and 2.8 ns at ss_hot (CKO rises 1.80 and 2.75 ns after CLK in clockgen_phases, schematic, and D follows it by 0.06 ns through the co-simulation bridges in the convert ramp at tt, extracted blocks; both in the run of the results table) |
+| D2..D0 | out | binary code of each sample, registered at the second CKO rise after the CLK fall that took it; CKO rises 1.36 ns after CLK rises at tt and 2.14 ns at ss_hot (clockgen_phases, extracted clock generator, in the run of the results table), and D follows it by the register's delay |
 | VDDA, VDDD, VSS | supply | analog and digital 1.2 V, ground |
 
 ## Timing
 
-Every phase is made by kit-cell delays from an edge of CLK, so the order of events does not depend on the clock period. Times are at tt, from the falling edge of CLK, as printed by the clockgen_phases bench (schematic) in the sign-off run of the results table.
+Every phase is made by kit-cell delays from an edge of CLK. CLK's rising edge starts the preamplifiers' zeroing, which ends a fixed delay later inside the high half, and its falling edge starts the sample and the latch. Times are from the falling edge of CLK that takes sample n, as printed by the clockgen_phases bench (extracted clock generator, the slices' and track-and-hold's gates as its load) in the sign-off run of the results table.
 
-| Event | Time (ns) | What happens |
-|---|---|---|
-| ZRX, ZRO open, AMP closes | 0.19 to 0.48 | series capacitor far ends released, gates to the held input and taps |
-| TRK falls | 1.00 | track-and-hold samples |
-| LE rises | 1.35 | the latch decides and the capture stage takes the decision |
-| CLK rises | 2.50 | EQN shorts the preamplifier outputs, AMP opens, ZRO and ZRX close, the preamplifiers zero |
-| LE falls, CKO rises | 3.84, 4.30 | the latch precharges, the capture stages hold, and one delay gate later the encoder registers the thermometer |
-| CKO rises again | 9.30 | the encoder registers the code of this sample on D |
+| Event | tt (ns) | ss_hot (ns) | What happens |
+|---|---|---|---|
+| TRK falls | 0.77 | 1.20 | the track-and-hold samples |
+| LE rises | 0.83 | 1.32 | the latches decide and the capture stages take the decisions |
+| CLK rises | 2.50 | 2.50 | |
+| AMP opens, EQN falls | 2.82, 2.86 | 3.01, 3.08 | the preamplifier inputs leave the hold nodes and taps, and EQN shorts the outputs |
+| ZRX, ZRO close | 3.03, 3.06 | 3.35, 3.39 | the series capacitors' far ends go to VB and the gates to VCM: the preamplifiers zero |
+| EQN rises | 3.20 | 3.63 | the outputs settle to the amplified offset |
+| TRK rises | 3.23 | 3.62 | the track-and-hold tracks sample n + 1 |
+| LE falls | 3.34 | 3.83 | the latches precharge and the capture stages hold |
+| ZRX, ZRO open | 3.85, 3.90 | 4.60, 4.68 | the series capacitors store the offset |
+| AMP closes | 4.06 | 4.94 | the gates follow the tracked input, and the hold nodes recover from their charge before the next sample |
+| CKO rises | 3.86 | 4.64 | the encoder registers the thermometer of sample n |
+| CKO rises again | 8.86 | 9.64 | the encoder registers the code of sample n on D |
 
-The latch keeps its input from LE until EQN, AMP or ZRX changes after CLK rises: 1.34 ns at tt and 0.73 ns at ss_hot (same run). It precharges for as long as CLK is high. The clock generator keeps its phase order with CLK high for 45 % and 55 % of the period and at 300 MS/s (rows clock_order_duty45, clock_order_duty55 and clock_order_300), but the converter's rows are taken with a 50 % clock. With 55 % the latch input lasts 0.48 ns at ss_hot, where a 5 mV decision needs 0.44 to 0.71 ns to separate the latch nodes by 50 mV (a run of the overdrive deck at ss_hot with the latch nodes written out, extracted slice).
+The latch has its input from LE until AMP opens after CLK rises, 1.99 ns at tt and 1.69 ns at ss_hot, and LE stays high for half a period (2.51 ns), so that a small input can finish regenerating after its input is gone. The hold nodes have 1.71 ns at tt and 1.27 ns at ss_hot from AMP closing to the sample, and the outputs settle for 0.65 ns at tt and 0.97 ns at ss_hot between EQN rising and ZRX opening (same run). With a 50 % clock at 200 MS/s every phase order holds at every locked corner with at least 0.033 ns of margin (ZRX opening ahead of ZRO at ff_cold; row clock_order), and the order also holds with CLK high for 45 % and 55 % of the period and at 300 MS/s (rows clock_order_duty45, clock_order_duty55 and clock_order_300). The zeroing time is fixed, so a shorter high half leaves the hold nodes less time to recover: doc/characterization.rst gives the highest clean rate at each corner.
 
 ## Trim
 
-The trim adds (64 + code)/64 of the base tail current, up to 11 % at code 7. The VGS-over-R bias already holds the tail current within 5 % over the locked corners (77.4 to 84.2 uA at code 0, bias_trim, schematic), and the rppd loads follow the same resistor spread, so the load drop holds without any trim. What sets the highest conversion rate is the clock generator's fixed delays, which the trim does not move (`make rate-sweep`, doc/characterization.rst). The trim is therefore a rescue for a die whose preamplifier gain comes out low. Every code raises the gain (trim_gain 1.03 to 1.04 at every locked corner and at the crossings of the specification's ranges), and the 14 um loads and 0.5 um tails keep every input pair and tail at least 52.7 mV above VDSAT at code 7 everywhere (`make headroom` and `make crossings`, schematic). The extra current does not move the thresholds, the zeroing time or the track-and-hold.
+The trim adds (64 + code)/64 of the base tail current, up to 11 % at code 7. The VGS-over-R bias already holds the tail current within 5 % over the locked corners (76.7 to 84.2 uA at code 0 against 80.6 uA at tt, bias_trim, schematic), because they pair slow transistors with wcs passives and fast ones with bcs. At the crossings of the specification's ranges the spread is -18.5 % (ff_wcs) to +24.9 % (ss_bcs), and the rppd loads follow it, so the load drop holds without any trim (doc/characterization.rst). What sets the highest conversion rate is the clock generator's fixed zeroing time and delay gates, which the trim does not move (`make rate-sweep`, doc/characterization.rst). The trim is therefore a rescue for a die whose preamplifier gain comes out low. Every code raises the gain (trim_gain 1.03 to 1.04 at every locked corner and at the crossings of the specification's ranges), and the 14 um loads and 0.5 um tails keep every input pair and tail at least 52.7 mV above VDSAT at code 7 everywhere (`make headroom` and `make crossings`, schematic). The extra current does not move the thresholds, the zeroing time or the track-and-hold.
 
 The tester sets the code by this procedure, which CI runs on the model at every corner and mismatch sample before it confirms the code on transistors:
 
