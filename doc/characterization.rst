@@ -186,6 +186,14 @@ ff_hot_low and code 7).
 Conversion rate
 ---------------
 
+The sweep below was made with the previous clock generator, whose latch
+edge followed CLK's fall by three delay gates. The present clock generator
+takes its phases from both edges of CLK (doc/design_review.rst, DR37 and
+DR38), and ``make rate-sweep`` now covers the four locked corners at codes 0
+and 7, but it has not been run on it: the runs of this revision went to the
+sign-off runs of the new design. What is known of its rate is in the
+datasheet's Conversion rate section.
+
 ``make rate-sweep`` finds the highest clock rate at which the converter is
 clean, at trim codes 0 and 7, at tt and ss_hot, by bisection from 300 to
 600 MS/s to within 25 MS/s, searching down to 200 MS/s where 300 MS/s fails.
@@ -308,15 +316,18 @@ found a phase margin of 168 degrees and a start-up ratio of 1 at ss_bcs.
      - 80, 64
      - 226, 216
 
-Every pair and tail keeps at least 52.7 mV over VDSAT at both trim codes, and
-code 7 raises the gain at each crossing. At ff_hot_low and ss_bcs the bias
+The th_step, overdrive, memory and clockgen_phases figures of this table are
+of the previous clock generator and track-and-hold; ``make crossings`` has not
+been run again since they changed (DR37 and DR38). Every pair and tail keeps
+at least 52.7 mV over VDSAT at both trim codes, and code 7 raises the gain at
+each crossing. At ff_hot_low and ss_bcs the bias
 loop gain is below unity at every frequency (0.995 at 10 Hz at ss_bcs), so the
 loop cannot oscillate, but bias_loop prints no phase margin because there is
 no crossover. At ss_bcs the bias gives 100.7 uA per tail at code 0, 26 % over
 the 80 uA it gives at tt, and the start-up bench, which judges a ramp only
 against a reference run between 60 and 100 uA, prints no ratio there; the
-ramp run ends at the same 100.65 uA as the reference. Both stand in
-signoff/pending.
+ramp run ends at the same 100.65 uA as the reference. Both benches were then
+changed, as below, and neither case stands in signoff/pending any longer.
 
 The two bias benches were then changed to print what they see, and run again
 on the working tree of commit bc5a90a with uncommitted changes to
@@ -378,8 +389,9 @@ ff_hot_low).
 
 Code 7 gives the same loop gains within 0.005 and margins 1 to 3 degrees
 wider. At ff_hot_low and ss_bcs the loop gain stays below unity at every
-frequency, so the loop cannot reach -1 and is stable, but the
-bias_phase_margin row has no figure there. The ramp run starts at every
+frequency, so the loop cannot reach -1 and is stable; the bias_phase_margin
+row, which runs at the locked corners only, has no figure there, and the
+current I R = VGS1 does not depend on the loop gain. The ramp run starts at every
 corner, ss_bcs included, so this replaces the startup cell of the first table.
 Against tt, the tail current at code 0 moves by -4.8 to +4.5 % over the locked
 corners and by -18.5 to +24.9 % over the crossings, and the rppd loads follow
@@ -449,44 +461,41 @@ ss_cold in the same comparison.
 Clock duty cycle
 ----------------
 
-The clock generator benches at 45 % and 55 % duty and at 300 MS/s hold the
-phase order at every corner except 300 MS/s at ss_hot and ss_cold, where LE
-rises after CLK and the stretch row, held at tt, does not apply. The latch
-precharges for 2.26 ns or more at 200 MS/s and 1.67 ns or more at 300 MS/s.
-The time the latch keeps its input, from LE until the first of EQN, AMP and
-ZRX after CLK rises, is the quantity that shrinks (``signoff sim`` of the
-four clock generator benches, schematic, 2026-12-25).
+The clock generator keeps every phase in order with CLK high for 45 % and
+55 % of a 5 ns period at every locked corner, with at least 0.033 ns of
+margin (ZRX opening ahead of ZRO at ff_cold). The duty cycle moves the
+latch window against the hold nodes' recovery: the latch has its input from
+LE until AMP opens after CLK rises, and LE falls with AMP, so a longer high
+half shortens the latch window and lengthens the recovery
+(``signoff sim signoff/flash.toml clockgen_phases clockgen_duty45
+clockgen_duty55`` at the four corners, 2026-12-26, on the working tree of
+commit 4faba15 with its documents changed, extracted clock generator).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - 50 % (ns)
-     - 45 % (ns)
-     - 55 % (ns)
-     - 300 MS/s (ns)
+     - Latch window, 50 / 45 / 55 % (ns)
+     - Recovery before the sample, 50 / 45 / 55 % (ns)
    * - tt
-     - 1.34
-     - 1.59
-     - 1.09
-     - 0.50
+     - 1.97 / 2.22 / 1.72
+     - 1.66 / 1.41 / 1.91
    * - ss_hot
-     - 0.73
-     - 0.98
-     - 0.48
-     - none
+     - 1.67 / 1.92 / 1.42
+     - 1.20 / 0.94 / 1.45
    * - ss_cold
-     - 0.99
-     - 1.24
-     - 0.74
-     - 0.16
+     - 1.76 / 2.01 / 1.51
+     - 1.29 / 1.04 / 1.54
    * - ff_cold
-     - 1.71
-     - 1.96
-     - 1.46
-     - 0.88
+     - 2.15 / 2.40 / 1.90
+     - 1.94 / 1.69 / 2.19
 
-A 5 mV decision at ss_hot separates the latch nodes by 50 mV within 0.44 ns of
-LE in one direction and 0.71 ns in the other (a run of the overdrive deck at
-ss_hot with the latch nodes written out, extracted slice). No bench runs the
-converter at 55 % duty, so the converter's rows hold for a 50 % clock.
+A 5 mV decision takes 1.49 ns to full level at ss_hot (overdrive row), so
+with CLK high for 55 % of the period the 1.42 ns window at ss_hot ends
+before such a decision is complete, and the capture stage keeps the
+previous decision. The converter's rows are taken with a 50 % clock, and
+the specification's clock is 50 %. ``make memory-duty`` runs the memory
+bench with 45 % and 55 % at ss_hot and ss_cold; it was started at the
+lowest priority beside a sign-off run on this revision and its four runs
+reached the 30-minute time-out without a result, so the decisions at 45 %
+and 55 % are not recorded.

@@ -90,42 +90,39 @@ of the table below.
      - ss_hot (ns)
      - What happens
    * - TRK falls
-     - 0.77
+     - 0.76
      - 1.20
      - The track-and-hold samples.
    * - LE rises
-     - 0.83
-     - 1.32
+     - 0.88
+     - 1.40
      - The latches decide and the capture stages take the decisions.
    * - CLK rises
      - 2.50
      - 2.50
-     - AMP opens and EQN shorts the preamplifier outputs, then ZRX and ZRO
-       close and the preamplifiers zero. TRK rises 0.73 ns (tt) after CLK.
-   * - LE falls
-     - 3.34
-     - 3.83
-     - The latches precharge and the capture stages hold.
+     - LE falls and AMP opens (2.85 and 2.86 ns at tt), then ZRX and ZRO
+       close, EQN shorts the preamplifier outputs and the preamplifiers
+       zero. TRK rises 0.73 ns (tt) after CLK.
    * - CKO rises
-     - 3.86
-     - 4.64
+     - 3.37
+     - 3.89
      - The encoder registers the thermometer of sample n.
    * - AMP closes
-     - 4.06
-     - 4.94
+     - 4.10
+     - 5.00
      - ZRX and ZRO have opened and the offsets are stored. The preamplifiers
        follow the tracked input of sample n + 1.
    * - CKO rises again
-     - 8.86
-     - 9.64
+     - 8.37
+     - 8.89
      - The encoder registers the code of sample n on D2..D0.
 
 So D2..D0 carry the code of sample n from one register delay after the
 second CKO rise that follows the CLK fall that took it, until the same point
-one period later. CKO rises 1.36 ns (tt) to 2.14 ns (ss_hot) after CLK rises,
-so read D on the next falling edge of CLK. The latch has its input for
-1.99 ns (tt) and 1.69 ns (ss_hot) and LE stays high for half a period, so a
-small input can finish regenerating after the preamplifiers start zeroing.
+one period later. CKO rises 0.87 ns (tt) to 1.39 ns (ss_hot) after CLK rises,
+so read D on the next falling edge of CLK. The latch has its input and LE for
+1.97 ns (tt) and 1.67 ns (ss_hot); LE falls with AMP, before ZRX returns the
+latch inputs to VB.
 
 Decisions near a threshold
 --------------------------
@@ -160,15 +157,20 @@ decisions are random in any case.
 Conversion rate
 ---------------
 
-The macro is specified at 200 MS/s. The highest clean rate, with the ramp
-converted without a code error, the track-and-hold's step error within
-12 mV and every clock phase in order, is 356 MS/s at tt and 225 MS/s at
-ss_hot, at trim codes 0 and 7 alike (``make rate-sweep`` on the schematics,
-doc/characterization.rst). The limit is the clock generator's fixed delays:
-LE rises a fixed time after CLK falls (1.36 ns at tt, 2.06 ns at ss_hot), and
-the latch keeps its input only until shortly after CLK rises, so a shorter
-half period leaves the latch too little time with its input. The trim does
-not change these delays, so no trim code raises the rate.
+The macro is specified at 200 MS/s with a 50 % clock. The zeroing ends a
+fixed delay after CLK rises, so AMP closes 1.60 ns (tt) and 2.50 ns
+(ss_hot) after CLK rises whatever the period, and the hold nodes need about
+1 ns after that at the slow corners to recover from the comparator gates'
+charge. A shorter period therefore first costs hold accuracy at ss_hot and
+ss_cold. A copy of th_track at 300 MS/s read 12.2 mV at ss_hot and 8.97 mV
+at ss_cold against 0.16 mV at tt, and 2.57 mV at ss_hot at 250 MS/s (the
+design review's run on the tree of commit 1a30f73, whose zeroing ended
+0.06 ns later than this one's). The highest clean rate of this design at
+each corner has not been measured: ``make rate-sweep`` covers the four
+locked corners at trim codes 0 and 7 but was not run on it. The trim moves
+neither the zeroing time nor the delay gates, and the preamplifier outputs'
+time constant is set by the loads and the capacitance on them, not by the
+tail current, so the trim is not expected to move the rate.
 
 Electrical characteristics
 --------------------------
@@ -214,9 +216,9 @@ builds.
 
    Hold nodes after full-scale steps in the whole converter at tt (the
    model's track-and-hold deck, transistors, extracted blocks). The hold
-   nodes jump toward zero when AMP connects the comparator gates, shortly
-   after CLK falls, and have not fully recovered when TRK falls, which sets
-   most of the hold gain error.
+   nodes step toward zero when AMP connects the comparator gates, 1.6 ns
+   after CLK rises, and recover while the track-and-hold still tracks,
+   before TRK falls.
 
 .. figure:: offset_histogram.png
 
@@ -235,7 +237,7 @@ builds.
 
    The track-and-hold as drawn: the two sides mirrored about one axis, each
    with its transmission gate and dummies in one row above its 1 pF MIM hold
-   capacitor, TH_AREA um2, DRC clean and LVS matched in its own sign-off run
+   capacitor, 3246.8 um2, DRC clean and LVS matched in its own sign-off run
    (``signoff run signoff/th.toml``, SIGNOFF PASS, in the run of the table).
 
 .. figure:: clockgen_layout.png
@@ -243,7 +245,7 @@ builds.
    The clock generator as drawn: the kit's standard cells in abutted rows,
    read from cells/clockgen.spice, with the TRK and TRKN drivers and their
    pre-drivers mirrored side by side in the top row and the ten phase outputs
-   leaving on its top edge, CG_AREA um2, DRC clean and LVS matched in its own
+   leaving on its top edge, 1155.9 um2, DRC clean and LVS matched in its own
    sign-off run (``signoff run signoff/clockgen.toml``, SIGNOFF PASS, in the
    run of the table).
 
@@ -260,7 +262,8 @@ Trim procedure
 The bias already holds the tail current within 5 % over the locked corners,
 and the preamplifier loads follow its resistor spread, so the gain holds
 without the trim. The conversion rate is set by the clock generator's fixed
-delays, which the trim does not move (see Conversion rate below). The trim is
+zeroing time and delay gates, which the trim does not move (see Conversion
+rate above). The trim is
 a rescue for a die whose preamplifier gain comes out low: every code raises
 the gain (trim_gain in the table, and 1.035 to 1.041 at the crossings of the
 specification's ranges that the locked corners leave out), and every input
@@ -351,21 +354,28 @@ constant, fitted on the tail of a full-scale step, and no slewing.
 
 The rows latch_gain_4 and latch_gain_7 are unmet and stand in signoff/pending
 with their figures and the analysis of three attempts (doc/failures.rst).
-The bias loop's missing crossover at ff_hot_low and ss_bcs, the start-up
-bench's missing ratio at ss_bcs, where the tail current reaches 100.7 uA
-(doc/characterization.rst), and the extraction's junction booking, which makes the extracted slice's figures pessimistic, are
-listed there as well.
+The extraction's junction booking, which makes the extracted slice's
+figures pessimistic, is listed there as well. At the crossings ff_hot_low
+and ss_bcs the bias loop's gain stays below unity at every frequency (0.952
+and 0.995 at 10 Hz), so the loop is stable with no crossover, and the
+start-up bench starts at every crossing (doc/characterization.rst).
 
 The seven comparator slices (1650.9 um2 each), the track-and-hold
-(TH_AREA um2), the ladder (297.2 um2) and the clock generator (CG_AREA um2) are
+(3246.8 um2), the ladder (297.2 um2) and the clock generator (1155.9 um2) are
 drawn. The bias is a schematic, and the routes between the drawn blocks are
 estimated wire loads, because no top-level layout exists.
 
-The track-and-hold's gain is 2.1 to 3.6 % low over the locked corners
-(hold_gain_error in the model's parameter files of the run of the table,
-from the model's hold deck with the extracted blocks),
-mostly because the comparator gates, which wait at VCM while the
-preamplifiers zero, take charge from the hold nodes when AMP closes and the
-hold nodes recover for only about 0.4 ns before TRK falls. It moves the outer
-thresholds up to about 5 mV outward at the input; the model includes it, and
-every row of the table is met with it (doc/failures.rst).
+The track-and-hold's gain error at the latch edge is HOLD_GAIN_RANGE over the
+locked corners (hold_gain_error in the model's parameter files of the run of
+the table, from the model's hold deck with the extracted blocks). The
+comparator gates, which wait at VCM while the preamplifiers zero, take 11 to
+13 % of the hold nodes' charge when AMP closes, and the hold nodes recover
+from it for 1.20 ns (ss_hot) to 1.94 ns (ff_cold) before the sample. The
+model includes the remaining error.
+
+The preamplifiers zero for 0.57 ns (tt) to 0.84 ns (ss_hot) between EQN
+releasing their outputs and ZRX opening, which leaves part of a full-scale
+swing at the latch inputs in the next conversion. It is counted by the
+memory row (5 mV decisions after full-scale opposite ones, met) and by the
+model's searched shift after +-200 mV, and it lowers latch_gain_7, whose
+bench reads +145 mV after +5 mV.

@@ -568,7 +568,8 @@ below. Their fixes change the clock generator's phases, so the new phases had
 a review of their own, made by reading the changed netlists, benches and
 scripts and by short runs of the clock generator, track-and-hold and slice
 decks on the tree of commit 1a30f73 (DR40 to DR42). The sign-off run of
-that tree found DR43 and DR44. Figures in the last column are from the
+that tree found DR43 and DR44, and the clean-clone run of commit b3b5263
+found DR45 and DR46. Figures in the last column are from the
 sign-off run of the results table in README.md unless another run is named.
 
 .. list-table::
@@ -595,18 +596,19 @@ sign-off run of the results table in README.md unless another run is named.
        2/1 um, so that the gates follow the hold nodes in time. th_step reads
        the hold nodes at LE's rise, and th_track loads them with seven
        comparator input networks that the clock generator switches from VCM.
-     - th_settle at every corner (HOLD_TH_STEP); th_track (HOLD_TH_TRACK);
+     - th_settle at every corner (HOLD_TH_STEP); th_track (0.742 mV, th.toml in the run of the table);
        hold_gain_error in the convert runs' parameter files (HOLD_GAIN).
    * - DR38 rate-fixed-delays
      - LE rose a fixed 1.36 ns (tt) and 2.06 ns (ss_hot) after CLK fell and
        the latch's input ended shortly after CLK rose, so the highest clean
        rate was 356 MS/s at tt and 225 MS/s at ss_hot at any trim code.
      - loses margin
-     - CLK's rising edge starts the zeroing and its falling edge the sample,
-       one delay gate later, and LE, which rises one short delay gate after
-       the sample and stays high for half a period. The latch has its input
-       for 1.99 ns (tt) and 1.69 ns (ss_hot) of the 2.5 ns low half, and AMP
-       closes inside the high half at every locked corner.
+     - CLK's rising edge ends the latch window and starts the zeroing, and
+       its falling edge starts the sample, one delay gate later, and LE, one
+       short delay gate after the sample. The latch has its input for
+       1.98 ns (tt) and 1.69 ns (ss_hot) of the 2.5 ns low half, and AMP
+       closes inside the high half at every locked corner (2.50 ns after CLK
+       rises at ss_hot, clockgen_phases).
      - clock_order, clock_order_duty45, clock_order_duty55 and
        clock_order_300; ``make rate-sweep`` and ``make memory-duty``
        (doc/characterization.rst).
@@ -643,10 +645,10 @@ sign-off run of the results table in README.md unless another run is named.
        of a window that ends as CLK rises.
      - wording
      - The comment and the message now speak of the latch's input, which
-       ends as CLK rises. A decision that is still regenerating then goes on
-       without its input; a review deck of seven comparator-4 slices at
+       ends as CLK rises. A review deck of seven comparator-4 slices at
        ss_hot decided all 28 trials of 0.25 to 6 mV right after full-scale
-       levels (tree of commit 1a30f73).
+       levels with LE still high (tree of commit 1a30f73), but the capture
+       bench did not (DR46), and LE now falls with AMP.
      - clockgen_phases; capture_glitches and memory_errors at every corner.
    * - DR42 stale-phases
      - benches/ladder_taps.sp still drove the old phases, the model deck's
@@ -678,6 +680,28 @@ sign-off run of the results table in README.md unless another run is named.
        inv_8, which leaves 292 devices, and the track-and-hold has fingers of
        20 um. The convert bench's time-out is 45 minutes.
      - The run time in README.md.
+   * - DR45 vb-sag
+     - vb_min read 0.722 V at ss_cold against its 0.75 V (clean-clone run
+       of commit b3b5263). Each latch input returns to VB about 0.1 V low
+       as ZRX closes, because LE's rise pulls it down through the latch
+       input pair, and fourteen of them each period drew more than the
+       101 kohm divider could replace.
+     - broke vb_min
+     - The divider is a quarter of that impedance (48 uA, 0.06 mW). A copy
+       of th_step at ss_cold with VB saved, full-scale steps every period,
+       read 0.764 V at its lowest.
+     - vb_min at every corner.
+   * - DR46 capture-after-input
+     - The capture bench stopped at every corner with "+1 mV decided against
+       its sign" (clean-clone run of commit b3b5263): LE stayed high 0.5 ns
+       (tt) after the preamplifier inputs left, and the equalizer and ZRX
+       then pushed XP and XN of a latch that was still deciding a small
+       input.
+     - broke capture_glitches
+     - LE is gated by the zeroing phase and falls with AMP, 0.22 ns (tt) to
+       0.37 ns (ss_cold) before ZRX closes (row clock_order's le_zrx
+       margin).
+     - capture_glitches at every corner.
 
 Checked and found sound in the review of the new phases (tree of commit
 1a30f73, drawn clock generator): the phase order with CLK high for 45 % and

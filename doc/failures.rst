@@ -508,7 +508,8 @@ VCM and lets them follow the hold nodes in half the time (eight samples then
 read -6.9..+0.1 mV, sigma 2.72). The sample moved one delay gate after the
 CLK fall, which gives the hold nodes 1.13 ns to recover at ss_hot, and LE
 became half a period wide from just after the sample, so that a small input
-still has the full half period to regenerate. Switches of 4/2 um settled no
+still had the full half period to regenerate (later cut back, see "Latch
+enabled after its input" below). Switches of 4/2 um settled no
 faster in the converter (4.40 against 4.31 mV of hold error at ss_hot) and
 spread the offset to sigma 4.99 mV over the same eight samples.
 
@@ -542,3 +543,34 @@ gates are reset, made EQN rise 0.32 ns after ZRON fell at tt instead of
 equalizer gates up slowly (clockgen_phases, schematic). A nor2_1 from ZRON's
 pre-driver into the inv_8 releases EQN 0.08 ns after ZRON falls and 0.18 ns
 after ZRO closes.
+
+Latch enabled after its input
+-----------------------------
+
+With LE half a period wide, it stayed high 0.5 ns (tt) to 0.8 ns (ss_hot)
+after AMP had opened. In the clean-clone run of commit b3b5263 the capture
+bench stopped at every corner because a trial of +1 mV above the searched
+threshold was decided against its sign: the equalizer and ZRX moved the
+inputs of a latch still deciding a small input. In the same run vb_min read
+0.722 V at ss_cold. Every latch input stood about 0.1 V below VB when ZRX
+closed, pulled down through the latch input pair as LE rose, and the
+101 kohm divider could not replace fourteen such charges each period. LE is
+now gated by the zeroing phase and falls with AMP, before EQN and ZRX move
+the latch inputs, and the VB divider has a quarter of its impedance
+(48 uA). A copy of th_step at ss_cold with VB saved read 0.764 V at its
+lowest after the change.
+
+Sign-off time with the drawn clock generator
+--------------------------------------------
+
+The extraction gives every finger of the clock generator's kit cells a
+device of its own, 348 against about 100 in the schematic, and every deck
+carries the clock generator. The one-slice offset deck ran 179 s against
+100 s for the previous design, side by side on the same machine. Smaller
+cells on the light phases and 20 um fingers in the track-and-hold brought
+the clock generator to 292 devices and that deck to 151 s, but the
+clean-clone run of commit b3b5263 took 64.8 minutes, the convert runs
+about 30 minutes each, against the 30 minutes that CI aims at. The convert
+bench's time-out is now 45 minutes so that its runs finish. Not made yet:
+fewer and wider fingers in the slice, a lighter clock generator, and the
+convert ramp in segments side by side.

@@ -86,15 +86,17 @@ def spectrum_plot(run):
 def step_plot(run):
     """Hold nodes after full-scale steps, from the model's block deck, tt."""
     path = need(os.path.join(run, "convert", "tt", "hold.txt"))
-    rows = read_record(path, 7)
+    rows = read_record(path, 8)
     window = [row for row in rows if 40e-9 <= row[0] <= 60e-9]
     times = [row[0] * 1e9 for row in window]
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(times, [row[5] * 1e3 for row in window], label="source VINP - VINN", linewidth=0.8)
-    axes.plot(times, [(row[6] - row[7]) * 1e3 for row in window], label="hold nodes HP - HN",
+    axes.plot(times, [row[6] * 1e3 for row in window], label="source VINP - VINN", linewidth=0.8)
+    axes.plot(times, [(row[7] - row[8]) * 1e3 for row in window], label="hold nodes HP - HN",
               linewidth=0.8)
     axes.plot(times, [row[2] * 200 - 300 for row in window], label="TRK (scaled)", linewidth=0.6,
               color="grey")
+    axes.plot(times, [row[3] * 200 - 320 for row in window], label="AMP (scaled)", linewidth=0.6,
+              color="black", linestyle=":")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("mV")
     axes.set_title("Track-and-hold, full-scale steps, tt", fontsize=9)

@@ -19,7 +19,7 @@ Comparator k compares HP - HN with Rk - R(8-k). Its two input pairs are crossed 
 
 ## Results
 
-All figures in this table come from one run of `.ci/run` on a clean clone of commit 97b7e6d with an empty HOME (signoff 1.6c, 2026-12-26), at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In that run every transistor bench simulates the seven comparator slices, the track-and-hold and the ladder as extracted from their layouts (capacitance only), and the bias and clock generator as schematics; the sign-off report labels a row "on the schematic" whenever any block of its bench is a schematic. Where a row reads only blocks that stay schematic, or the model, the RTL or the routed encoder, the Netlist column says so. The model takes its parameters from block decks with the same extracted blocks at the same corner and mismatch sample. The figure is the worst over the corners the row names. doc/datasheet.rst holds the same run's full table, written from its report by doc/results.py.
+All figures in this table come from one run of `.ci/run` on a clean clone of commit 4faba15 with an empty HOME (signoff 1.6c, 2026-12-26), at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In that run every transistor bench simulates the seven comparator slices, the track-and-hold, the ladder and the clock generator as extracted from their layouts (capacitance only), and the bias as a schematic; the sign-off report labels a row "on the schematic" whenever any block of its bench is a schematic. Where a row reads only blocks that stay schematic, or the model, the RTL or the routed encoder, the Netlist column says so. The model takes its parameters from block decks with the same extracted blocks at the same corner and mismatch sample. The figure is the worst over the corners the row names. doc/datasheet.rst holds the same run's full table, written from its report by doc/results.py.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -65,9 +65,9 @@ Four blocks are drawn with the kit's cells, each by a short KLayout script in la
 | Block | Drawn by | Area (um2) | Extracted wiring (fF) | Own row |
 |---|---|---|---|---|
 | comparator slice (preamplifier, series capacitors, switches, latch, capture) | layout/comparator.py | 1650.9 | 146.4 | slice_resolve |
-| track-and-hold | layout/th.py | TH_AREA | TH_WIRING | th_track |
+| track-and-hold | layout/th.py | 3246.8 | 92.5 | th_track |
 | ladder | layout/ladder.py | 297.2 | 15.7 | ladder_taps |
-| clock generator | layout/clockgen.py | CG_AREA | CG_WIRING | clockgen_order |
+| clock generator | layout/clockgen.py | 1155.9 | 194.9 | clockgen_order |
 | bias | schematic | | | |
 
 ## Pins
@@ -79,29 +79,28 @@ Four blocks are drawn with the kit's cells, each by a short KLayout script in la
 | CLK | in | sampling clock, 50 % duty; the input is sampled after CLK falls |
 | TRIM2..TRIM0 | in | preamplifier current trim, (64 + code)/64 |
 | RST_N | in | asynchronous reset of both encoder registers, active low |
-| D2..D0 | out | binary code of each sample, registered at the second CKO rise after the CLK fall that took it; CKO rises 1.36 ns after CLK rises at tt and 2.14 ns at ss_hot (clockgen_phases, extracted clock generator, in the run of the results table), and D follows it by the register's delay |
+| D2..D0 | out | binary code of each sample, registered at the second CKO rise after the CLK fall that took it; CKO rises 0.87 ns after CLK rises at tt and 1.39 ns at ss_hot (clockgen_phases, extracted clock generator, in the run of the results table), and D follows it by the register's delay |
 | VDDA, VDDD, VSS | supply | analog and digital 1.2 V, ground |
 
 ## Timing
 
-Every phase is made by kit-cell delays from an edge of CLK. CLK's rising edge starts the preamplifiers' zeroing, which ends a fixed delay later inside the high half, and its falling edge starts the sample and the latch. Times are from the falling edge of CLK that takes sample n, as printed by the clockgen_phases bench (extracted clock generator, the slices' and track-and-hold's gates as its load) in the sign-off run of the results table.
+Every phase is made by kit-cell delays from an edge of CLK. CLK's rising edge ends the latch window and starts the preamplifiers' zeroing, which ends a fixed delay later inside the high half, and its falling edge starts the sample and, one short delay later, the latch. Times are from the falling edge of CLK that takes sample n, as printed by the clockgen_phases bench (extracted clock generator, the slices' and track-and-hold's gates as its load) in the sign-off run of the results table.
 
 | Event | tt (ns) | ss_hot (ns) | What happens |
 |---|---|---|---|
-| TRK falls | 0.77 | 1.20 | the track-and-hold samples |
-| LE rises | 0.83 | 1.32 | the latches decide and the capture stages take the decisions |
+| TRK falls | 0.76 | 1.20 | the track-and-hold samples |
+| LE rises | 0.88 | 1.40 | the latches decide and the capture stages take the decisions |
 | CLK rises | 2.50 | 2.50 | |
-| AMP opens, EQN falls | 2.82, 2.86 | 3.01, 3.08 | the preamplifier inputs leave the hold nodes and taps, and EQN shorts the outputs |
-| ZRX, ZRO close | 3.03, 3.06 | 3.35, 3.39 | the series capacitors' far ends go to VB and the gates to VCM: the preamplifiers zero |
-| EQN rises | 3.20 | 3.63 | the outputs settle to the amplified offset |
-| TRK rises | 3.23 | 3.62 | the track-and-hold tracks sample n + 1 |
-| LE falls | 3.34 | 3.83 | the latches precharge and the capture stages hold |
-| ZRX, ZRO open | 3.85, 3.90 | 4.60, 4.68 | the series capacitors store the offset |
-| AMP closes | 4.06 | 4.94 | the gates follow the tracked input, and the hold nodes recover from their charge before the next sample |
-| CKO rises | 3.86 | 4.64 | the encoder registers the thermometer of sample n |
-| CKO rises again | 8.86 | 9.64 | the encoder registers the code of sample n on D |
+| LE falls, AMP opens | 2.85, 2.86 | 3.06, 3.08 | the latches precharge and the capture stages hold, and the preamplifier inputs leave the hold nodes and taps |
+| ZRX, ZRO close, EQN falls | 3.08, 3.11, 3.10 | 3.43, 3.47, 3.47 | the series capacitors' far ends go to VB, the gates to VCM, and EQN shorts the outputs: the preamplifiers zero |
+| TRK rises | 3.23 | 3.63 | the track-and-hold tracks sample n + 1 |
+| EQN rises | 3.31 | 3.81 | the outputs settle to the amplified offset |
+| CKO rises | 3.37 | 3.89 | the encoder registers the thermometer of sample n |
+| ZRX, ZRO open | 3.88, 3.93 | 4.65, 4.73 | the series capacitors store the offset |
+| AMP closes | 4.10 | 5.00 | the gates follow the tracked input, and the hold nodes recover from their charge before the next sample |
+| CKO rises again | 8.37 | 8.89 | the encoder registers the code of sample n on D |
 
-The latch has its input from LE until AMP opens after CLK rises, 1.99 ns at tt and 1.69 ns at ss_hot, and LE stays high for half a period (2.51 ns), so that a small input can finish regenerating after its input is gone. The hold nodes have 1.71 ns at tt and 1.27 ns at ss_hot from AMP closing to the sample, and the outputs settle for 0.65 ns at tt and 0.97 ns at ss_hot between EQN rising and ZRX opening (same run). With a 50 % clock at 200 MS/s every phase order holds at every locked corner with at least 0.033 ns of margin (ZRX opening ahead of ZRO at ff_cold; row clock_order), and the order also holds with CLK high for 45 % and 55 % of the period and at 300 MS/s (rows clock_order_duty45, clock_order_duty55 and clock_order_300). The zeroing time is fixed, so a shorter high half leaves the hold nodes less time to recover: doc/characterization.rst gives the highest clean rate at each corner.
+The latch has its input from LE until AMP opens after CLK rises, 1.98 ns at tt and 1.69 ns at ss_hot, and LE falls with it, before ZRX returns the latch inputs to VB. The hold nodes have 1.66 ns at tt and 1.20 ns at ss_hot from AMP closing to the sample, and the outputs settle for 0.57 ns at tt and 0.84 ns at ss_hot between EQN rising and ZRX opening (same run). With a 50 % clock at 200 MS/s every phase order holds at every locked corner with at least 0.033 ns of margin (ZRX opening ahead of ZRO at ff_cold; row clock_order), and the order also holds with CLK high for 45 % and 55 % of the period and at 300 MS/s (rows clock_order_duty45, clock_order_duty55 and clock_order_300). The zeroing time is fixed, so a shorter high half leaves the hold nodes less time to recover: doc/characterization.rst gives the highest clean rate at each corner.
 
 ## Trim
 
