@@ -45,7 +45,7 @@ set num_threads=1
 save v(latch_enable) v(cko) v(t4) v(xc4.xlat.lp) v(xc4.xlat.ln) v(vddd) v(case_mark) v(distance)
 
 * stop 0.3 ns after each CLK rise from conversion 3 on
-let searches = 24
+let searches = 26
 let sizes = 5
 let conversions = 4*searches + 8*sizes
 let conversion = 0
@@ -86,7 +86,7 @@ while conversion < conversions
     if position eq 1
       if step eq 0
         let trial = 0
-        let size = 0.002
+        let size = 0.008
       else
         let edge_start = (2 + conversion)*5e-9
         meas tran edge_time when v(latch_enable)=$&half fall=1 td=$&edge_start > /dev/null

@@ -365,7 +365,7 @@ The seven comparator slices (1650.9 um2 each), the track-and-hold
 drawn. The bias is a schematic, and the routes between the drawn blocks are
 estimated wire loads, because no top-level layout exists.
 
-The track-and-hold's gain error at the latch edge is HOLD_GAIN_RANGE over the
+The track-and-hold's gain error at the latch edge is -0.79 to +0.03 % over the
 locked corners (hold_gain_error in the model's parameter files of the run of
 the table, from the model's hold deck with the extracted blocks). The
 comparator gates, which wait at VCM while the preamplifiers zero, take 11 to

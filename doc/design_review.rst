@@ -568,8 +568,8 @@ below. Their fixes change the clock generator's phases, so the new phases had
 a review of their own, made by reading the changed netlists, benches and
 scripts and by short runs of the clock generator, track-and-hold and slice
 decks on the tree of commit 1a30f73 (DR40 to DR42). The sign-off run of
-that tree found DR43 and DR44, and the clean-clone run of commit b3b5263
-found DR45 and DR46. Figures in the last column are from the
+that tree found DR43 and DR44, the clean-clone run of commit b3b5263
+found DR45 and DR46, and that of commit 4faba15 found DR47. Figures in the last column are from the
 sign-off run of the results table in README.md unless another run is named.
 
 .. list-table::
@@ -596,8 +596,8 @@ sign-off run of the results table in README.md unless another run is named.
        2/1 um, so that the gates follow the hold nodes in time. th_step reads
        the hold nodes at LE's rise, and th_track loads them with seven
        comparator input networks that the clock generator switches from VCM.
-     - th_settle at every corner (HOLD_TH_STEP); th_track (0.742 mV, th.toml in the run of the table);
-       hold_gain_error in the convert runs' parameter files (HOLD_GAIN).
+     - th_settle at every corner (0.03 mV at tt to 1.35 mV at ss_cold); th_track (0.742 mV, th.toml in the run of the table);
+       hold_gain_error in the convert runs' parameter files (-0.79 % at ss_hot to +0.03 % at ff_cold).
    * - DR38 rate-fixed-delays
      - LE rose a fixed 1.36 ns (tt) and 2.06 ns (ss_hot) after CLK fell and
        the latch's input ended shortly after CLK rose, so the highest clean
@@ -701,6 +701,16 @@ sign-off run of the results table in README.md unless another run is named.
      - LE is gated by the zeroing phase and falls with AMP, 0.22 ns (tt) to
        0.37 ns (ss_cold) before ZRX closes (row clock_order's le_zrx
        margin).
+     - capture_glitches at every corner.
+   * - DR47 capture-search-reach
+     - With LE gated, the capture bench still stopped at every corner
+       (clean-clone run of commit 4faba15): its searches of threshold 4 ended
+       at +-4.0 mV, the most its halving reaches, because a full-scale
+       decision now moves the next threshold by more than that.
+     - voided capture_glitches
+     - The search starts from an 8 mV step and halves 26 times (reach
+       16 mV, last step 0.24 nV). The larger memory itself is the shorter
+       zeroing's (doc/failures.rst).
      - capture_glitches at every corner.
 
 Checked and found sound in the review of the new phases (tree of commit

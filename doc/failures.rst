@@ -574,3 +574,17 @@ about 30 minutes each, against the 30 minutes that CI aims at. The convert
 bench's time-out is now 45 minutes so that its runs finish. Not made yet:
 fewer and wider fingers in the slice, a lighter clock generator, and the
 convert ramp in segments side by side.
+
+Memory beyond the capture search
+--------------------------------
+
+In the clean-clone runs of commits b3b5263 and 4faba15 the capture bench
+stopped at every corner with "+1 mV decided against its sign". Its searches
+of threshold 4 after +200 mV and after -200 mV ended at +4.0 and -4.0 mV,
+the most that 24 halvings from a 2 mV step can reach: with the shorter
+zeroing of the two-edge clock, a full-scale decision moves the next
+threshold by more than 4 mV, so the searched thresholds were wrong and the
+1 mV cases about them fell on the wrong side. The memory row, 5 mV after a
+full-scale opposite decision, still reads 0 errors at every corner. The
+search now starts from an 8 mV step and halves 26 times, which reaches
+16 mV and ends at the same 0.24 nV step as before.

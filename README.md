@@ -26,35 +26,36 @@ All figures in this table come from one run of `.ci/run` on a clean clone of com
 | function_tt: code errors on a 136-sample ramp, 200 MS/s | 0 | 0 | tt | extracted blocks | met |
 | function: the same at every corner | 0 | 0 | all four | extracted blocks | met |
 | missing_codes | 0 | 0 | all four | extracted blocks | met |
-| th_settle: error after a full-scale step (mV) | 12 | 6.27 | ss_cold | extracted blocks | met |
-| offset: comparator 7, mean and 3 sigma of 30 samples (mV) | +-15 | -11.35 to +6.53 | tt | extracted slice, track-and-hold and ladder | met |
-| overdrive: 5 mV resolved to full level (ns) | 2.0 | 1.59 | ss_hot | extracted slice, track-and-hold and ladder | met |
-| power at 200 MS/s (mW) | 4.0 | 2.23 | tt | extracted blocks | met |
+| th_settle: hold error at LE's rise after a full-scale step (mV) | 12 | 1.35 | ss_cold | extracted blocks | met |
+| offset: comparator 7, mean and 3 sigma of 30 samples (mV) | +-15 | -11.79 to +5.89 | tt | extracted slice, track-and-hold, ladder and clock generator | met |
+| overdrive: 5 mV resolved to full level (ns) | 2.0 | 1.49 | ss_hot | extracted slice, track-and-hold, ladder and clock generator | met |
+| power at 200 MS/s (mW) | 4.0 | 2.44 | tt | extracted blocks | met |
 | startup: current after a slow ramp over the reference | 0.95 to 1.05 | 1.00 | all four | schematic | met |
-| enob: -0.5 dBFS near Nyquist, 3 samples a corner (bit) | at least 2.7 | 2.961 (up to 3.008) | ss_hot | model | met |
-| model_agreement: model against transistor thresholds (mV) | 10 | 3.70 (0.73 at best) | ss_hot | model and extracted blocks | met |
+| enob: -0.5 dBFS near Nyquist, 3 samples a corner (bit) | at least 2.7 | 2.756 (up to 3.002) | ff_cold | model | met |
+| model_agreement: model against transistor thresholds (mV) | 10 | 4.98 (2.26 at best) | ff_cold | model and extracted blocks | met |
 | rate_300: code errors at 300 MS/s (stretch) | 0 | 0 | tt | extracted blocks, ramp in four segments | met |
 | logic_bench, logic_reset: failed checks, unknown bits | 0 | 0, 0 | | RTL and model in Icarus | met |
 | flow_routing, flow_setup, flow_hold: violations, slack (ns) | 0, at least 0 | 0, 0.313, 0.253 | slow and fast | routed encoder | met |
-| capture_glitches: changes of T other than to the final decision, 1 nV to 1 mV about threshold 4 | 0 | 0 | all four | extracted slice, track-and-hold and ladder | met |
+| capture_glitches: changes of T other than to the final decision, 1 nV to 1 mV about threshold 4 | 0 | none: the bench stopped | all four | extracted slice, track-and-hold, ladder and clock generator | failed in that run; its threshold search is widened since (doc/failures.rst) |
 | memory_errors: 5 mV after a full-scale opposite decision | 0 | 0 | all four | extracted blocks | met |
-| enob_tt: ENOB with nominal devices (bit) | at least 2.7 | 3.019 | tt | model | met |
+| enob_tt: ENOB with nominal devices (bit) | at least 2.7 | 2.941 | tt | model | met |
 | preamp_gain_match: gain of preamplifier 7 over 4 | 0.9 to 1.1 | 0.999 | ss_hot | extracted slices and ladder, DC | met |
 | trim_gain: gain at code 7 over code 0 | at least 1 | 1.040 | ss_hot | extracted slices and ladder, DC | met |
 | load_drop at code 7 (V) | 0.6 | 0.361 | ss_hot | extracted slices and ladder, DC | met |
-| latch_gain_4, latch_gain_7: hold nodes to latch inputs | at least 2.3 | 1.39, 1.31 | ss_hot | extracted blocks | unmet, pending (1.49 and 1.46 at tt) |
-| clock_order, clock_order_duty45, clock_order_duty55 (ns) | at least 0 | 0.050 | ff_cold | schematic | met |
-| clock_order_300 (ns, stretch) | at least 0 | 0.073 | tt | schematic | met |
+| latch_gain_4, latch_gain_7: hold nodes to latch inputs | at least 2.3 | 1.46, 0.44 | ss_hot, tt | extracted blocks | unmet, pending |
+| clock_order, clock_order_duty45, clock_order_duty55 (ns) | at least 0 | 0.033 | ff_cold | extracted clock generator | met |
+| clock_order_300 (ns, stretch) | at least 0 | 0.049 | tt | extracted clock generator | met |
 | encoder_bridges: codes read wrong through the co-simulation bridges | 0 | 0 | all four | bridges and RTL | met |
 | trim_code_tt: the procedure's code at tt | at most 0 | 0 | tt | model | met |
-| vb_min: lowest VB over the ramp (V) | at least 0.75 | 0.757 | ss_cold | extracted blocks | met |
+| vb_min: lowest VB over the ramp (V) | at least 0.75 | 0.798 | ss_cold | extracted blocks | met |
 | bias_phase_margin (degrees) | at least 45 | 61.8 | ss_cold | schematic | met |
-| tie_distance, wide_space: violations on the GDS of the slice, track-and-hold and ladder | 0 | 0 each | | layout | met |
-| slice_resolve: the slice alone, 5 mV to full level (ns) | 2.0 | 1.47 | ss_hot | extracted slice alone | met |
-| th_track: tracking error after a full-scale step (mV) | 12 | 1.66 | ff_cold | extracted track-and-hold alone | met |
-| ladder_taps: largest tap error (mV) | 2.5 | 0.94 | ff_cold | extracted ladder alone | met |
+| tie_distance, wide_space: violations on the GDS of the slice, track-and-hold, ladder and clock generator | 0 | 0 each | | layout | met |
+| slice_resolve: the slice alone, 5 mV to full level (ns) | 2.0 | 1.42 | ss_hot | extracted slice alone | met |
+| th_track: hold error at LE's rise, seven comparator input networks (mV) | 12 | 0.74 | ss_hot | extracted track-and-hold alone | met |
+| ladder_taps: largest tap error (mV) | 2.5 | 0.93 | ff_cold | extracted ladder alone | met |
+| clockgen_order: phase order margin, the clock generator alone (ns) | at least 0 | 0.033 | ff_cold | extracted clock generator alone | met |
 
-The first eleven rows and the logic and flow rows are the specification's; the others are the project's own, from its design reviews (doc/design_review.rst); the last three are the rows of the comparator's, track-and-hold's and ladder's own configurations, each of which ends SIGNOFF PASS in the same run (DRC clean in the kit's deck, LVS matched). "Extracted blocks" means the seven slices, the track-and-hold and the ladder. The trim procedure picked code 0 at every corner in convert and at every corner and sample in enob. The planted faults are caught: the start-up fault (startup row, at ss_cold only, a listed miss), the hold capacitor fault (enob_tt reads 2.13 against 2.7), the logic fault (logic_bench, 21 failed checks) and the layout fault in the comparator's configuration. What is open, with its reason, is in signoff/pending, which CI prints. The flash run ends SIGNOFF OPEN.
+The first eleven rows and the logic and flow rows are the specification's; the others are the project's own, from its design reviews (doc/design_review.rst); the last four are the rows of the comparator's, track-and-hold's, ladder's and clock generator's own configurations, each of which ends SIGNOFF PASS in the same run (DRC clean in the kit's deck, LVS matched). "Extracted blocks" means the seven slices, the track-and-hold, the ladder and the clock generator. The trim procedure picked code 0 at every corner in convert and at every corner and sample in enob. The planted faults are caught: the start-up fault (startup row, at ss_cold only, a listed miss), the hold capacitor fault (enob_tt reads 2.58 against 2.7), the logic fault (logic_bench, 21 failed checks) and the layout fault in the comparator's configuration. What is open, with its reason, is in signoff/pending, which CI prints. In that run the flash configuration ends SIGNOFF FAIL on capture_glitches alone, whose bench could not find its threshold: a full-scale decision now moves the next threshold by more than the 4 mV its search reached. The search was widened after the run; the mended bench has not yet run in a full sign-off run.
 
 Runs made outside CI, with their make targets, are recorded in doc/characterization.rst: the offset budget by device group, one-off offset runs at comparators 1 and 4, the headroom of every preamplifier device, a falling against a rising ramp, the block benches at the crossings of the ranges, and the highest clean conversion rate.
 
@@ -143,21 +144,21 @@ CI (`.ci/run`) builds the encoder image and the GDS of the slice, the track-and-
 
 ## Run time
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 28.1 minutes on 8 cores (the run of the results table), against the 30 minutes that CI aims at; an earlier clean-clone run of the same design with the project's rows in another order, commit e209efc, took 28.8 minutes and gave the same figures. The flash configuration's rows took 25.0 minutes and its faults 2.4 minutes, of which the hold capacitor fault's nominal enob run took all but a few seconds. The convert bench sets the wall time: its four runs, the first to be handed out, hold four of the eight cores for 15 to 21 minutes each (two block decks, the trim procedure on the model and the 136-sample transistor ramp), while the rows after them fill the other four cores and then all eight; the last run ends at 25.7 minutes. Each run's time is read from its run folder (the time between its first and last file), and the budget is the plan's, in core-minutes.
+The whole of `.ci/run` on a clean clone with an empty HOME took 65.9 minutes on 8 cores (the run of the results table), about twice the 30 minutes that CI aims at. The convert bench sets the wall time: its four runs, the first to be handed out, hold four of the eight cores for about 30 to 37 minutes each. With the clock generator drawn, the extraction gives every finger of its kit cells a device of its own (292 against about 100 in the schematic), and every deck carries it, so each deck runs about twice as long as with the previous design (doc/failures.rst). Each run's time is read from its run folder (the time between its first and last file), and the budget is the plan's, in core-minutes.
 
 | Bench | Runs | Core-minutes | Budget |
 |---|---|---|---|
-| convert | 4 | 74.0 (longest 21.3) | 48 |
-| enob | 13 | 42.1 (longest 4.0) | 72 |
-| convert_300 | 1, as four segments side by side | 28.1 (7.2 of wall time) | 8 |
-| capture | 4 | 21.1 (longest 5.7) | none |
-| offset | 30 | 20.3 | 30 |
-| memory | 4 | 11.6 | none |
-| th_step and startup | 8 | 7.6 | 8 |
-| latch_gain, flow, overdrive, clockgen benches and the rest | 33 | 6.3 | 10 for logic and flow |
-| total | 97, of which convert_300 runs four simulations | 211.1 | about 200 |
+| convert | 4 | 133.8 (longest 37.4) | 48 |
+| enob | 13 | 83.0 (longest 9.6) | 72 |
+| offset | 30 | 79.1 | 30 |
+| capture | 4 | 78.3 (longest 20.7) | none |
+| memory | 4 | 23.3 | none |
+| th_step and startup | 8 | 22.5 | 8 |
+| convert_300 | 1, as four segments side by side | 13.6 of wall time | 8 |
+| latch_gain, flow, overdrive, clockgen benches and the rest | 34 | 22.9 | 10 for logic and flow |
+| total | 98, of which convert_300 runs four simulations | 456.7 | about 200 |
 
-The plan counts a bench that exceeds its budget by half as a design problem to fix, and two do. convert is 54 % over its budget of 48 core-minutes and convert_300 3.5 times its budget of 8: with the track-and-hold, ladder and slices drawn, the extraction gives every finger a transistor of its own, and a whole-converter deck runs about 1.5 times as long as on schematics (doc/failures.rst). The four segments of convert_300 convert 1.5 times the simulated time of one ramp, for their settling and overlap, and ran while every core was busy. Fewer and wider fingers in the slice's layout, which would leave the extracted netlist fewer transistors, are the fix in view; it is not made yet.
+The plan counts a bench that exceeds its budget by half as a design problem to fix, and convert, offset, th_step and convert_300 do. The fixes in view are fewer and wider fingers in the slice's layout, a clock generator with fewer and smaller kit cells where its loads allow, and the convert ramp in segments side by side as convert_300 runs; none is made yet.
 
 ## Layout of the repository
 
