@@ -588,3 +588,12 @@ threshold by more than 4 mV, so the searched thresholds were wrong and the
 full-scale opposite decision, still reads 0 errors at every corner. The
 search now starts from an 8 mV step and halves 26 times, which reaches
 16 mV and ends at the same 0.24 nV step as before.
+
+In a ``signoff sim`` of the mended bench at the four corners (working tree
+of commit 83660cc) capture_glitches reads 0 at tt, ss_cold and ff_cold, with
+thresholds after +200 and -200 mV of +6.0 and -9.0 mV at tt and +9.9 and
+-12.0 mV at ss_cold. At ss_hot the bench prints nothing: no 10 uV or 1 mV
+case changed T twice, because a 10 uV decision does not finish within the
+1.67 ns latch window there, so the regeneration fit has no points. The
+shorter latch window and the larger memory both come from fitting zeroing
+and recovery into CLK's high half, and neither is mended yet.

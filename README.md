@@ -55,7 +55,7 @@ All figures in this table come from one run of `.ci/run` on a clean clone of com
 | ladder_taps: largest tap error (mV) | 2.5 | 0.93 | ff_cold | extracted ladder alone | met |
 | clockgen_order: phase order margin, the clock generator alone (ns) | at least 0 | 0.033 | ff_cold | extracted clock generator alone | met |
 
-The first eleven rows and the logic and flow rows are the specification's; the others are the project's own, from its design reviews (doc/design_review.rst); the last four are the rows of the comparator's, track-and-hold's, ladder's and clock generator's own configurations, each of which ends SIGNOFF PASS in the same run (DRC clean in the kit's deck, LVS matched). "Extracted blocks" means the seven slices, the track-and-hold, the ladder and the clock generator. The trim procedure picked code 0 at every corner in convert and at every corner and sample in enob. The planted faults are caught: the start-up fault (startup row, at ss_cold only, a listed miss), the hold capacitor fault (enob_tt reads 2.58 against 2.7), the logic fault (logic_bench, 21 failed checks) and the layout fault in the comparator's configuration. What is open, with its reason, is in signoff/pending, which CI prints. In that run the flash configuration ends SIGNOFF FAIL on capture_glitches alone, whose bench could not find its threshold: a full-scale decision now moves the next threshold by more than the 4 mV its search reached. The search was widened after the run; the mended bench has not yet run in a full sign-off run.
+The first eleven rows and the logic and flow rows are the specification's; the others are the project's own, from its design reviews (doc/design_review.rst); the last four are the rows of the comparator's, track-and-hold's, ladder's and clock generator's own configurations, each of which ends SIGNOFF PASS in the same run (DRC clean in the kit's deck, LVS matched). "Extracted blocks" means the seven slices, the track-and-hold, the ladder and the clock generator. The trim procedure picked code 0 at every corner in convert and at every corner and sample in enob. The planted faults are caught: the start-up fault (startup row, at ss_cold only, a listed miss), the hold capacitor fault (enob_tt reads 2.58 against 2.7), the logic fault (logic_bench, 21 failed checks) and the layout fault in the comparator's configuration. What is open, with its reason, is in signoff/pending, which CI prints. In that run the flash configuration ends SIGNOFF FAIL on capture_glitches alone, whose bench could not find its threshold: a full-scale decision now moves the next threshold by more than the 4 mV its search reached. The search was widened after the run. In a `signoff sim` of the mended bench at the four corners capture_glitches reads 0 at tt, ss_cold and ff_cold (searched thresholds +6.0/-9.0 mV at tt and +9.9/-12.0 mV at ss_cold after full-scale decisions of each sign), but at ss_hot no case of 10 uV or more changes T twice, because the 1.67 ns latch window there is too short for a 10 uV decision, and the bench prints no figure. The row is therefore still open, and no full sign-off run has been made of the mended bench.
 
 Runs made outside CI, with their make targets, are recorded in doc/characterization.rst: the offset budget by device group, one-off offset runs at comparators 1 and 4, the headroom of every preamplifier device, a falling against a rising ramp, the block benches at the crossings of the ranges, and the highest clean conversion rate.
 
