@@ -23,8 +23,10 @@ build/encoder_tb.vvp: tests/encoder_tb.sv rtl/encoder.sv
 # drawn blocks
 PYTHON_EXE ?= python3
 GDS := build/gds/comparator.gds build/gds/th.gds build/gds/ladder.gds build/gds/clockgen.gds
+EXTRACTED := build/extracted/comparator.spice build/extracted/th.spice build/extracted/clockgen.spice
+DRAWN := $(GDS) $(EXTRACTED)
 
-layout: $(GDS)
+layout: $(DRAWN)
 
 build/gds/comparator.gds: layout/comparator.py layout/drawing.py
 	$(PYTHON_EXE) layout/comparator.py $@
@@ -38,6 +40,14 @@ build/gds/ladder.gds: layout/ladder.py layout/drawing.py
 build/gds/clockgen.gds: layout/clockgen.py layout/drawing.py cells/clockgen.spice
 	$(PYTHON_EXE) layout/clockgen.py $@
 
+# extracted netlists with the fingers of each transistor merged, as the
+# schematics hold them: the converter's decks simulate these
+# (signoff/flash.toml), each block's own configuration Magic's netlist as it
+# comes; the ladder has no transistor and is simulated as Magic extracts it
+build/extracted/%.spice: build/gds/%.gds scripts/merge_fingers.py signoff/%.toml
+	$(SIGNOFF) extract signoff/$*.toml $* --to build/extracted/magic
+	$(PYTHON) scripts/merge_fingers.py build/extracted/magic/$*.spice -o $@
+
 # unit tests
 test: test-scripts test-encoder
 
@@ -50,7 +60,7 @@ test-encoder: build/encoder_tb.vvp
 # the converter at the typical corner, with its codes
 # The codes are read from the ramp record, which only a finished transistor
 # run writes, so a stale record can never be listed.
-convert-tt: build/encoder.vvp $(GDS)
+convert-tt: build/encoder.vvp $(DRAWN)
 	rm -f build/convert-tt/spec/convert/tt/ramp.txt
 	-$(SIGNOFF) sim $(CONFIG) convert --corner tt -j 1 --out build/convert-tt
 	$(PYTHON) scripts/ramp_codes.py build/convert-tt/spec/convert/tt/ramp.txt --start 42e-9 --list
@@ -58,7 +68,7 @@ convert-tt: build/encoder.vvp $(GDS)
 # sign-off, every configuration; fails on SIGNOFF FAIL (exit 1) or ERROR (exit 2)
 # The drawn blocks' own configurations run beside the converter's, which sets
 # the time, and each one's output is printed when all have finished.
-signoff: build/encoder.vvp $(GDS)
+signoff: build/encoder.vvp $(DRAWN)
 	@mkdir -p build/signoff-logs
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -85,31 +95,31 @@ logic:
 	bash benches/logic.sh build/logic
 
 # preamplifier gain at threshold, comparators 4 and 7
-preamp-dc: $(GDS)
+preamp-dc: $(DRAWN)
 	$(SIGNOFF) sim $(CONFIG) preamp_dc --corner tt --out build/preamp-dc
 
 # track-and-hold settling with clocked comparators, every corner
-th-corners: build/encoder.vvp $(GDS)
+th-corners: build/encoder.vvp $(DRAWN)
 	$(SIGNOFF) sim $(CONFIG) th_step --corner tt,ss_hot,ss_cold,ff_cold --out build/th-corners
 
 # gain from the hold nodes to the latch inputs, comparators 4 and 7
-latch-gain: build/encoder.vvp $(GDS)
+latch-gain: build/encoder.vvp $(DRAWN)
 	$(SIGNOFF) sim $(CONFIG) latch_gain --corner tt,ss_hot --out build/latch-gain
 
 # thresholds of a falling against a rising ramp, tt and ss_cold
-convert-falling: build/encoder.vvp $(GDS)
+convert-falling: build/encoder.vvp $(DRAWN)
 	-$(SIGNOFF) sim $(STUDIES) convert convert_falling --corner tt,ss_cold -j 4 --out build/convert-falling
 
 # 5 mV decisions after full-scale opposite ones with CLK high 45 and 55 percent
-memory-duty: build/encoder.vvp $(GDS)
+memory-duty: build/encoder.vvp $(DRAWN)
 	-$(SIGNOFF) sim $(STUDIES) memory_duty45 memory_duty55 --corner ss_hot,ss_cold -j 4 --out build/memory-duty
 
 # one-off mismatch runs at comparators 1 and 4
-offset-k1-k4: $(GDS)
+offset-k1-k4: $(DRAWN)
 	$(SIGNOFF) sim $(STUDIES) offset_k1 offset_k4 --corner tt -j 6 --out build/offset-k1-k4
 
 # block benches at the crossings of the ranges that the locked corners leave out
-crossings: build/encoder.vvp $(GDS)
+crossings: build/encoder.vvp $(DRAWN)
 	-$(SIGNOFF) sim $(STUDIES) th_step preamp_dc overdrive memory bias_trim bias_loop startup clockgen_phases \
 	  --corner ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/crossings
 	-$(SIGNOFF) sim $(STUDIES) headroom --schematic --corner ff_hot_low,ss_bcs,ff_wcs -j 3 --out build/headroom-crossings
@@ -125,11 +135,11 @@ headroom:
 # highest clean rate at trim codes 0 and 7 at the four locked corners, by
 # bisection from 300 to 600 MS/s (RATE_FLAGS=--schematic runs it on the schematics)
 RATE_FLAGS ?=
-rate-sweep: build/encoder.vvp $(GDS)
+rate-sweep: build/encoder.vvp $(DRAWN)
 	$(PYTHON) scripts/rate_sweep.py --corners tt,ss_hot,ss_cold,ff_cold --codes 0,7 --jobs 1 $(RATE_FLAGS) --out build/rate-sweep | tee build/rate-sweep.txt
 
 # capture of vanishing inputs at ss_hot, with every case listed
-capture-ss-hot: build/encoder.vvp $(GDS)
+capture-ss-hot: build/encoder.vvp $(DRAWN)
 	$(SIGNOFF) sim $(CONFIG) capture --corner ss_hot --out build/capture-ss-hot
 	cat build/capture-ss-hot/spec/capture/ss_hot/post.log
 

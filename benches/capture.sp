@@ -46,7 +46,7 @@ save v(latch_enable) v(cko) v(t4) v(xc4.xlat.lp) v(xc4.xlat.ln) v(vddd) v(case_m
 
 * stop 0.3 ns after each CLK rise from conversion 3 on
 let searches = 26
-let sizes = 5
+let sizes = 6
 let conversions = 4*searches + 8*sizes
 let conversion = 0
 while conversion < conversions
@@ -60,12 +60,13 @@ end
 * 2*searches put -200 mV, because the threshold moves with the last decision.
 * A trial is read from the latch nodes as LE falls, so that an undecided latch,
 * which leaves T alone, still steers the search.
-let magnitudes = vector(5)
+let magnitudes = vector(6)
 let magnitudes[0] = 1e-9
 let magnitudes[1] = 3e-7
 let magnitudes[2] = 1e-6
 let magnitudes[3] = 1e-5
-let magnitudes[4] = 1e-3
+let magnitudes[4] = 1e-4
+let magnitudes[5] = 1e-3
 let threshold_high = 0
 let threshold_low = 0
 let end_time = (4 + conversions)*5e-9 + 2.5e-9
@@ -112,8 +113,10 @@ while conversion < conversions
   else
 
     * cases: a full-scale level, then the threshold of that sign plus or minus
-    * 1 nV, 0.3 uV, 1 uV, 10 uV and 1 mV, same sign first
-    * 0.3 uV puts the decision near LE's fall at ss_hot.
+    * 1 nV, 0.3 uV, 1 uV, 10 uV, 100 uV and 1 mV, same sign first
+    * With the latch window that the two-edge phases leave at ss_hot, 10 uV
+    * decides near LE's fall there, so the regeneration fit of
+    * scripts/capture.py takes 100 uV and 1 mV at that corner.
     let index = floor((conversion - 4*searches)/2)
     let prior_sign = 1 - 2*floor(index/(2*sizes))
     let relation = 1 - 2*(index - 2*floor(index/2))

@@ -159,8 +159,14 @@ let precharge_ns = high_ns + le_rise_ns - le_fall_ns
 * The precharge needs 0.3 ns, ten time constants of its 1 um devices on the
 * latch nodes at the slow corner. LE must fall before ZRX closes, because an
 * enabled latch holds its inputs below VB, and before AMP closes on the next
-* sample.
+* sample. The track-and-hold may start tracking only once LE has fallen, or
+* a latch still deciding would see the next input.
+let track_start = trk_rise_ns
+if trkn_fall_ns < track_start
+  let track_start = trkn_fall_ns
+end
 let le_amp_margin_ns = amp_close - le_fall_ns
+let le_trk_margin_ns = track_start - le_fall_ns
 let le_zrx_margin_ns = zrxn_fall_ns - le_fall_ns
 let amp_zro_margin_ns = zro_close - amp_open
 let amp_zrx_margin_ns = zrxn_fall_ns - amp_open
@@ -173,7 +179,7 @@ let le_cko_margin_ns = cko_rise_ns - le_fall_ns
 let cko_le_margin_ns = high_ns + le_rise_ns - cko_rise_ns
 let precharge_margin_ns = precharge_ns - 0.3
 let order_margin_ns = le_amp_margin_ns
-foreach margin le_zrx_margin_ns amp_zro_margin_ns amp_zrx_margin_ns zro_eq_margin_ns zrx_zro_margin_ns zro_amp_margin_ns amp_trk_margin_ns trk_le_margin_ns le_cko_margin_ns cko_le_margin_ns precharge_margin_ns
+foreach margin le_zrx_margin_ns le_trk_margin_ns amp_zro_margin_ns amp_zrx_margin_ns zro_eq_margin_ns zrx_zro_margin_ns zro_amp_margin_ns amp_trk_margin_ns trk_le_margin_ns le_cko_margin_ns cko_le_margin_ns precharge_margin_ns
   if $margin < order_margin_ns
     let order_margin_ns = $margin
   end
@@ -194,7 +200,7 @@ print le_fall_ns amp_fall_ns ampn_rise_ns zrxn_fall_ns zro_rise_ns zron_fall_ns 
 print trk_rise_ns trkn_fall_ns cko_rise_ns
 print zrxn_rise_ns zro_fall_ns zron_rise_ns amp_rise_ns ampn_fall_ns
 print trk_fall_ns trkn_rise_ns le_rise_ns trk_high_ns
-print le_amp_margin_ns le_zrx_margin_ns amp_zro_margin_ns amp_zrx_margin_ns zro_eq_margin_ns
+print le_amp_margin_ns le_zrx_margin_ns le_trk_margin_ns amp_zro_margin_ns amp_zrx_margin_ns zro_eq_margin_ns
 print zrx_zro_margin_ns zro_amp_margin_ns amp_trk_margin_ns trk_le_margin_ns le_cko_margin_ns cko_le_margin_ns precharge_margin_ns
 print latch_input_ns le_window_ns zeroing_ns recovery_ns precharge_ns
 * EQN must stay high while the latch has its input

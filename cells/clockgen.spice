@@ -48,13 +48,17 @@ xamp AMP amp_off VDDD VSS sg13g2_inv_4
 xampn AMPN amp_on VDDD VSS sg13g2_inv_8
 
 * drive the track-and-hold clocks from CLK itself
-* The track-and-hold tracks while CLK is high and samples one delay gate
-* after CLK falls, which leaves the hold nodes time to recover from the
+* The track-and-hold tracks while CLK is high and samples one short delay
+* gate after CLK falls, which leaves the hold nodes time to recover from the
 * comparator gates' charge at the slow corners. The one-stage path drives its
 * inv_16 at a high fanout so that it is as slow as the two-stage path, and the
 * cross-coupled inv_1 pair pulls the crossings together.
-* dlygate4sd3_1: about 0.45 ns at tt
-xsample_delay sample clock_p VDDD VSS sg13g2_dlygate4sd3_1
+* dlygate4sd2_1: about 0.25 ns at tt. Every picosecond of it comes off the
+* latch window, which ends a fixed few gates after CLK rises, and adds to the
+* hold nodes' recovery: dlygate4sd3_1 left a 1.67 ns window at ss_hot, too
+* short for a 10 uV decision, and dlygate4sd1_1 left 0.81 ns of recovery and
+* 3.7 mV of hold error at LE (signoff sim of th_step, ss_hot).
+xsample_delay sample clock_p VDDD VSS sg13g2_dlygate4sd2_1
 * inv_2: one stage into a fanout of sixteen
 xtrk_pre track_drive sample VDDD VSS sg13g2_inv_2
 * inv_2 twice: two stages to the TRKN inv_16

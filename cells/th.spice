@@ -11,7 +11,7 @@ xmnp VINP TRK HP VSS sg13_lv_nmos w=80u l=0.13u ng=4
 * that reaches the hold node
 xmdpp HP TRK HP VDDA sg13_lv_pmos w=40u l=0.13u ng=2
 xmdnp HP TRKN HP VSS sg13_lv_nmos w=40u l=0.13u ng=2
-* 1 pF: when AMP closes, 1.27 ns (ss_hot) or more before the sample with a
+* 1 pF: when AMP closes, 0.94 ns (ss_hot) or more before the sample with a
 * 50 % clock at 200 MS/s, seven comparators' gates take 11 to 13 percent of
 * the hold nodes' charge (charge sharing with the switches open, th_track's
 * input networks, every locked corner)

@@ -125,7 +125,7 @@ def main():
     parser.add_argument("record", nargs="?", help="wrdata file of time le cko t lp ln vddd case distance; "
                         "default $SIGNOFF_DIR/capture.txt")
     parser.add_argument("--vdd", type=float, default=None)
-    parser.add_argument("--cases", type=int, default=20, help="number of cases the record must hold")
+    parser.add_argument("--cases", type=int, default=24, help="number of cases the record must hold")
     arguments = parser.parse_args()
 
     try:

@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from record import RecordError, crossings, read_record, value_at
 
@@ -303,17 +304,30 @@ class ModelParameters:
         return self.path
 
     def simulate(self, code, first):
-        """Run the slice deck at one trim code, and the hold deck with the first."""
-        slices = self.run.simulate(f"model_slices_code{code}",
-                                   f"model_slices: seven comparator thresholds, trim code {code}",
-                                   "benches/model_slices.inc", {"trim_code": code},
-                                   output="slices.txt")
-        values, notes = slice_parameters(slices, code)
+        """Run the slice deck at one trim code, and the hold deck beside it with the first.
+
+        The two decks are independent ngspice runs of one thread each, so with
+        the first code they run at the same time.
+        """
+        def slice_deck():
+            return self.run.simulate(f"model_slices_code{code}",
+                                     f"model_slices: seven comparator thresholds, trim code {code}",
+                                     "benches/model_slices.inc", {"trim_code": code},
+                                     output="slices.txt")
+
+        def hold_deck():
+            return self.run.simulate(f"model_hold_code{code}",
+                                     f"model_hold: track-and-hold steps in the converter, trim code {code}",
+                                     "benches/model_hold.inc", {"trim_code": code}, output="hold.txt")
+
         if not first:
+            values, notes = slice_parameters(slice_deck(), code)
             return {key: value for key, value in values.items() if key.startswith("code")}, notes
-        hold = self.run.simulate(f"model_hold_code{code}",
-                                 f"model_hold: track-and-hold steps in the converter, trim code {code}",
-                                 "benches/model_hold.inc", {"trim_code": code}, output="hold.txt")
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            slices_job = pool.submit(slice_deck)
+            hold_job = pool.submit(hold_deck)
+            slices, hold = slices_job.result(), hold_job.result()
+        values, notes = slice_parameters(slices, code)
         references = (float(os.environ.get("SIGNOFF_VREFP", "nan"))
                       - float(os.environ.get("SIGNOFF_VREFN", "nan")))
         if not references > 0:

@@ -5,8 +5,13 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# decks of one run folder may run side by side; the encoder image is copied
+# into the folder once, never while another deck's d_cosim may be loading it
+IMAGE_LOCK = threading.Lock()
 
 
 class SimulationError(Exception):
@@ -67,8 +72,10 @@ class Run:
 
         # give d_cosim the encoder image beside the deck
         image = os.path.join(ROOT, "build", "encoder.vvp")
-        if os.path.isfile(image):
-            shutil.copy(image, os.path.join(self.folder, "encoder.vvp"))
+        with IMAGE_LOCK:
+            beside = os.path.join(self.folder, "encoder.vvp")
+            if os.path.isfile(image) and not os.path.isfile(beside):
+                shutil.copy(image, beside)
 
         log = os.path.join(self.folder, f"{name}.log")
         print(f"simulating {name} at {self.corner or 'its corner'}", file=sys.stderr, flush=True)
