@@ -41,11 +41,11 @@ build/gds/clockgen.gds: layout/clockgen.py layout/drawing.py cells/clockgen.spic
 	$(PYTHON_EXE) layout/clockgen.py $@
 
 # extracted netlists with the fingers of each transistor merged, as the
-# schematics hold them: the converter's decks simulate these
-# (signoff/flash.toml), each block's own configuration Magic's netlist as it
-# comes; the ladder has no transistor and is simulated as Magic extracts it
-build/extracted/%.spice: build/gds/%.gds scripts/merge_fingers.py signoff/%.toml
-	$(SIGNOFF) extract signoff/$*.toml $* --to build/extracted/magic
+# schematics hold them, for the converter's decks and the track-and-hold's
+# and clock generator's own configurations; the slice's own configuration
+# takes Magic's netlist as it comes, and the ladder has no transistor
+build/extracted/%.spice: build/gds/%.gds scripts/merge_fingers.py layout/extraction.toml
+	$(SIGNOFF) extract layout/extraction.toml $* --to build/extracted/magic
 	$(PYTHON) scripts/merge_fingers.py build/extracted/magic/$*.spice -o $@
 
 # unit tests
@@ -110,9 +110,10 @@ latch-gain: build/encoder.vvp $(DRAWN)
 convert-falling: build/encoder.vvp $(DRAWN)
 	-$(SIGNOFF) sim $(STUDIES) convert convert_falling --corner tt,ss_cold -j 4 --out build/convert-falling
 
-# 5 mV decisions after full-scale opposite ones with CLK high 45 and 55 percent
+# 5 mV decisions after full-scale opposite ones with CLK high 45 and 55
+# percent, and the hold error with 45 percent, which shortens the recovery
 memory-duty: build/encoder.vvp $(DRAWN)
-	-$(SIGNOFF) sim $(STUDIES) memory_duty45 memory_duty55 --corner ss_hot,ss_cold -j 4 --out build/memory-duty
+	-$(SIGNOFF) sim $(STUDIES) memory_duty45 memory_duty55 th_step_duty45 --corner ss_hot,ss_cold -j 6 --out build/memory-duty
 
 # one-off mismatch runs at comparators 1 and 4
 offset-k1-k4: $(DRAWN)

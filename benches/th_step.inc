@@ -11,7 +11,7 @@ vrefn refn_source 0 {vrefn}
 rrefn refn_source refn 10
 
 * clock, reset and trim
-vclk clk_source 0 pulse(0 {vdd} 0 50p 50p {period/2 - 50p} {period})
+vclk clk_source 0 pulse(0 {vdd} 0 50p 50p {duty*period - 50p} {period})
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 20n 0 20.05n {vdd})
 rrst rst_source rst_n 1k

@@ -728,3 +728,122 @@ netlists, and the four planted faults' patches, which still apply. Not
 checked in that review: the whole-converter decks, mismatch, DRC and LVS of
 the clock generator's layout beyond its own sign-off run, and the effect of
 the 2/1 um preamplifier switches on offset, which the offset row covers.
+
+Review of the latch window and the merged extraction
+----------------------------------------------------
+
+The sample delay went from dlygate4sd3_1 to dlygate4sd2_1, which lengthens
+the latch window at ss_hot from 1.67 to 1.98 ns and shortens the hold
+nodes' recovery there from 1.20 to 0.94 ns (doc/failures.rst, "Latch window
+against hold recovery"), and the converter's decks took Magic's netlists
+with their fingers merged. Both were reviewed by reading the change of
+commit f9c5223, the kit's model files and the benches, and by short review
+decks on its tree: the track-and-hold with one comparator kicked by AMP at
+ss_hot in three netlist forms, and the merged clock generator with the
+loads of clockgen_phases at every locked corner with CLK high 45, 50 and
+55 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 10 24 24
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR48 finger-fringe
+     - The kit's model divides the outer gate fringe by ng (cfrw in the
+       low-voltage MOS parameters) and PSP multiplies the per-finger charge
+       by the finger count, so a transistor given as one instance of ng
+       fingers carries 1/ng of the fringe that Magic's per-finger netlist
+       gives it. In the review deck one comparator's kick onto the held
+       hold nodes was 3.62 mV per finger and 3.25 mV merged, and the
+       track-and-hold's differential pedestal -0.005 and +0.257 mV, because
+       the ng=2 dummies then outweigh the ng=4 switches. th_settle read
+       2.30 mV at ss_hot with the slice and track-and-hold per finger and
+       1.37 mV merged.
+     - figures depend on the netlist form
+     - The merged form is how the kit's own cell netlists and device cells
+       give fingers, and the converter's decks and the track-and-hold's and
+       clock generator's own configurations now take it. The slice's own
+       configuration keeps Magic's netlist, because its layout fault must
+       reach LVS and a merged netlist can only be made from a matching
+       layout. Both forms keep the hold error within 2.5 mV. Not made:
+       dummies with the switches' finger count (40 um as ng=4), which
+       would balance the pedestal in both forms.
+     - th_settle, th_track and clockgen_order on the merged form.
+   * - DR49 as-zero-groups
+     - A group whose fingers Magic all gave as=0 (the track-and-hold's NMOS
+       dummies, two preamplifier neutralizers) was written with as=0, and
+       the kit's model then recomputes all four junction areas and
+       perimeters from w and ng, which discards Magic's drain area and
+       adds a source junction that the layout does not have (39.4 um2 of
+       NMOS junction on each hold node merged, 45.4 per finger, 25.8 in
+       Magic's numbers). Keeping Magic's areas moved the kick by 2 % in the
+       review deck.
+     - accuracy
+     - scripts/merge_fingers.py writes a negligible source area
+       (1e-24 m2) where Magic gave none, so that the model keeps Magic's
+       areas.
+     - tests/test_merge_fingers.py.
+   * - DR50 model-decks-cores
+     - The model's slice and hold decks now run side by side inside one
+       convert or enob run, which the sign-off counts as one core, so each
+       of those 17 runs takes two cores for its first 3 to 4 minutes. A
+       slice deck that fails is reported only after the hold deck ends.
+     - run-time accounting
+     - README.md's run time counts the two decks. The late report is
+       kept, because the hold deck ends within minutes.
+     - The run time in README.md.
+   * - DR51 recovery-duty45
+     - With CLK high 45 %, AMP closes 0.68 ns before the sample at ss_hot
+       and 0.86 ns at ss_cold, less than the 0.81 ns that left 3.7 mV of
+       hold error at 50 % with dlygate4sd1_1, and no run read the hold
+       error with a 45 % clock.
+     - case not covered
+     - make memory-duty also runs th_step with CLK high 45 % at ss_hot
+       and ss_cold (study row th_settle_duty45).
+     - doc/characterization.rst, duty cycle.
+   * - DR52 stimulus-timing
+     - At ff_cold TRK rises 0.34 ns after CLK rises, so the levels that the
+       benches change 0.3 ns after CLK rises with 50 ps edges now end as
+       tracking starts, where the previous review found each at least
+       0.14 ns ahead; th_step's 0.25 ns steps end 0.04 ns ahead. At the
+       slow corners LE falls 0.52 ns after CLK rises, so a decision still
+       pending then (the 10 and 100 uV capture cases at ss_hot) sees the
+       next full-scale level through the 17 fF between VINP and HP in the
+       extracted track-and-hold, as it did before the change.
+     - wording; tracking at most 0.05 ns shorter, which is conservative
+     - Not changed. No fixed time is both after LE's fall at the slow
+       corners and before tracking starts at ff_cold, and the 100 uV cases
+       at ss_hot still decide with their own sign.
+     - capture_glitches and memory_errors at every corner.
+   * - DR53 stale-sample-delay
+     - The README's and datasheet's timing tables, the latch window and
+       recovery figures, the capture paragraphs, the run time, the
+       settling figure beside the zeroing chain and the latch edges written
+       into ladder_taps and slice_resolve still gave the timing of the
+       dlygate4sd3_1 sample delay or of Magic's per-finger netlists.
+     - wording
+     - Each is rewritten from the runs named beside it.
+     - This revision's documents.
+
+Checked and found sound in this review: the merge keeps every device's
+total width, finger count and terminal areas as Magic wrote them, with
+drain equal to source, VSS dummies, single and reversed fingers, and refuses
+m other than 1; the unit tests catch a dropped drain-source swap, a factor
+of 2 in w or in the areas, garbled input and a missing file. The kit draws
+mismatch per instance with a sigma in 1/sqrt(m l w), so n fingers in
+parallel and one merged instance have the same statistics and only the
+draws change. No bench probes a device that the merge removes, and every
+fault patch still applies. The two side-by-side decks write separate decks,
+logs and records, and the encoder image is copied once before either
+starts. Every phase order holds at every locked corner with CLK high 45, 50
+and 55 %, and at 300 MS/s at tt: le_trk is at least 0.121 ns (ff_cold),
+CKO follows LE's fall by at least 0.337 ns, LE rises again at least 1.97 ns
+after CKO (ss_hot, 45 %), and the model's decision read 2.3 ns after CLK
+rises comes after CKO and before the next LE. Not checked in this review:
+the hold error with a 45 % clock (DR51), the per-finger clock generator
+with the new delay, the sign-off's LVS of the merged netlists, and any
+mismatch run.

@@ -597,3 +597,50 @@ case changed T twice, because a 10 uV decision does not finish within the
 1.67 ns latch window there, so the regeneration fit has no points. The
 shorter latch window and the larger memory both come from fitting zeroing
 and recovery into CLK's high half, and neither is mended yet.
+
+Latch window against hold recovery
+----------------------------------
+
+The latch window ends a few gates after CLK rises and starts one delay gate
+after CLK falls, so every picosecond of the sample delay is taken from the
+window and given to the hold nodes' recovery. With dlygate4sd3_1 the window
+was 1.67 ns at ss_hot. Replacing it with dlygate4sd1_1 gave 2.05 ns, but the
+recovery from AMP closing to the sample fell from 1.20 to 0.81 ns and the hold
+error at LE's rise rose to 3.73 mV at ss_hot and 2.56 mV at ss_cold
+(``signoff sim`` of th_step, clock generator extracted per finger), above the
+2.5 mV that the hold repair set. dlygate4sd2_1 leaves a window of 1.98 ns and
+0.94 ns of recovery at ss_hot, and 2.30 mV of hold error there with the clock
+generator merged and the slice and track-and-hold extracted per finger
+(clockgen_phases and th_step in one ``signoff sim``).
+
+Even the 2.05 ns window did not give the capture bench its regeneration fit
+at ss_hot. A 10 uV input is decided as LE falls there, too late for the
+capture stage, which keeps T as it was, so only the 1 mV case of each sign
+changed T. The bench now also runs 100 uV cases. At ss_hot the 100 uV and
+1 mV decisions then change T 0.62 to 0.76 ns and 1.15 to 1.28 ns before CKO,
+and the 10 uV ones stay out of T, with no glitch in any case (``signoff sim``
+of the tree of commit f9c5223). A copy of the bench with a 50 ps time step in
+place of 10 ps ran 2.3 times as fast, but it decided 1 nV and 0.3 uV inputs,
+which the 10 ps run leaves undecided, and its searched thresholds moved by
+0.7 mV, so the decisions below 10 uV came from the simulator's own error. The
+bench keeps its 10 ps step.
+
+Extracted fingers and run time
+------------------------------
+
+With the drawn clock generator the converter's decks held 889 transistors in
+the slices, the track-and-hold and the clock generator, because Magic gives
+each finger of a kit transistor a device of its own. A four-conversion copy
+of the convert deck at tt spent 91 % of its time evaluating devices. The decks now take Magic's netlists
+with the fingers of each transistor merged into one device (578 transistors),
+with the same gate area and all of the extracted wiring. With the clock
+generator merged alone, the one-slice offset deck ran in 120 s against 165 s
+side by side. With all three merged, the convert run at
+ff_cold in about 21 minutes against 37 (``signoff sim`` of the tree of
+commit f9c5223 with seven other runs beside it). The merged netlists also
+read less hold error than the per-finger ones (1.37 against 2.30 mV at
+ss_hot), because the kit's model wrapper recomputes both junction areas of any
+finger that Magic gives as=0, which adds junction capacitance that the layout
+does not have. The blocks' own configurations still simulate Magic's
+netlists as they come, and both forms keep the hold error within 2.5 mV.
+

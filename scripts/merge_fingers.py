@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of an extracted netlist into one device each.
-
-Magic gives every finger of a multi-finger kit transistor a device of its
-own, so the clock generator's standard cells extract to 312 transistors where
-their schematics hold about 120 (an inv_16 is one NMOS and one PMOS of ng=16).
-Fingers that share all four nets and the gate length are one device to the
-simulator: this joins them into one instance with the summed width, ng the
-number of fingers, and the summed junction areas and perimeters, as the kit's
-own cell netlists write them. Capacitors and every other line pass unchanged,
-so the extracted wiring stays whole.
-
-A finger drawn with drain and source the other way round joins the same
-device with its areas swapped. A device with m other than 1, or a transistor
-line that does not parse, stops the run.
-"""
+"""Merge parallel transistor fingers of an extracted netlist"""
 
 import argparse
 import re
@@ -21,6 +7,7 @@ import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+NO_AREA = 1e-24
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
@@ -98,6 +85,11 @@ def merged_line(devices):
         for key in present:
             sums[key] += value(params[swap.get(key, key) if swapped else key], device["where"])
         fingers += int(value(params.get("ng", "1"), device["where"]))
+    # keep Magic's areas where it gave the source none
+    # The kit's model recomputes every junction area and perimeter of an
+    # instance given as=0, which would add junctions that the layout lacks.
+    if sums.get("as") == 0.0:
+        sums["as"] = NO_AREA
     kept = [f"{k}={v}" for k, v in first["params"].items() if k not in SUMMED + ("ng", "m")]
     sized = [f"{key}={sums[key]:.6g}" for key in present]
     return " ".join([first["name"], first["drain"], first["gate"], first["source"], first["bulk"],
@@ -105,7 +97,13 @@ def merged_line(devices):
 
 
 def merge(text):
-    """The netlist with parallel fingers merged, and the device counts before and after."""
+    """The netlist with parallel fingers merged, and the device counts before and after.
+
+    Magic gives every finger of a kit transistor a device of its own. Fingers
+    on the same four nets with the same length are joined into one instance
+    with the summed width and areas and ng the finger count, as the kit's cell
+    netlists write them, and every other line passes unchanged.
+    """
     lines = logical_lines(text)
     out = []
     groups = {}
