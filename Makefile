@@ -9,12 +9,19 @@ STUDIES := signoff/studies/studies.toml
 .PHONY: all test test-scripts test-encoder convert-tt signoff preamp-dc th-corners latch-gain clean
 .PHONY: convert-falling offset-k1-k4 crossings headroom offset-budget layout logic flow rate-sweep capture-ss-hot memory-duty
 
-all: build/encoder.vvp layout
+IMAGES := build/encoder.vvp build/encoder_replay.vvp
+
+all: $(IMAGES) layout
 
 # encoder images
 build/encoder.vvp: rtl/encoder_cosim.sv rtl/encoder.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -Wno-timescale -s encoder_cosim -o $@ rtl/encoder_cosim.sv rtl/encoder.sv
+
+# the RTL encoder on the thermometer words that a ramp deck records
+build/encoder_replay.vvp: benches/encoder_replay.sv rtl/encoder.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -Wno-timescale -s encoder_replay -o $@ benches/encoder_replay.sv rtl/encoder.sv
 
 build/encoder_tb.vvp: tests/encoder_tb.sv rtl/encoder.sv
 	@mkdir -p build
@@ -51,7 +58,7 @@ build/extracted/%.spice: build/gds/%.gds scripts/merge_fingers.py layout/extract
 # unit tests
 test: test-scripts test-encoder
 
-test-scripts:
+test-scripts: build/encoder_replay.vvp
 	$(PYTHON) -m pytest -q tests
 
 test-encoder: build/encoder_tb.vvp
@@ -60,7 +67,7 @@ test-encoder: build/encoder_tb.vvp
 # the converter at the typical corner, with its codes
 # The codes are read from the ramp record, which only a finished transistor
 # run writes, so a stale record can never be listed.
-convert-tt: build/encoder.vvp $(DRAWN)
+convert-tt: $(IMAGES) $(DRAWN)
 	rm -f build/convert-tt/spec/convert/tt/ramp.txt
 	-$(SIGNOFF) sim $(CONFIG) convert --corner tt -j 1 --out build/convert-tt
 	$(PYTHON) scripts/ramp_codes.py build/convert-tt/spec/convert/tt/ramp.txt --start 42e-9 --list
@@ -68,7 +75,7 @@ convert-tt: build/encoder.vvp $(DRAWN)
 # sign-off, every configuration; fails on SIGNOFF FAIL (exit 1) or ERROR (exit 2)
 # The drawn blocks' own configurations run beside the converter's, which sets
 # the time, and each one's output is printed when all have finished.
-signoff: build/encoder.vvp $(DRAWN)
+signoff: $(IMAGES) $(DRAWN)
 	@mkdir -p build/signoff-logs
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -99,20 +106,20 @@ preamp-dc: $(DRAWN)
 	$(SIGNOFF) sim $(CONFIG) preamp_dc --corner tt --out build/preamp-dc
 
 # track-and-hold settling with clocked comparators, every corner
-th-corners: build/encoder.vvp $(DRAWN)
+th-corners: $(IMAGES) $(DRAWN)
 	$(SIGNOFF) sim $(CONFIG) th_step --corner tt,ss_hot,ss_cold,ff_cold --out build/th-corners
 
 # gain from the hold nodes to the latch inputs, comparators 4 and 7
-latch-gain: build/encoder.vvp $(DRAWN)
+latch-gain: $(IMAGES) $(DRAWN)
 	$(SIGNOFF) sim $(CONFIG) latch_gain --corner tt,ss_hot --out build/latch-gain
 
 # thresholds of a falling against a rising ramp, tt and ss_cold
-convert-falling: build/encoder.vvp $(DRAWN)
+convert-falling: $(IMAGES) $(DRAWN)
 	-$(SIGNOFF) sim $(STUDIES) convert convert_falling --corner tt,ss_cold -j 4 --out build/convert-falling
 
 # 5 mV decisions after full-scale opposite ones with CLK high 45 and 55
 # percent, and the hold error with 45 percent, which shortens the recovery
-memory-duty: build/encoder.vvp $(DRAWN)
+memory-duty: $(IMAGES) $(DRAWN)
 	-$(SIGNOFF) sim $(STUDIES) memory_duty45 memory_duty55 th_step_duty45 --corner ss_hot,ss_cold -j 6 --out build/memory-duty
 
 # one-off mismatch runs at comparators 1 and 4
@@ -120,7 +127,7 @@ offset-k1-k4: $(DRAWN)
 	$(SIGNOFF) sim $(STUDIES) offset_k1 offset_k4 --corner tt -j 6 --out build/offset-k1-k4
 
 # block benches at the crossings of the ranges that the locked corners leave out
-crossings: build/encoder.vvp $(DRAWN)
+crossings: $(IMAGES) $(DRAWN)
 	-$(SIGNOFF) sim $(STUDIES) th_step preamp_dc overdrive memory bias_trim bias_loop startup clockgen_phases \
 	  --corner ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/crossings
 	-$(SIGNOFF) sim $(STUDIES) headroom --schematic --corner ff_hot_low,ss_bcs,ff_wcs -j 3 --out build/headroom-crossings
@@ -136,11 +143,11 @@ headroom:
 # highest clean rate at trim codes 0 and 7 at the four locked corners, by
 # bisection from 300 to 600 MS/s (RATE_FLAGS=--schematic runs it on the schematics)
 RATE_FLAGS ?=
-rate-sweep: build/encoder.vvp $(DRAWN)
+rate-sweep: $(IMAGES) $(DRAWN)
 	$(PYTHON) scripts/rate_sweep.py --corners tt,ss_hot,ss_cold,ff_cold --codes 0,7 --jobs 1 $(RATE_FLAGS) --out build/rate-sweep | tee build/rate-sweep.txt
 
 # capture of vanishing inputs at ss_hot, with every case listed
-capture-ss-hot: build/encoder.vvp $(DRAWN)
+capture-ss-hot: $(IMAGES) $(DRAWN)
 	$(SIGNOFF) sim $(CONFIG) capture --corner ss_hot --out build/capture-ss-hot
 	cat build/capture-ss-hot/spec/capture/ss_hot/post.log
 

@@ -1,5 +1,6 @@
 Encoder co-simulation through the XSPICE bridges
 
+.param encoder_cosim=1
 .include $ROOT/cells/encoder.spice
 
 * Supplies

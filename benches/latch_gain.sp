@@ -1,4 +1,6 @@
 latch_gain: gain from the hold nodes to the latch inputs, comparators 4 and 7
+* the converter with its encoder as pin loads, because this deck reads no code
+.param encoder_cosim=0
 .include $ROOT/cells/flash.spice
 .param period=5n
 

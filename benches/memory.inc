@@ -1,4 +1,6 @@
 * 5 mV decisions at thresholds 1, 4 and 7 after a full-scale opposite one
+* the converter with its encoder as pin loads, because this deck reads no code
+.param encoder_cosim=0
 .include $ROOT/cells/flash.spice
 
 * supplies and references

@@ -1,4 +1,6 @@
 * Track-and-hold step in the converter, for the converter model
+* the converter with its encoder as pin loads, because this deck reads no code
+.param encoder_cosim=0
 .include $ROOT/cells/flash.spice
 .param period=5n
 

@@ -3,6 +3,9 @@
 * trim_code, and which of how many equal segments of the ramp this run
 * converts, each lengthened by overlap conversions at both ends at the same
 * slope (segment=0 segments=1 overlap=0 for the whole ramp).
+* the converter with its encoder as pin loads; scripts/ramp_codes.py encodes
+* the recorded thermometer with the RTL
+.param encoder_cosim=0
 .include $ROOT/cells/flash.spice
 
 .param settle=40n conversions=136 span=0.21
@@ -44,7 +47,7 @@ cd2 d2 0 20f
 
 .control
 set num_threads=1
-save v(diff) v(xadc.trk) v(xadc.cko) v(xadc.vb) v(d0) v(d1) v(d2) v(vdda) v(refp_source) v(refn_source) i(vdda) i(vddd) i(vrefp) i(vrefn)
+save v(diff) v(xadc.trk) v(xadc.cko) v(xadc.vb) v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6) v(xadc.t7) v(vdda) v(refp_source) v(refn_source) i(vdda) i(vddd) i(vrefp) i(vrefn)
 * a 50 ps print step leaves the step to the error control; 10 ps gave the
 * same codes at two thirds of the speed
 let stop = ramp_end + 3*period
@@ -60,5 +63,5 @@ echo "power_mw = $&power_mw"
 * read the shared VB line under the load of seven slices
 meas tran vb_mean_v avg v(xadc.vb) from=$&settle to=$&ramp_end
 meas tran vb_min_v min v(xadc.vb) from=$&settle to=$&ramp_end
-wrdata ramp.txt v(diff) v(xadc.trk) v(xadc.cko) v(d0) v(d1) v(d2)
+wrdata ramp.txt v(diff) v(xadc.trk) v(xadc.cko) v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6) v(xadc.t7)
 .endc

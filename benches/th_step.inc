@@ -1,4 +1,6 @@
 * Full-scale differential steps into the track-and-hold, comparators clocked
+* the converter with its encoder as pin loads, because this deck reads no code
+.param encoder_cosim=0
 .include $ROOT/cells/flash.spice
 .csparam period={period}
 

@@ -14,6 +14,12 @@ xct7 T7 VSS cparasitic c=10f
 xcko CKO VSS cparasitic c=12f
 xcrst RST_N VSS cparasitic c=20f
 
+* Co-simulate the encoder only in decks that read the code
+* Any event-driven instance makes ngspice take about twice as many time
+* points in the converter, so the decks that read no code set encoder_cosim
+* to 0 and keep only the loads.
+.if (encoder_cosim == 1)
+
 * Sense the pins at half supply
 * Keep this order, because the Verilog side reads the first bit of a vector as its top bit.
 ain [%vd(RST_N VSS) %vd(CKO VSS) %vd(T7 VSS) %vd(T6 VSS) %vd(T5 VSS) %vd(T4 VSS)
@@ -29,5 +35,13 @@ acore [rst_n_d cko_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d] [d2_d d1_d d0_d] encode
 aout [d2_d d1_d d0_d] [%vd(D2 VSS) %vd(D1 VSS) %vd(D0 VSS)] encoder_drive
 .model encoder_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=30p t_fall=30p
+
+.else
+
+* Hold the outputs at VSS
+rd0 D0 VSS 1k
+rd1 D1 VSS 1k
+rd2 D2 VSS 1k
+.endif
 
 .ends encoder

@@ -644,3 +644,24 @@ finger that Magic gives as=0, which adds junction capacitance that the layout
 does not have. The blocks' own configurations still simulate Magic's
 netlists as they come, and both forms keep the hold error within 2.5 mV.
 
+An event-driven instance doubles the time points
+------------------------------------------------
+
+Even with merged fingers a whole-converter deck took about 1.8 times as long
+as one of seven slices for the same simulated time. An eight-conversion copy
+of the convert deck at tt took 7,319 time points and 117 s with the encoder
+co-simulated and 3,149 time points and 65 s without it. The bridges' delays,
+the outputs' edges and which pins were sensed made no difference: a single
+adc_bridge on a constant source, with no Icarus at all, gave the same
+7,170 points, so any event-driven instance changes ngspice's step control for
+the whole circuit. The decks that read no code (th_step, memory, model_hold,
+latch_gain and the rate benches' steps) now keep only the encoder's pin
+loads, and the ramp decks record T1 to T7 and CKO, whose thermometer
+scripts/ramp_codes.py reads at each CKO rise and clocks through
+rtl/encoder.sv in Icarus (benches/encoder_replay.sv). The encoder has no
+path back into the analog blocks, so the codes are the same, and the
+encoder_cosim bench still checks the bridges themselves. The convert run at
+tt then gave the same seven transitions to within 0.01 mV and no code error
+in 9.8 minutes beside two other runs, and th_step at tt read 0.280 against
+0.281 mV in 2.4 minutes (``signoff sim`` of the working tree after commit
+905a01e).

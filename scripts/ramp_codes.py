@@ -2,7 +2,10 @@
 """Ramp codes"""
 
 import argparse
+import os
+import subprocess
 import sys
+import tempfile
 
 from record import RecordError, read_record, record_path, sampled_words, supply
 
@@ -10,8 +13,8 @@ LSB = 0.05
 HALF_LSB = 0.025
 THRESHOLDS = [(k - 4) * LSB for k in range(1, 8)]
 CODES = 8
-# the encoder registers the thermometer, then the code
-REGISTER_STAGES = 2
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+REPLAY = os.path.join(ROOT, "build", "encoder_replay.vvp")
 
 
 def ideal_code(vin):
@@ -23,13 +26,52 @@ def accepted_codes(vin):
 
 
 def read_ramp(path):
-    """Read columns time vin trk cko d0 d1 d2."""
-    return read_record(path, 6)
+    """Read columns time vin trk cko t1 to t7."""
+    return read_record(path, 10)
 
 
-def samples(rows, vdd, start):
-    return sampled_words(rows, vdd, start, input_column=1, sample_column=2,
-                         load_column=3, bit_columns=(4, 5, 6), stages=REGISTER_STAGES)
+def encode(words, image=REPLAY):
+    """Codes of the RTL encoder for thermometer words, clocked through it in Icarus.
+
+    The decks record the thermometer and not the encoder's outputs, because
+    an event-driven instance doubles ngspice's time points; the encoder's
+    own bridges are tested by the encoder_cosim bench.
+    """
+    if not words:
+        raise RecordError("no thermometer word to encode")
+    if not os.path.isfile(image):
+        raise RecordError(f"no encoder image at {image}, make build/encoder_replay.vvp")
+    with tempfile.TemporaryDirectory() as folder:
+        words_path = os.path.join(folder, "words.txt")
+        codes_path = os.path.join(folder, "codes.txt")
+        with open(words_path, "w") as handle:
+            handle.writelines(f"{word:07b}\n" for word in words)
+        result = subprocess.run(["vvp", "-n", image, f"+words={words_path}", f"+codes={codes_path}"],
+                                capture_output=True, text=True)
+        if result.returncode != 0 or not os.path.isfile(codes_path):
+            raise RecordError(f"the encoder replay failed: {(result.stdout + result.stderr).strip()}")
+        with open(codes_path) as handle:
+            try:
+                codes = [int(line) for line in handle if line.strip()]
+            except ValueError as error:
+                raise RecordError(f"the encoder replay wrote no code: {error}")
+    if len(codes) != len(words) or any(not 0 <= code < CODES for code in codes):
+        raise RecordError(f"the encoder replay gave {len(codes)} codes for {len(words)} words")
+    return codes
+
+
+def samples(rows, vdd, start, image=REPLAY):
+    """Pair the input at each sample with the code that the encoder gives for it.
+
+    The thermometer is read at the first CKO rise after the sample, where the
+    encoder's first register takes it.
+    """
+    words = sampled_words(rows, vdd, start, input_column=1, sample_column=2, load_column=3,
+                          bit_columns=tuple(range(4, 11)), read="load")
+    if not words:
+        return []
+    codes = encode([word for _, word in words], image)
+    return [(vin, code) for (vin, _), code in zip(words, codes)]
 
 
 def judge(pairs):
@@ -60,12 +102,13 @@ def main():
     parser.add_argument("--min-samples", type=int, default=128)
     parser.add_argument("--list", action="store_true", help="print each sample's input and code")
     parser.add_argument("--transitions", action="store_true", help="print the input at each code transition")
+    parser.add_argument("--image", default=REPLAY, help="compiled encoder replay")
     arguments = parser.parse_args()
 
     try:
         record = record_path(arguments.record, "ramp.txt")
         rows = read_ramp(record)
-        pairs = samples(rows, supply(arguments.vdd), arguments.start)
+        pairs = samples(rows, supply(arguments.vdd), arguments.start, arguments.image)
     except RecordError as error:
         print(f"ramp_codes: {error}", file=sys.stderr)
         return 2

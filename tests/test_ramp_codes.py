@@ -17,20 +17,20 @@ STEP = 0.05e-9
 
 
 def synthetic_record(path, thresholds, conversions=160, span=0.21, alternate=False, falling=False,
-                     stages=2):
+                     lag=0):
     """Write a wrdata-style record of an ideal flash with the given thresholds.
 
     The clock is low for the first half of each period (hold); the sample is
-    taken at the falling edge of trk 0.8 ns after the clock falls and the
-    registers load 1.2 ns after the clock rises, as in the converter, so a
-    sample's code comes out at the load edge numbered stages after it.
+    taken at the falling edge of trk 0.8 ns after the clock falls, the
+    comparators' outputs T1 to T7 show its thermometer 0.3 ns later, and the
+    encoder's register loads 1.2 ns after the clock rises, as in the
+    converter. With lag they show the thermometer of that many samples before.
     """
     steps_per_period = int(round(PERIOD / STEP))
     total = (conversions + 3) * steps_per_period
     duration = total * STEP
     codes = []
     sample_times = [n * PERIOD + 0.8e-9 for n in range(conversions + 3)]
-    load_times = [n * PERIOD + 3.7e-9 for n in range(conversions + 3)]
 
     def vin(time):
         if alternate:
@@ -50,10 +50,10 @@ def synthetic_record(path, thresholds, conversions=160, span=0.21, alternate=Fal
             phase = (time % PERIOD) / PERIOD
             trk = VDD if (phase >= 0.66 or phase < 0.16) else 0.0
             cko = VDD if 0.74 <= phase < 0.99 else 0.0
-            loaded = [n for n, t in enumerate(load_times) if t <= time]
-            shown = loaded[-1] - (stages - 1) if loaded else -1
+            decided = [n for n, t in enumerate(sample_times) if t + 0.3e-9 <= time]
+            shown = decided[-1] - lag if decided else -1
             code = codes[shown] if shown >= 0 else 0
-            bits = [VDD if code & (1 << bit) else 0.0 for bit in range(3)]
+            bits = [VDD if code >= k else 0.0 for k in range(1, 8)]
             columns = [time, vin(time), trk, cko] + bits
             # wrdata writes the time again before each vector
             fields = []
@@ -257,10 +257,24 @@ def test_missing_transition_fails(tmp_path):
     assert "transition" not in result.stdout
 
 
-def test_a_one_stage_record_reads_wrong_through_two_stages(tmp_path):
+def test_a_thermometer_one_sample_late_reads_wrong(tmp_path):
     path = tmp_path / "ramp.txt"
-    synthetic_record(path, ideal_thresholds(), alternate=True, stages=1)
+    synthetic_record(path, ideal_thresholds(), alternate=True, lag=1)
     errors, _ = measure(path)
     assert errors > 100
-    synthetic_record(path, ideal_thresholds(), alternate=True, stages=2)
+    synthetic_record(path, ideal_thresholds(), alternate=True, lag=0)
     assert measure(path)[0] == 0
+
+
+def test_encoder_codes_of_known_words():
+    # T1 alone, T1 to T6, all, none, and a bubble at T3 that the majority fills
+    assert ramp_codes.encode([0b0000001, 0b0111111, 0b1111111, 0b0000000, 0b0001011]) == [1, 6, 7, 0, 3]
+    # T7 alone is a lone bubble at the top and reads as code 0, so a reversed bit order shows
+    assert ramp_codes.encode([0b1000000, 0b0000011]) == [0, 2]
+
+
+def test_encoder_without_image_fails(tmp_path):
+    with pytest.raises(ramp_codes.RecordError):
+        ramp_codes.encode([0b0000001], image=str(tmp_path / "absent.vvp"))
+    with pytest.raises(ramp_codes.RecordError):
+        ramp_codes.encode([])
