@@ -149,7 +149,7 @@ rate-sweep: $(IMAGES) $(DRAWN)
 # capture of vanishing inputs at ss_hot, with every case listed
 capture-ss-hot: $(IMAGES) $(DRAWN)
 	$(SIGNOFF) sim $(CONFIG) capture --corner ss_hot --out build/capture-ss-hot
-	cat build/capture-ss-hot/spec/capture/ss_hot/post.log
+	cat build/capture-ss-hot/spec/capture/ss_hot/command.log
 
 clean:
 	rm -rf build

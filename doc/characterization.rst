@@ -258,11 +258,10 @@ The locked corners leave out three crossings of the specification's ranges:
 fast transistors at 85 C and 1.08 V with bcs passives (ff_hot_low), slow
 transistors at 85 C and 1.08 V with bcs passives (ss_bcs), and fast
 transistors at -40 C and 1.32 V with wcs passives (ff_wcs). ``make crossings``
-runs each block's shortest bench there (2026-12-26, on the tree of commit
-2f6faf8, build/crossings with the comparator, track-and-hold and ladder
-extracted, and build/headroom-crossings on the schematic). An earlier run, of
-commit 083eb29, came before the bias's core resistor was shortened, and
-found a phase margin of 168 degrees and a start-up ratio of 1 at ss_bcs.
+runs each block's shortest bench there. The table is from its run on a clean
+clone of commit 905a01e (2026-12-26, build/crossings with the slice,
+track-and-hold and clock generator extracted with merged fingers and the
+ladder extracted, and build/headroom-crossings on the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -272,33 +271,37 @@ found a phase margin of 168 degrees and a start-up ratio of 1 at ss_bcs.
      - ss_bcs
      - ff_wcs
    * - th_step (th_settle, mV)
-     - 1.86
-     - 2.90
-     - 5.85
+     - 0.20
+     - 1.40
+     - 0.54
    * - overdrive (ns)
-     - 1.34
-     - 1.64
-     - 0.71
+     - 1.28
+     - 1.55
+     - 0.62
    * - memory (memory_errors)
      - 0
      - 0
      - 0
    * - startup (current ratio)
      - 1
-     - none: the reference run's 100.7 uA is above the bench's 100 uA window
+     - 1
      - 1
    * - bias_trim (tail current at code 0, uA)
      - 83.2
-     - 100.7
+     - 100.6
      - 65.7
-   * - bias_loop (phase margin, degrees)
-     - no crossover
-     - no crossover
-     - 49.8
+   * - bias_loop (loop gain at 10 Hz, code 0)
+     - 0.951, no crossover
+     - 0.995, no crossover
+     - 3.02, 49.9 degrees
    * - clockgen_phases (order margin, ns)
-     - 0.076
-     - 0.113
-     - 0.050
+     - 0.042
+     - 0.066
+     - 0.028
+   * - clockgen_phases (latch input, recovery, ns)
+     - 2.18, 1.42
+     - 1.98, 0.94
+     - 2.29, 1.82
    * - preamp_dc (gain of preamplifier 4)
      - 1.59
      - 1.78
@@ -316,18 +319,17 @@ found a phase margin of 168 degrees and a start-up ratio of 1 at ss_bcs.
      - 80, 64
      - 226, 216
 
-The th_step, overdrive, memory and clockgen_phases figures of this table are
-of the previous clock generator and track-and-hold; ``make crossings`` has not
-been run again since they changed (DR37 and DR38). Every pair and tail keeps
-at least 52.7 mV over VDSAT at both trim codes, and code 7 raises the gain at
-each crossing. At ff_hot_low and ss_bcs the bias
-loop gain is below unity at every frequency (0.995 at 10 Hz at ss_bcs), so the
-loop cannot oscillate, but bias_loop prints no phase margin because there is
-no crossover. At ss_bcs the bias gives 100.7 uA per tail at code 0, 26 % over
-the 80 uA it gives at tt, and the start-up bench, which judges a ramp only
-against a reference run between 60 and 100 uA, prints no ratio there; the
-ramp run ends at the same 100.65 uA as the reference. Both benches were then
-changed, as below, and neither case stands in signoff/pending any longer.
+Every pair and tail keeps at least 52.7 mV over VDSAT at both trim codes,
+and code 7 raises the gain at each crossing. ss_bcs is the slowest place for
+the phases, as ss_hot is among the locked corners, with the same 1.98 ns of
+latch input and 0.94 ns of recovery, and the hold error there stays within
+1.4 mV. At ff_hot_low and ss_bcs the bias loop gain is below unity at every
+frequency, so the loop cannot oscillate and bias_loop prints the gain in
+place of a phase margin (DR39). At ss_bcs the bias gives 100.6 uA per tail
+at code 0, 25 % over the 80 uA it gives at tt, and the start-up bench takes
+its ratio there against a reference run held to 100 times a bias that is
+held off, as below. An earlier run, of commit 083eb29, came before the
+bias's core resistor was shortened.
 
 The two bias benches were then changed to print what they see, and run again
 on the working tree of commit bc5a90a with uncommitted changes to
@@ -462,40 +464,43 @@ Clock duty cycle
 ----------------
 
 The clock generator keeps every phase in order with CLK high for 45 % and
-55 % of a 5 ns period at every locked corner, with at least 0.033 ns of
+55 % of a 5 ns period at every locked corner, with at least 0.028 ns of
 margin (ZRX opening ahead of ZRO at ff_cold). The duty cycle moves the
 latch window against the hold nodes' recovery: the latch has its input from
 LE until AMP opens after CLK rises, and LE falls with AMP, so a longer high
-half shortens the latch window and lengthens the recovery
-(``signoff sim signoff/flash.toml clockgen_phases clockgen_duty45
-clockgen_duty55`` at the four corners, 2026-12-26, on the working tree of
-commit 4faba15 with its documents changed, extracted clock generator).
+half shortens the latch window and lengthens the recovery (clockgen_phases,
+clockgen_duty45 and clockgen_duty55 in the sign-off run of the README's
+results table, clock generator extracted with merged fingers).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Latch window, 50 / 45 / 55 % (ns)
+     - Latch input, 50 / 45 / 55 % (ns)
      - Recovery before the sample, 50 / 45 / 55 % (ns)
    * - tt
-     - 1.97 / 2.22 / 1.72
-     - 1.66 / 1.41 / 1.91
+     - 2.18 / 2.43 / 1.93
+     - 1.49 / 1.24 / 1.74
    * - ss_hot
-     - 1.67 / 1.92 / 1.42
-     - 1.20 / 0.94 / 1.45
+     - 1.99 / 2.24 / 1.73
+     - 0.94 / 0.68 / 1.19
    * - ss_cold
-     - 1.76 / 2.01 / 1.51
-     - 1.29 / 1.04 / 1.54
+     - 2.00 / 2.25 / 1.75
+     - 1.11 / 0.86 / 1.36
    * - ff_cold
-     - 2.15 / 2.40 / 1.90
-     - 1.94 / 1.69 / 2.19
+     - 2.29 / 2.54 / 2.04
+     - 1.82 / 1.57 / 2.07
 
-A 5 mV decision takes 1.49 ns to full level at ss_hot (overdrive row), so
-with CLK high for 55 % of the period the 1.42 ns window at ss_hot ends
-before such a decision is complete, and the capture stage keeps the
-previous decision. The converter's rows are taken with a 50 % clock, and
-the specification's clock is 50 %. ``make memory-duty`` runs the memory
-bench with 45 % and 55 % at ss_hot and ss_cold; it was started at the
-lowest priority beside a sign-off run on this revision and its four runs
-reached the 30-minute time-out without a result, so the decisions at 45 %
-and 55 % are not recorded.
+``make memory-duty`` runs the memory bench with CLK high for 45 % and 55 %,
+and th_step with 45 %, at ss_hot and ss_cold (2026-12-26, clean clone of
+commit 905a01e, slice, track-and-hold and clock generator extracted with
+merged fingers). Every 5 mV decision after a full-scale opposite one is
+right with both duty cycles at both corners (memory_duty45 and
+memory_duty55 read 0). With 45 % the hold error at LE's rise grows to
+3.54 mV at ss_hot and 2.15 mV at ss_cold (row th_settle_duty45), against
+1.37 and 0.94 mV with a 50 % clock, because AMP closes only 0.68 ns before
+the sample at ss_hot. That is within the specification's 12 mV but above
+the 2.5 mV that the 50 % clock keeps. With 55 % the latch has its input for
+1.73 ns at ss_hot, more than the 1.50 ns that a 5 mV decision takes there
+(overdrive row), so the capture stage still takes such a decision. The
+converter's rows are taken with a 50 % clock, which is the specification's.

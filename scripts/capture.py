@@ -120,29 +120,25 @@ def summarize(cases):
     }
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("record", nargs="?", help="wrdata file of time le cko t lp ln vddd case distance; "
-                        "default $SIGNOFF_DIR/capture.txt")
-    parser.add_argument("--vdd", type=float, default=None)
-    parser.add_argument("--cases", type=int, default=24, help="number of cases the record must hold")
-    arguments = parser.parse_args()
-
-    try:
-        record = record_path(arguments.record, "capture.txt")
+def judge_records(records, vdd, cases_each):
+    """Cases of every record, each of which must hold cases_each of them."""
+    cases = []
+    for record in records:
         rows = read_record(record, COLUMNS)
-        vdd = supply(arguments.vdd)
         spans = case_spans(rows)
-        if len(spans) != arguments.cases:
-            raise RecordError(f"{len(spans)} cases in the record, expected {arguments.cases}")
-        cases = [judge_case(rows, vdd, span) for span in spans]
-        figures = summarize(cases)
-        tau, limit = regeneration(cases)
-    except RecordError as error:
-        print(f"capture: {error}", file=sys.stderr)
-        return 2
+        if len(spans) != cases_each:
+            raise RecordError(f"{len(spans)} cases in {record}, expected {cases_each}")
+        cases += [judge_case(rows, vdd, span) for span in spans]
+    numbers = [case["case"] for case in cases]
+    if len(set(numbers)) != len(numbers):
+        raise RecordError(f"case numbers repeat across the records: {sorted(numbers)}")
+    return sorted(cases, key=lambda case: case["case"])
 
-    # report each case as it was read
+
+def report(cases):
+    """Print each case as it was read, then the figures."""
+    figures = summarize(cases)
+    tau, limit = regeneration(cases)
     for case in cases:
         state = "captured" if case["captured"] else "undecided" if case["undecided"] else "not yet in T"
         late = "T unchanged" if case["late"] is None else f"T last changed {case['late'] * 1e12:+.0f} ps from CKO"
@@ -154,6 +150,23 @@ def main():
     print(f"t_change_after_cko_ps = {figures['t_change_after_cko_ps']:.1f}")
     print(f"regeneration_ps = {tau * 1e12:.1f}")
     print(f"undecided_below_v = {limit:.3g}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("records", nargs="*", help="wrdata files of time le cko t lp ln vddd case distance; "
+                        "default $SIGNOFF_DIR/capture.txt")
+    parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--cases", type=int, default=12, help="number of cases each record must hold")
+    arguments = parser.parse_args()
+
+    try:
+        records = arguments.records or [record_path(None, "capture.txt")]
+        cases = judge_records(records, supply(arguments.vdd), arguments.cases)
+        report(cases)
+    except RecordError as error:
+        print(f"capture: {error}", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -18,7 +18,7 @@ PERIOD = 5e-9
 STEP = 0.02e-9
 
 
-def write_record(path, cases, cko_delay=0.2e-9):
+def write_record(path, cases, cko_delay=0.2e-9, first=1):
     """A record of cases, each a full-scale period A and then a case period B.
 
     Each case is (distance, prior, decision, t_change, glitch). LE is high
@@ -62,7 +62,7 @@ def write_record(path, cases, cko_delay=0.2e-9):
             number, in_case = (period - 1) // 2, (period - 1) % 2 == 1
             if 0 <= number < len(cases) and in_case:
                 distance, _, decision, _, _ = cases[number]
-                case_mark = number + 1
+                case_mark = number + first
                 if 0.3 <= phase < 0.8:
                     if decision is None or phase < 0.6:
                         lp = ln = 0.5
@@ -230,3 +230,27 @@ def test_large_input_deciding_against_its_sign_fails(tmp_path):
     rows = read_record(str(path), capture.COLUMNS)
     with pytest.raises(RecordError):
         capture.judge_case(rows, VDD, capture.case_spans(rows)[0])
+
+
+def test_records_of_both_passes_are_judged_together(tmp_path):
+    # the pass after +200 mV carries cases 1 to 3, the one after -200 mV 4 to 6
+    high, low = tmp_path / "high.txt", tmp_path / "low.txt"
+    cases = regenerating(150e-12, 0.1)
+    write_record(high, cases[:3])
+    write_record(low, cases[3:], first=4)
+    for order in ([high, low], [low, high]):
+        judged = capture.judge_records([str(path) for path in order], VDD, 3)
+        assert [case["case"] for case in judged] == [1, 2, 3, 4, 5, 6]
+    result = subprocess.run([sys.executable, SCRIPT, str(high), str(low), "--vdd", "1.2", "--cases", "3"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "regeneration_ps = 15" in result.stdout
+
+
+def test_repeated_case_numbers_fail(tmp_path):
+    high, low = tmp_path / "high.txt", tmp_path / "low.txt"
+    cases = regenerating(150e-12, 0.1)
+    write_record(high, cases[:3])
+    write_record(low, cases[3:])
+    with pytest.raises(RecordError, match="repeat"):
+        capture.judge_records([str(high), str(low)], VDD, 3)

@@ -1,5 +1,8 @@
-capture: vanishing inputs about threshold 4 after full-scale decisions of each sign
+* Vanishing inputs about threshold 4 after full-scale decisions of one sign
+* The deck that includes it sets prior_pass: 0 for decisions after +200 mV, 1
+* after -200 mV.
 .param period=5n
+.csparam pass={prior_pass}
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -47,7 +50,7 @@ save v(latch_enable) v(cko) v(t4) v(xc4.xlat.lp) v(xc4.xlat.ln) v(vddd) v(case_m
 * stop 0.3 ns after each CLK rise from conversion 3 on
 let searches = 26
 let sizes = 6
-let conversions = 4*searches + 8*sizes
+let conversions = 2*searches + 4*sizes
 let conversion = 0
 while conversion < conversions
   let stop_time = (3 + conversion)*5e-9 + 0.3e-9
@@ -56,9 +59,9 @@ while conversion < conversions
 end
 
 * search the threshold by halving, each trial after a full-scale level
-* Conversions 0 to 2*searches - 1 put +200 mV before each trial and the next
-* 2*searches put -200 mV, because the threshold moves with the last decision.
-* A trial is read from the latch nodes as LE falls, so that an undecided latch,
+* Conversions 0 to 2*searches - 1 put the full-scale level of this pass
+* before each trial, because the threshold moves with the last decision. A
+* trial is read from the latch nodes as LE falls, so that an undecided latch,
 * which leaves T alone, still steers the search.
 let magnitudes = vector(6)
 let magnitudes[0] = 1e-9
@@ -67,8 +70,8 @@ let magnitudes[2] = 1e-6
 let magnitudes[3] = 1e-5
 let magnitudes[4] = 1e-4
 let magnitudes[5] = 1e-3
-let threshold_high = 0
-let threshold_low = 0
+let prior_sign = 1 - 2*pass
+let threshold = 0
 let end_time = (4 + conversions)*5e-9 + 2.5e-9
 tran 10p $&end_time
 let half = 0.5*v(vddd)[length(v(vddd)) - 1]
@@ -78,10 +81,8 @@ while conversion < conversions
   let case_number = 0
   let distance_value = 0
   let position = conversion - 2*floor(conversion/2)
-  if conversion lt 4*searches
-    let pass = floor(conversion/(2*searches))
-    let step = floor((conversion - 2*searches*pass)/2)
-    let prior = 0.2 - 0.4*pass
+  if conversion lt 2*searches
+    let step = floor(conversion/2)
 
     * read the trial before last and move the level by it
     if position eq 1
@@ -102,33 +103,25 @@ while conversion < conversions
         let size = size/2
       end
       let level = trial
-      if pass eq 0
-        let threshold_high = trial
-      else
-        let threshold_low = trial
-      end
+      let threshold = trial
     else
-      let level = prior
+      let level = 0.2*prior_sign
     end
   else
 
-    * cases: a full-scale level, then the threshold of that sign plus or minus
-    * 1 nV, 0.3 uV, 1 uV, 10 uV, 100 uV and 1 mV, same sign first
+    * cases: a full-scale level, then the threshold plus or minus 1 nV,
+    * 0.3 uV, 1 uV, 10 uV, 100 uV and 1 mV, same sign first
     * With the latch window that the two-edge phases leave at ss_hot, 10 uV
     * decides near LE's fall there, so the regeneration fit of
     * scripts/capture.py takes 100 uV and 1 mV at that corner.
-    let index = floor((conversion - 4*searches)/2)
-    let prior_sign = 1 - 2*floor(index/(2*sizes))
+    let index = floor((conversion - 2*searches)/2)
     let relation = 1 - 2*(index - 2*floor(index/2))
-    let magnitude = magnitudes[floor((index - 2*sizes*floor(index/(2*sizes)))/2)]
+    let magnitude = magnitudes[floor(index/2)]
     let level = 0.2*prior_sign
     if position eq 1
       let distance_value = prior_sign*relation*magnitude
-      let level = threshold_high + distance_value
-      if prior_sign lt 0
-        let level = threshold_low + distance_value
-      end
-      let case_number = index + 1
+      let level = threshold + distance_value
+      let case_number = index + 1 + 2*sizes*pass
     end
   end
   let coarse = floor(level*1e6 + 0.5)/1e6
@@ -140,10 +133,9 @@ while conversion < conversions
   resume
   let conversion = conversion + 1
 end
-* report the two thresholds the searches found
-let threshold_high_mv = threshold_high*1e3
-let threshold_low_mv = threshold_low*1e3
-print threshold_high_mv threshold_low_mv
+
+* report the threshold the search found
+let threshold_mv = threshold*1e3
+print threshold_mv
 wrdata capture.txt v(latch_enable) v(cko) v(t4) v(xc4.xlat.lp) v(xc4.xlat.ln) v(vddd) v(case_mark) v(distance)
 .endc
-.end

@@ -61,7 +61,7 @@ Runs made outside CI, with their make targets, are recorded in doc/characterizat
 
 ## Layout
 
-Four blocks are drawn with the kit's cells, each by a short KLayout script in layout/, and each has its own sign-off configuration of kind analog with one row on the block alone (DRC clean in the kit's deck, LVS matched, extracted with capacitance only). The comparator slice, track-and-hold and ladder use the kit's device cells. The clock generator places the kit's standard cells in abutted rows by coordinates, read from cells/clockgen.spice, and joins them with one Metal3 track per net, with the TRK and TRKN drivers and their pre-drivers mirrored side by side and the phase outputs leaving on the edge that faces the slices. The bias stays a schematic, and the routes between the blocks (the hold nodes past seven slices, the ladder taps, VB and VBN) are estimated wire loads in cells/flash.spice, because no top-level layout exists yet.
+Four blocks are drawn with the kit's cells, each by a short KLayout script in layout/, and each has its own sign-off configuration of kind analog with one row on the block alone (DRC clean in the kit's deck, LVS matched, extracted with capacitance only). The comparator slice, track-and-hold and ladder use the kit's device cells. The clock generator places the kit's standard cells in abutted rows by coordinates, read from cells/clockgen.spice, and joins them with one Metal3 track per net, with the TRK and TRKN drivers and their pre-drivers mirrored side by side and the phase outputs leaving on the edge that faces the slices. The bias stays a schematic, and the routes between the blocks (the hold nodes past seven slices, the ladder taps, VB and VBN) are estimated wire loads in cells/flash.spice, because no top-level layout exists yet. Magic gives every finger of a kit transistor a device of its own, so `make layout` also writes each drawn block's netlist with the fingers of each transistor merged into one device with the summed width and areas (scripts/merge_fingers.py), as the kit's own cell netlists give them. The converter's decks and the track-and-hold's and clock generator's own configurations simulate these, with all of Magic's wiring capacitance; the slice's own configuration simulates Magic's netlist as it comes. The two forms differ in the kit model's gate fringe, which it divides by the finger count (doc/design_review.rst, DR48).
 
 | Block | Drawn by | Area (um2) | Extracted wiring (fF) | Own row |
 |---|---|---|---|---|
@@ -140,7 +140,7 @@ Run the encoder's self-checking bench around the model and its reset test, and t
     make logic
     make flow
 
-CI (`.ci/run`) builds the encoder image and the GDS of the slice, the track-and-hold and the ladder from source, runs `make test`, then `make signoff` (`signoff run` on each configuration in signoff/), and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. Other targets record design runs: `make preamp-dc`, `make latch-gain`, `make th-corners`, `make headroom`, `make offset-k1-k4`, `make offset-budget`, `make convert-falling`, `make crossings` and `make rate-sweep` (signoff/studies/studies.toml holds their extra corners and benches). The datasheet's curves are drawn from a sign-off run by `python3 doc/plots.py build/signoff/flash/spec`, which needs matplotlib.
+CI (`.ci/run`) builds the encoder's images, the GDS of the slice, the track-and-hold, the ladder and the clock generator, and their extracted netlists with merged fingers from source, runs `make test`, then `make signoff` (`signoff run` on each configuration in signoff/), and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. Other targets record design runs: `make preamp-dc`, `make latch-gain`, `make th-corners`, `make headroom`, `make offset-k1-k4`, `make offset-budget`, `make convert-falling`, `make crossings` and `make rate-sweep` (signoff/studies/studies.toml holds their extra corners and benches). The datasheet's curves are drawn from a sign-off run by `python3 doc/plots.py build/signoff/flash/spec`, which needs matplotlib.
 
 ## Run time
 
@@ -165,12 +165,12 @@ The plan counts a bench that exceeds its budget by half as a design problem to f
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block; flash.spice is the top level |
-| layout/ | the KLayout scripts of the comparator slice, track-and-hold and ladder, their shared drawing helpers, and the script that draws a layout's picture |
+| layout/ | the KLayout scripts of the comparator slice, track-and-hold, ladder and clock generator, their shared drawing helpers, the script that draws a layout's picture, and the cell list from which make extracts the drawn blocks |
 | rtl/ | encoder and its co-simulation wrapper |
 | model/ | real-number model of the macro and its bench |
 | flow/ | the encoder's OpenROAD flow script, configuration and constraints |
-| benches/ | ngspice decks, one per figure, the model's block decks and the encoder's logic benches |
-| scripts/ | ramp code, threshold, capture, ENOB and layout rule measurements, the model's parameter extraction, the trim procedure, the convert and enob benches, the rate sweep, the offset budget runs |
+| benches/ | ngspice decks, one per figure, the model's block decks, the encoder's logic benches and the replay that encodes a ramp deck's thermometer |
+| scripts/ | ramp code, threshold, capture, ENOB and layout rule measurements, the model's parameter extraction, the trim procedure, the convert and enob benches, the rate sweep, the offset budget runs, the merging of extracted fingers |
 | tests/ | unit tests, encoder testbench, cases, planted faults |
 | signoff/ | configurations, the locked limits, open items, studies outside CI |
 | doc/ | datasheet and its curves, design review, design failures, characterization |
