@@ -20,13 +20,13 @@ rhn hn_source hn 100
 
 * Clock the phases in the converter's order, CLK falling at 0 and rising at 2.5 ns
 * The edges are those of the clockgen_phases bench at tt.
-vzro zro_source 0 pulse(0 {vdd} 3.175n 50p 50p 0.696n 5n)
+vzro zro_source 0 pulse(0 {vdd} 3.009n 50p 50p 0.809n 5n)
 rzro zro_source zro 100
-vzron zron_source 0 pulse({vdd} 0 3.267n 50p 50p 0.665n 5n)
+vzron zron_source 0 pulse({vdd} 0 3.07n 50p 50p 0.787n 5n)
 rzron zron_source zron 100
-vamp amp_source 0 pulse({vdd} 0 2.804n 50p 50p 1.262n 5n)
+vamp amp_source 0 pulse({vdd} 0 2.809n 50p 50p 1.16n 5n)
 ramp amp_source amp 100
-vampn ampn_source 0 pulse(0 {vdd} 2.869n 50p 50p 1.299n 5n)
+vampn ampn_source 0 pulse(0 {vdd} 2.836n 50p 50p 1.188n 5n)
 rampn ampn_source ampn 100
 
 * Preamplifier gates of one slice, with the schematic's switch and pair sizes
@@ -112,13 +112,13 @@ set dc_error = "$&worst"
 set dc_ordered = "$&ordered"
 echo "ladder_taps: DC error $dc_error mV, taps in order $dc_ordered"
 
-* Read the taps at the latch edge, 0.82 ns after CLK falls, in the third and fourth periods
+* Read the taps at the latch edge, 0.65 ns after CLK falls, in the third and fourth periods
 echo "ladder_taps: 4 clock periods"
 tran 5p 20.5n
 let span = v(refp_source)[0] - v(refn_source)[0]
 let latched = 0
 let found = 1
-foreach edge 10.82n 15.82n
+foreach edge 10.65n 15.65n
   foreach k 1 2 3 4 5 6 7
     let tap = -1
     meas tran tap find v(r$k) at=$edge > /dev/null

@@ -23,19 +23,19 @@ rvbn vbn_diode vbn 1k
 
 * Clock the phases in the converter's order, CLK falling at 0 and rising at 2.5 ns
 * The edges are those of the clockgen_phases bench at tt.
-vzrxn zrxn_source 0 pulse({vdd} 0 3.08n 50p 50p 0.71n 5n)
+vzrxn zrxn_source 0 pulse({vdd} 0 2.986n 50p 50p 0.791n 5n)
 rzrxn zrxn_source zrxn 100
-vzro zro_source 0 pulse(0 {vdd} 3.175n 50p 50p 0.696n 5n)
+vzro zro_source 0 pulse(0 {vdd} 3.009n 50p 50p 0.809n 5n)
 rzro zro_source zro 100
-vzron zron_source 0 pulse({vdd} 0 3.267n 50p 50p 0.665n 5n)
+vzron zron_source 0 pulse({vdd} 0 3.07n 50p 50p 0.787n 5n)
 rzron zron_source zron 100
-vamp amp_source 0 pulse({vdd} 0 2.804n 50p 50p 1.262n 5n)
+vamp amp_source 0 pulse({vdd} 0 2.809n 50p 50p 1.16n 5n)
 ramp amp_source amp 100
-vampn ampn_source 0 pulse(0 {vdd} 2.869n 50p 50p 1.299n 5n)
+vampn ampn_source 0 pulse(0 {vdd} 2.836n 50p 50p 1.188n 5n)
 rampn ampn_source ampn 100
-veqn eqn_source 0 pulse({vdd} 0 2.9n 50p 50p 0.401n 5n)
+veqn eqn_source 0 pulse({vdd} 0 3.027n 50p 50p 0.101n 5n)
 reqn eqn_source eqn 100
-vle le_source 0 pulse(0 {vdd} 0.792n 50p 50p 2.464n 5n)
+vle le_source 0 pulse(0 {vdd} 0.629n 50p 50p 2.118n 5n)
 rle le_source latch_enable 100
 
 * Hold 0, -200, +155, +200 and +145 mV, each from 0.3 ns after CLK rises

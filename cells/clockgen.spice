@@ -13,7 +13,7 @@ xbuffer clock_p clock_n VDDD VSS sg13g2_inv_4
 * the rest of the high half, so that the hold nodes recover from the
 * comparator gates' charge while the track-and-hold still tracks.
 * dlygate4sd3_1 twice, dlygate4sd2_1 and dlygate4sd1_1: the preamplifier
-* outputs settle for 0.57 ns at tt and 0.84 ns at ss_hot after EQN releases
+* outputs settle for 0.65 ns at tt and 0.98 ns at ss_hot after EQN releases
 * them (clockgen_phases, extracted, in the run of the README's table)
 xzero_delay1 zero_late1 clock_p VDDD VSS sg13g2_dlygate4sd3_1
 xzero_delay2 zero_late2 zero_late1 VDDD VSS sg13g2_dlygate4sd3_1

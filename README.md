@@ -19,45 +19,45 @@ Comparator k compares HP - HN with Rk - R(8-k). Its two input pairs are crossed 
 
 ## Results
 
-All figures in this table come from one run of `.ci/run` on a clean clone of commit 4faba15 with an empty HOME (signoff 1.6c, 2026-12-26), at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In that run every transistor bench simulates the seven comparator slices, the track-and-hold, the ladder and the clock generator as extracted from their layouts (capacitance only), and the bias as a schematic; the sign-off report labels a row "on the schematic" whenever any block of its bench is a schematic. Where a row reads only blocks that stay schematic, or the model, the RTL or the routed encoder, the Netlist column says so. The model takes its parameters from block decks with the same extracted blocks at the same corner and mismatch sample. The figure is the worst over the corners the row names. doc/datasheet.rst holds the same run's full table, written from its report by doc/results.py.
+All figures in this table come from one run of `.ci/run` on a clean clone of commit 9d75e18 with an empty HOME (signoff 1.6c, 2026-12-26), at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In that run every transistor bench simulates the seven comparator slices, the track-and-hold, the ladder and the clock generator as extracted from their layouts (capacitance only, fingers merged as in the Layout section below), and the bias as a schematic; the sign-off report labels a row "on the schematic" whenever any block of its bench is a schematic. Where a row reads only blocks that stay schematic, or the model, the RTL or the routed encoder, the Netlist column says so. The model takes its parameters from block decks with the same extracted blocks at the same corner and mismatch sample. The figure is the worst over the corners the row names. doc/datasheet.rst holds the same run's full table, written from its report by doc/results.py.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | function_tt: code errors on a 136-sample ramp, 200 MS/s | 0 | 0 | tt | extracted blocks | met |
 | function: the same at every corner | 0 | 0 | all four | extracted blocks | met |
 | missing_codes | 0 | 0 | all four | extracted blocks | met |
-| th_settle: hold error at LE's rise after a full-scale step (mV) | 12 | 1.35 | ss_cold | extracted blocks | met |
-| offset: comparator 7, mean and 3 sigma of 30 samples (mV) | +-15 | -11.79 to +5.89 | tt | extracted slice, track-and-hold, ladder and clock generator | met |
-| overdrive: 5 mV resolved to full level (ns) | 2.0 | 1.49 | ss_hot | extracted slice, track-and-hold, ladder and clock generator | met |
-| power at 200 MS/s (mW) | 4.0 | 2.44 | tt | extracted blocks | met |
+| th_settle: hold error at LE's rise after a full-scale step (mV) | 12 | 1.37 | ss_hot | extracted blocks | met |
+| offset: comparator 7, mean and 3 sigma of 30 samples (mV) | +-15 | -10.90 to +8.16 | tt | extracted slice, track-and-hold, ladder and clock generator | met |
+| overdrive: 5 mV resolved to full level (ns) | 2.0 | 1.50 | ss_hot | extracted slice, track-and-hold, ladder and clock generator | met |
+| power at 200 MS/s (mW) | 4.0 | 2.37 | tt | extracted blocks | met |
 | startup: current after a slow ramp over the reference | 0.95 to 1.05 | 1.00 | all four | schematic | met |
-| enob: -0.5 dBFS near Nyquist, 3 samples a corner (bit) | at least 2.7 | 2.756 (up to 3.002) | ff_cold | model | met |
-| model_agreement: model against transistor thresholds (mV) | 10 | 4.98 (2.26 at best) | ff_cold | model and extracted blocks | met |
+| enob: -0.5 dBFS near Nyquist, 3 samples a corner (bit) | at least 2.7 | 2.867 (up to 3.012) | ff_cold | model | met |
+| model_agreement: model against transistor thresholds (mV) | 10 | 4.88 (1.91 at best) | ff_cold | model and extracted blocks | met |
 | rate_300: code errors at 300 MS/s (stretch) | 0 | 0 | tt | extracted blocks, ramp in four segments | met |
 | logic_bench, logic_reset: failed checks, unknown bits | 0 | 0, 0 | | RTL and model in Icarus | met |
 | flow_routing, flow_setup, flow_hold: violations, slack (ns) | 0, at least 0 | 0, 0.313, 0.253 | slow and fast | routed encoder | met |
-| capture_glitches: changes of T other than to the final decision, 1 nV to 1 mV about threshold 4 | 0 | none: the bench stopped | all four | extracted slice, track-and-hold, ladder and clock generator | failed in that run; its threshold search is widened since (doc/failures.rst) |
+| capture_glitches: changes of T other than to the final decision, 1 nV to 1 mV about threshold 4 | 0 | 0 | all four | extracted slice, track-and-hold, ladder and clock generator | met |
 | memory_errors: 5 mV after a full-scale opposite decision | 0 | 0 | all four | extracted blocks | met |
-| enob_tt: ENOB with nominal devices (bit) | at least 2.7 | 2.941 | tt | model | met |
+| enob_tt: ENOB with nominal devices (bit) | at least 2.7 | 2.938 | tt | model | met |
 | preamp_gain_match: gain of preamplifier 7 over 4 | 0.9 to 1.1 | 0.999 | ss_hot | extracted slices and ladder, DC | met |
 | trim_gain: gain at code 7 over code 0 | at least 1 | 1.040 | ss_hot | extracted slices and ladder, DC | met |
 | load_drop at code 7 (V) | 0.6 | 0.361 | ss_hot | extracted slices and ladder, DC | met |
-| latch_gain_4, latch_gain_7: hold nodes to latch inputs | at least 2.3 | 1.46, 0.44 | ss_hot, tt | extracted blocks | unmet, pending |
-| clock_order, clock_order_duty45, clock_order_duty55 (ns) | at least 0 | 0.033 | ff_cold | extracted clock generator | met |
-| clock_order_300 (ns, stretch) | at least 0 | 0.049 | tt | extracted clock generator | met |
+| latch_gain_4, latch_gain_7: hold nodes to latch inputs | at least 2.3 | 1.47, 0.61 | ss_hot, tt | extracted blocks | unmet, pending |
+| clock_order, clock_order_duty45, clock_order_duty55 (ns) | at least 0 | 0.028 | ff_cold | extracted clock generator | met |
+| clock_order_300 (ns, stretch) | at least 0 | 0.042 | tt | extracted clock generator | met |
 | encoder_bridges: codes read wrong through the co-simulation bridges | 0 | 0 | all four | bridges and RTL | met |
 | trim_code_tt: the procedure's code at tt | at most 0 | 0 | tt | model | met |
-| vb_min: lowest VB over the ramp (V) | at least 0.75 | 0.798 | ss_cold | extracted blocks | met |
+| vb_min: lowest VB over the ramp (V) | at least 0.75 | 0.802 | ss_cold | extracted blocks | met |
 | bias_phase_margin (degrees) | at least 45 | 61.8 | ss_cold | schematic | met |
 | tie_distance, wide_space: violations on the GDS of the slice, track-and-hold, ladder and clock generator | 0 | 0 each | | layout | met |
 | slice_resolve: the slice alone, 5 mV to full level (ns) | 2.0 | 1.42 | ss_hot | extracted slice alone | met |
-| th_track: hold error at LE's rise, seven comparator input networks (mV) | 12 | 0.74 | ss_hot | extracted track-and-hold alone | met |
+| th_track: hold error at LE's rise, seven comparator input networks (mV) | 12 | 1.23 | ss_hot | extracted track-and-hold alone | met |
 | ladder_taps: largest tap error (mV) | 2.5 | 0.93 | ff_cold | extracted ladder alone | met |
-| clockgen_order: phase order margin, the clock generator alone (ns) | at least 0 | 0.033 | ff_cold | extracted clock generator alone | met |
+| clockgen_order: phase order margin, the clock generator alone (ns) | at least 0 | 0.028 | ff_cold | extracted clock generator alone | met |
 
-The first eleven rows and the logic and flow rows are the specification's; the others are the project's own, from its design reviews (doc/design_review.rst); the last four are the rows of the comparator's, track-and-hold's, ladder's and clock generator's own configurations, each of which ends SIGNOFF PASS in the same run (DRC clean in the kit's deck, LVS matched). "Extracted blocks" means the seven slices, the track-and-hold, the ladder and the clock generator. The trim procedure picked code 0 at every corner in convert and at every corner and sample in enob. The planted faults are caught: the start-up fault (startup row, at ss_cold only, a listed miss), the hold capacitor fault (enob_tt reads 2.58 against 2.7), the logic fault (logic_bench, 21 failed checks) and the layout fault in the comparator's configuration. What is open, with its reason, is in signoff/pending, which CI prints. In that run the flash configuration ends SIGNOFF FAIL on capture_glitches alone, whose bench could not find its threshold: a full-scale decision now moves the next threshold by more than the 4 mV its search reached. The search was widened after the run. In a `signoff sim` of the mended bench at the four corners capture_glitches reads 0 at tt, ss_cold and ff_cold (searched thresholds +6.0/-9.0 mV at tt and +9.9/-12.0 mV at ss_cold after full-scale decisions of each sign), but at ss_hot no case of 10 uV or more changes T twice, because the 1.67 ns latch window there is too short for a 10 uV decision, and the bench prints no figure. The row is therefore still open, and no full sign-off run has been made of the mended bench.
+The first eleven rows and the logic and flow rows are the specification's; the others are the project's own, from its design reviews (doc/design_review.rst); the last four are the rows of the comparator's, track-and-hold's, ladder's and clock generator's own configurations, each of which ends SIGNOFF PASS in the same run (DRC clean in the kit's deck, LVS matched). "Extracted blocks" means the seven slices, the track-and-hold, the ladder and the clock generator. The trim procedure picked code 0 at every corner in convert and at every corner and sample in enob. The planted faults are caught: the start-up fault (startup row, at ss_cold only, a listed miss), the hold capacitor fault (enob_tt), the logic fault (logic_bench) and the layout fault in the comparator's configuration. The flash configuration ends SIGNOFF OPEN, with latch_gain_4 and latch_gain_7 as its only failing rows, both in signoff/pending, which CI prints with its other open items.
 
-Runs made outside CI, with their make targets, are recorded in doc/characterization.rst: the offset budget by device group, one-off offset runs at comparators 1 and 4, the headroom of every preamplifier device, a falling against a rising ramp, the block benches at the crossings of the ranges, and the highest clean conversion rate.
+Runs made outside CI, with their make targets, are recorded in doc/characterization.rst: the offset budget by device group, one-off offset runs at comparators 1 and 4, the headroom of every preamplifier device, a falling against a rising ramp, the block benches at the crossings of the ranges, the clock duty cycle, and the highest clean conversion rate at every locked corner.
 
 ## Layout
 
@@ -68,7 +68,7 @@ Four blocks are drawn with the kit's cells, each by a short KLayout script in la
 | comparator slice (preamplifier, series capacitors, switches, latch, capture) | layout/comparator.py | 1650.9 | 146.4 | slice_resolve |
 | track-and-hold | layout/th.py | 3246.8 | 92.5 | th_track |
 | ladder | layout/ladder.py | 297.2 | 15.7 | ladder_taps |
-| clock generator | layout/clockgen.py | 1155.9 | 194.9 | clockgen_order |
+| clock generator | layout/clockgen.py | 1155.9 | 194.6 | clockgen_order |
 | bias | schematic | | | |
 
 ## Pins
@@ -80,7 +80,7 @@ Four blocks are drawn with the kit's cells, each by a short KLayout script in la
 | CLK | in | sampling clock, 50 % duty; the input is sampled after CLK falls |
 | TRIM2..TRIM0 | in | preamplifier current trim, (64 + code)/64 |
 | RST_N | in | asynchronous reset of both encoder registers, active low |
-| D2..D0 | out | binary code of each sample, registered at the second CKO rise after the CLK fall that took it; CKO rises 0.87 ns after CLK rises at tt and 1.39 ns at ss_hot (clockgen_phases, extracted clock generator, in the run of the results table), and D follows it by the register's delay |
+| D2..D0 | out | binary code of each sample, registered at the second CKO rise after the CLK fall that took it; CKO rises 0.84 ns after CLK rises at tt and 1.33 ns at ss_hot (clockgen_phases, extracted clock generator, in the run of the results table), and D follows it by the register's delay |
 | VDDA, VDDD, VSS | supply | analog and digital 1.2 V, ground |
 
 ## Timing
@@ -89,19 +89,19 @@ Every phase is made by kit-cell delays from an edge of CLK. CLK's rising edge en
 
 | Event | tt (ns) | ss_hot (ns) | What happens |
 |---|---|---|---|
-| TRK falls | 0.76 | 1.20 | the track-and-hold samples |
-| LE rises | 0.88 | 1.40 | the latches decide and the capture stages take the decisions |
+| TRK falls | 0.53 | 0.84 | the track-and-hold samples |
+| LE rises | 0.65 | 1.05 | the latches decide and the capture stages take the decisions |
 | CLK rises | 2.50 | 2.50 | |
-| LE falls, AMP opens | 2.85, 2.86 | 3.06, 3.08 | the latches precharge and the capture stages hold, and the preamplifier inputs leave the hold nodes and taps |
-| ZRX, ZRO close, EQN falls | 3.08, 3.11, 3.10 | 3.43, 3.47, 3.47 | the series capacitors' far ends go to VB, the gates to VCM, and EQN shorts the outputs: the preamplifiers zero |
-| TRK rises | 3.23 | 3.63 | the track-and-hold tracks sample n + 1 |
-| EQN rises | 3.31 | 3.81 | the outputs settle to the amplified offset |
-| CKO rises | 3.37 | 3.89 | the encoder registers the thermometer of sample n |
-| ZRX, ZRO open | 3.88, 3.93 | 4.65, 4.73 | the series capacitors store the offset |
-| AMP closes | 4.10 | 5.00 | the gates follow the tracked input, and the hold nodes recover from their charge before the next sample |
-| CKO rises again | 8.37 | 8.89 | the encoder registers the code of sample n on D |
+| LE falls, AMP opens | 2.82, 2.83 | 3.02, 3.04 | the latches precharge and the capture stages hold, and the preamplifier inputs leave the hold nodes and taps |
+| ZRX, ZRO close, EQN falls | 3.01, 3.03, 3.05 | 3.32, 3.35, 3.40 | the series capacitors' far ends go to VB, the gates to VCM, and EQN shorts the outputs: the preamplifiers zero |
+| TRK rises | 3.01 | 3.29 | the track-and-hold tracks sample n + 1 |
+| EQN rises | 3.20 | 3.62 | the outputs settle to the amplified offset |
+| CKO rises | 3.34 | 3.83 | the encoder registers the thermometer of sample n |
+| ZRX, ZRO open | 3.85, 3.89 | 4.60, 4.67 | the series capacitors store the offset |
+| AMP closes | 4.04 | 4.90 | the gates follow the tracked input, and the hold nodes recover from their charge before the next sample |
+| CKO rises again | 8.34 | 8.83 | the encoder registers the code of sample n on D |
 
-The latch has its input from LE until AMP opens after CLK rises, 1.98 ns at tt and 1.69 ns at ss_hot, and LE falls with it, before ZRX returns the latch inputs to VB. The hold nodes have 1.66 ns at tt and 1.20 ns at ss_hot from AMP closing to the sample, and the outputs settle for 0.57 ns at tt and 0.84 ns at ss_hot between EQN rising and ZRX opening (same run). With a 50 % clock at 200 MS/s every phase order holds at every locked corner with at least 0.033 ns of margin (ZRX opening ahead of ZRO at ff_cold; row clock_order), and the order also holds with CLK high for 45 % and 55 % of the period and at 300 MS/s (rows clock_order_duty45, clock_order_duty55 and clock_order_300). The zeroing time is fixed, so a shorter high half leaves the hold nodes less time to recover: doc/characterization.rst gives the highest clean rate at each corner.
+The latch has its input from LE until AMP opens after CLK rises, 2.18 ns at tt and 1.99 ns at ss_hot, and LE falls with it, before ZRX returns the latch inputs to VB. The hold nodes have 1.49 ns at tt and 0.94 ns at ss_hot from AMP closing to the sample, and the outputs settle for 0.65 ns at tt and 0.98 ns at ss_hot between EQN rising and ZRX opening (same run). With a 50 % clock at 200 MS/s every phase order holds at every locked corner with at least 0.028 ns of margin (ZRX opening ahead of ZRO at ff_cold; row clock_order), and the order also holds with CLK high for 45 % and 55 % of the period and at 300 MS/s (rows clock_order_duty45, clock_order_duty55 and clock_order_300). The zeroing time is fixed, so a shorter high half leaves the hold nodes less time to recover: doc/characterization.rst gives the highest clean rate at each corner.
 
 ## Trim
 
