@@ -90,38 +90,38 @@ of the table below.
      - ss_hot (ns)
      - What happens
    * - TRK falls
-     - 0.76
-     - 1.20
+     - 0.53
+     - 0.84
      - The track-and-hold samples.
    * - LE rises
-     - 0.88
-     - 1.40
+     - 0.65
+     - 1.05
      - The latches decide and the capture stages take the decisions.
    * - CLK rises
      - 2.50
      - 2.50
-     - LE falls and AMP opens (2.85 and 2.86 ns at tt), then ZRX and ZRO
+     - LE falls and AMP opens (2.82 and 2.83 ns at tt), then ZRX and ZRO
        close, EQN shorts the preamplifier outputs and the preamplifiers
-       zero. TRK rises 0.73 ns (tt) after CLK.
+       zero. TRK rises 0.51 ns (tt) after CLK.
    * - CKO rises
-     - 3.37
-     - 3.89
+     - 3.34
+     - 3.83
      - The encoder registers the thermometer of sample n.
    * - AMP closes
-     - 4.10
-     - 5.00
+     - 4.04
+     - 4.90
      - ZRX and ZRO have opened and the offsets are stored. The preamplifiers
        follow the tracked input of sample n + 1.
    * - CKO rises again
-     - 8.37
-     - 8.89
+     - 8.34
+     - 8.83
      - The encoder registers the code of sample n on D2..D0.
 
 So D2..D0 carry the code of sample n from one register delay after the
 second CKO rise that follows the CLK fall that took it, until the same point
-one period later. CKO rises 0.87 ns (tt) to 1.39 ns (ss_hot) after CLK rises,
+one period later. CKO rises 0.84 ns (tt) to 1.33 ns (ss_hot) after CLK rises,
 so read D on the next falling edge of CLK. The latch has its input and LE for
-1.97 ns (tt) and 1.67 ns (ss_hot); LE falls with AMP, before ZRX returns the
+2.18 ns (tt) and 1.99 ns (ss_hot); LE falls with AMP, before ZRX returns the
 latch inputs to VB.
 
 Decisions near a threshold
@@ -138,21 +138,22 @@ follows LE's fall by a delay gate, so a decision made as LE falls still
 reaches T before the encoder registers it.
 
 The capture bench searches the threshold of comparator 4 after full-scale
-decisions of each sign, applies 1 nV, 0.3 uV, 1 uV, 10 uV and 1 mV of each
-sign about it, and counts every change of T other than to the latch's final
-decision (row capture_glitches, 0 at every corner). From the times at which T
-changes for 10 uV and 1 mV it fits the latch's regeneration time constant and
-the input whose decision reaches T just at CKO. At ss_hot (the capture bench
-in the run of the table below: extracted slice, track-and-hold and ladder)
-the time constant is 204 ps and that input is 0.51 uV. There a +1 uV case
-reached T 464 ps before CKO, while the +1 nV and +0.3 uV cases after a
-full-scale decision of the other sign had not reached T at CKO and left it
-at its previous value. For a full-scale input spread evenly over +-0.2 V, a
-sample lies within 0.51 uV of one of the seven thresholds with a probability
-of 7 x 2 x 0.51 uV / 0.4 V = 1.8 x 10^-5, about 3,500 samples a second at
-200 MS/s. The hold capacitors alone add about 64 uV rms of kT/C noise
-per side (by calculation), far more than these distances, so in silicon such
-decisions are random in any case.
+decisions of each sign, applies 1 nV, 0.3 uV, 1 uV, 10 uV, 100 uV and 1 mV
+of each sign about it, and counts every change of T other than to the
+latch's final decision (row capture_glitches, 0 at every corner). From the
+times at which T changes for inputs of 10 uV and more it fits the latch's
+regeneration time constant and the input whose decision reaches T just at
+CKO. At ss_hot (the capture bench in the run of the table below) the time
+constant is 230 ps and that input is 6.7 uV. There the 100 uV and 1 mV
+decisions reached T 0.62 to 1.28 ns before CKO, the 10 uV ones were decided
+only as LE fell and left T at its previous value, and so did every smaller
+input. For a full-scale input spread evenly over +-0.2 V, a sample lies
+within 6.7 uV of one of the seven thresholds with a probability of
+7 x 2 x 6.7 uV / 0.4 V = 2.3 x 10^-4, about 47,000 samples a second at
+200 MS/s, each then coded on one side of that threshold or the other. The
+hold capacitors alone add about 64 uV rms of kT/C noise per side (by
+calculation), far more than these distances, so in silicon such decisions
+are random in any case.
 
 Conversion rate
 ---------------
@@ -182,7 +183,8 @@ tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold
 (1.32 V, -40 C). The result is the worst over the corners the row names, as the
 sign-off report prints it. In every transistor bench the seven comparator
 slices, the track-and-hold, the ladder and the clock generator are extracted
-from their layouts (capacitance only), the bias is a schematic, and the
+from their layouts (capacitance only, with the fingers of each transistor
+merged into one device), the bias is a schematic, and the
 routes between the blocks are estimated wire loads. The model's figures take their parameters from block decks of the
 same kind at the same corner and mismatch sample. The rows read at tt alone
 with no corner (logic, flow and layout) come from the RTL, the routed encoder
@@ -365,15 +367,17 @@ The seven comparator slices (1650.9 um2 each), the track-and-hold
 drawn. The bias is a schematic, and the routes between the drawn blocks are
 estimated wire loads, because no top-level layout exists.
 
-The track-and-hold's gain error at the latch edge is -0.79 to +0.03 % over the
+The track-and-hold's gain error at the latch edge is -0.95 to +0.03 % over the
 locked corners (hold_gain_error in the model's parameter files of the run of
 the table, from the model's hold deck with the extracted blocks). The
 comparator gates, which wait at VCM while the preamplifiers zero, take 11 to
 13 % of the hold nodes' charge when AMP closes, and the hold nodes recover
-from it for 1.20 ns (ss_hot) to 1.94 ns (ff_cold) before the sample. The
-model includes the remaining error.
+from it for 0.94 ns (ss_hot) to 1.82 ns (ff_cold) before the sample. The
+model includes the remaining error. With CLK high for 45 % of the period the
+recovery at ss_hot is 0.68 ns and the hold error at LE's rise 3.54 mV
+(doc/characterization.rst, clock duty cycle).
 
-The preamplifiers zero for 0.57 ns (tt) to 0.84 ns (ss_hot) between EQN
+The preamplifiers zero for 0.65 ns (tt) to 0.98 ns (ss_hot) between EQN
 releasing their outputs and ZRX opening, which leaves part of a full-scale
 swing at the latch inputs in the next conversion. It is counted by the
 memory row (5 mV decisions after full-scale opposite ones, met) and by the

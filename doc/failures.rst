@@ -571,9 +571,9 @@ cells on the light phases and 20 um fingers in the track-and-hold brought
 the clock generator to 292 devices and that deck to 151 s, but the
 clean-clone run of commit b3b5263 took 64.8 minutes, the convert runs
 about 30 minutes each, against the 30 minutes that CI aims at. The convert
-bench's time-out is now 45 minutes so that its runs finish. Not made yet:
-fewer and wider fingers in the slice, a lighter clock generator, and the
-convert ramp in segments side by side.
+bench's time-out is now 45 minutes so that its runs finish. The run time was
+later cut by merging the extracted fingers and by keeping event-driven
+instances out of the converter decks (below).
 
 Memory beyond the capture search
 --------------------------------
@@ -596,7 +596,8 @@ thresholds after +200 and -200 mV of +6.0 and -9.0 mV at tt and +9.9 and
 case changed T twice, because a 10 uV decision does not finish within the
 1.67 ns latch window there, so the regeneration fit has no points. The
 shorter latch window and the larger memory both come from fitting zeroing
-and recovery into CLK's high half, and neither is mended yet.
+and recovery into CLK's high half. The window was then lengthened by a
+shorter sample delay (below).
 
 Latch window against hold recovery
 ----------------------------------
