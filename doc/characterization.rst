@@ -186,70 +186,67 @@ ff_hot_low and code 7).
 Conversion rate
 ---------------
 
-The sweep below was made with the previous clock generator, whose latch
-edge followed CLK's fall by three delay gates. The present clock generator
-takes its phases from both edges of CLK (doc/design_review.rst, DR37 and
-DR38), and ``make rate-sweep`` now covers the four locked corners at codes 0
-and 7, but it has not been run on it: the runs of this revision went to the
-sign-off runs of the new design. What is known of its rate is in the
-datasheet's Conversion rate section.
-
 ``make rate-sweep`` finds the highest clock rate at which the converter is
-clean, at trim codes 0 and 7, at tt and ss_hot, by bisection from 300 to
-600 MS/s to within 25 MS/s, searching down to 200 MS/s where 300 MS/s fails.
-A rate is clean when the 136-sample ramp has no code error and no missing
-code, the track-and-hold's full-scale step error stays within the 12 mV of
+clean, at trim codes 0 and 7 and at the four locked corners, by bisection. A
+rate is clean when the 136-sample ramp has no code error and no missing code,
+the track-and-hold's full-scale step error stays within the 12 mV of
 th_settle, and the clock generator keeps every phase in order (its phase deck
-at that period prints an order margin of 0 or more). The run was made on the
-schematics (``make rate-sweep RATE_FLAGS=--schematic``, 2026-12-26, with the
-cells and benches of commit 05a7ac3, the same since 823e631; its printout is
-build/rate-sweep.txt). While it ran, a rate that failed at 300 MS/s was run a
-second time at the top of the lower search; the script now keeps each rate's
-verdict.
+at that period prints an order margin of 0 or more). The runs below were made
+by its script on a clean clone of commit 9d75e18 (2026-12-26, slice,
+track-and-hold and clock generator extracted with merged fingers), in two
+calls with their own ranges: ``scripts/rate_sweep.py --corners tt,ff_cold
+--codes 0,7 --low 400 --high 500 --resolution 50`` and ``--corners
+ss_hot,ss_cold --codes 0,7 --low 300 --high 400 --floor 200 --resolution 25``.
+The last rate of each search at tt, ss_hot and ss_cold ran while a sign-off
+run held every core at normal priority and the sweep's own runs at the
+lowest, and its ramps reached the 30-minute time-out; their step runs
+finished.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code
-     - Highest clean (MS/s)
-     - Lowest failing (MS/s)
-     - Latch input at the highest clean rate (ns)
+     - Clean (MS/s)
+     - Failing (MS/s), and what fails
+     - Not decided
    * - tt
-     - 0
-     - 356
-     - 375
-     - 0.24
-   * - tt
-     - 7
-     - 356
-     - 375
-     - 0.24
+     - 200, 300
+     - 400: step error 16.8 mV
+     - 350: step error 5.9 mV, ramp timed out
    * - ss_hot
-     - 0
-     - 225
-     - 250
-     - 0.46
-   * - ss_hot
-     - 7
-     - 225
-     - 250
-     - 0.46
+     - 200, 250
+     - 275: step error 18.6 mV; 300: 22.0 mV
+     -
+   * - ss_cold
+     - 200, 250
+     - 300: step error 19.2 mV
+     - 275: step error 10.7 mV, ramp timed out
+   * - ff_cold
+     - 400, 500
+     -
+     - above 500, the top of the search
 
-The trim code does not move the limit at either corner: codes 0 and 7 give
-the same verdict at every rate tried, and the clock phases do not depend on
-the code. What fails
-first is the clock generator's phase order, never the ramp or the step at
-the rates the bisection tried. LE rises a fixed 1.36 ns after CLK falls at tt
-(2.06 ns at ss_hot), and the latch keeps its input only until EQN, AMP or ZRX
-changes after CLK rises, so the latch input window shrinks with the half
-period: 0.50 ns at 300 MS/s and 0.17 ns at 375 MS/s at tt, -0.10 ns at
-300 MS/s at ss_hot, where LE rises after CLK. The ramp itself still converted
-without error at 450 MS/s at tt and at 300 MS/s at ss_hot, because its
-samples lie far from the thresholds, but a 5 mV decision needs 0.44 to 0.71 ns
-of latch input at ss_hot. The rate therefore rests on the kit-cell delays of
-the clock generator, which the preamplifier current does not change. The
-highest clean rate at tt, 356 MS/s, lies above the 300 MS/s stretch row.
+The highest clean rate is therefore 250 MS/s at ss_hot, 250 to 275 MS/s at
+ss_cold, 300 to 350 MS/s at tt and at least 500 MS/s at ff_cold, against aims of 300 MS/s at
+the slow corners and 400 MS/s at tt, which are not met (signoff/pending). What
+fails first at every corner is the hold error, never the phase order (the
+smallest margin stays 0.028 to 0.069 ns at every rate tried) and never the
+ramp at a rate whose step was clean. The zeroing ends a fixed delay after CLK
+rises, so AMP closes 1.54 ns (tt) and 2.40 ns (ss_hot) after CLK rises
+whatever the period, and a shorter high half leaves the hold nodes less time
+to recover from the comparator gates' charge before the sample: 0.94 ns at
+ss_hot at 200 MS/s, 0.44 ns at 250 MS/s, 0.28 ns at 275 MS/s and 0.20 ns at
+300 MS/s (the sweep's phase runs), and 0.23 ns at tt at 400 MS/s. A faster converter needs a
+zeroing time that tracks the preamplifier outputs' RC rather than gate
+delays, or a faster preamplifier output.
+
+Codes 0 and 7 gave the same verdict at every rate tried, and their step
+errors differ by at most 0.2 mV (16.78 against 16.88 mV at tt at 400 MS/s,
+22.01 against 22.16 mV at ss_hot at 300 MS/s). The preamplifier current
+moves neither the zeroing delay nor the hold nodes' recovery, so it moves the
+rate by less than the 25 MS/s step of the search at ss_hot, under 10 %. The
+trim therefore stays a rescue for a die whose preamplifier gain comes out
+low, and its procedure runs its staircase at 200 MS/s.
 
 Range crossings
 ---------------

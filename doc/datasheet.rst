@@ -159,19 +159,16 @@ Conversion rate
 ---------------
 
 The macro is specified at 200 MS/s with a 50 % clock. The zeroing ends a
-fixed delay after CLK rises, so AMP closes 1.60 ns (tt) and 2.50 ns
-(ss_hot) after CLK rises whatever the period, and the hold nodes need about
-1 ns after that at the slow corners to recover from the comparator gates'
-charge. A shorter period therefore first costs hold accuracy at ss_hot and
-ss_cold. A copy of th_track at 300 MS/s read 12.2 mV at ss_hot and 8.97 mV
-at ss_cold against 0.16 mV at tt, and 2.57 mV at ss_hot at 250 MS/s (the
-design review's run on the tree of commit 1a30f73, whose zeroing ended
-0.06 ns later than this one's). The highest clean rate of this design at
-each corner has not been measured: ``make rate-sweep`` covers the four
-locked corners at trim codes 0 and 7 but was not run on it. The trim moves
-neither the zeroing time nor the delay gates, and the preamplifier outputs'
-time constant is set by the loads and the capacitance on them, not by the
-tail current, so the trim is not expected to move the rate.
+fixed delay after CLK rises, so AMP closes 1.54 ns (tt) and 2.40 ns
+(ss_hot) after CLK rises whatever the period, and a shorter period first
+costs the hold nodes' recovery from the comparator gates' charge. The
+highest clean rate (no code error on the slow ramp, full-scale step error
+within 12 mV, every phase in order) is 250 MS/s at ss_hot, 250 to 275 MS/s at
+ss_cold, 300 to 350 MS/s at tt and at least 500 MS/s at ff_cold, at trim
+codes 0 and 7 alike (``make rate-sweep``, doc/characterization.rst). The
+step error is what fails first at every corner. The trim moves neither the
+zeroing time nor the recovery, so it does not move the rate, and the trim
+procedure runs at 200 MS/s.
 
 Electrical characteristics
 --------------------------

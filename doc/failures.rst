@@ -666,3 +666,17 @@ tt then gave the same seven transitions to within 0.01 mV and no code error
 in 9.8 minutes beside two other runs, and th_step at tt read 0.280 against
 0.281 mV in 2.4 minutes (``signoff sim`` of the working tree after commit
 905a01e).
+
+Capture bench at the end of the run
+-----------------------------------
+
+With the decks faster, the clean-clone run of commit 9d75e18 took 31.1
+minutes, of which 27.7 minutes of sign-off benches used 206.7 core-minutes.
+The sign-off hands its benches out in the order of the rows, the locked
+ones first, so the capture bench, the first of the project's rows, started
+16.5 minutes into the benches and its four runs of 8 to 11 minutes ended the
+run with half of the cores idle. Its two passes, after +200 mV and after
+-200 mV, now run side by side in one bench (scripts/capture_run.py), each
+searching its own threshold, and .ci/run runs the unit tests beside the
+sign-off. A ``signoff sim`` of the bench at ss_hot gave the same cases and
+fit as the single deck (regeneration time constant 230.3 ps) in 5.6 minutes.

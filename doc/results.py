@@ -11,7 +11,7 @@ ROW_SOURCES = {
     "model_agreement": "model against transistors, extracted slices",
     "trim_code_tt": "model, parameters from block decks with extracted slices",
 }
-DRAWN = "extracted slices, track-and-hold and ladder"
+DRAWN = "extracted slices, track-and-hold, ladder and clock generator"
 SOURCES = {
     "convert": f"transistors, {DRAWN}",
     "convert_300": f"transistors, {DRAWN}",
@@ -25,16 +25,17 @@ SOURCES = {
     "enob": "model, parameters from block decks with extracted slices",
     "startup": "schematic",
     "bias_loop": "schematic",
-    "clockgen_phases": "schematic",
-    "clockgen_duty45": "schematic",
-    "clockgen_duty55": "schematic",
-    "clockgen_300": "schematic",
+    "clockgen_phases": "extracted clock generator",
+    "clockgen_duty45": "extracted clock generator",
+    "clockgen_duty55": "extracted clock generator",
+    "clockgen_300": "extracted clock generator",
     "encoder_cosim": "XSPICE bridges and the RTL in Icarus",
     "logic": "RTL and the model in Icarus",
     "flow": "routed encoder, slow and fast Liberty",
     "layout_rules": "slice layout",
     "layout_rules_th": "track-and-hold layout",
     "layout_rules_ladder": "ladder layout",
+    "layout_rules_clockgen": "clock generator layout",
     "slice_resolve": "transistors, extracted slice alone",
     "th_track": "transistors, extracted track-and-hold alone",
     "ladder_taps": "transistors, extracted ladder alone",
@@ -98,7 +99,8 @@ def main():
              "     - Limit",
              "     - Result",
              "     - Netlist"]
-    for config in ("signoff/flash.toml", "signoff/comparator.toml", "signoff/th.toml", "signoff/ladder.toml"):
+    for config in ("signoff/flash.toml", "signoff/comparator.toml", "signoff/th.toml", "signoff/ladder.toml",
+                   "signoff/clockgen.toml"):
         name = os.path.splitext(os.path.basename(config))[0]
         report_path = os.path.join("build", "signoff", name, "report.json")
         if not os.path.isfile(report_path):

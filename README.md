@@ -19,7 +19,7 @@ Comparator k compares HP - HN with Rk - R(8-k). Its two input pairs are crossed 
 
 ## Results
 
-All figures in this table come from one run of `.ci/run` on a clean clone of commit 9d75e18 with an empty HOME (signoff 1.6c, 2026-12-26), at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In that run every transistor bench simulates the seven comparator slices, the track-and-hold, the ladder and the clock generator as extracted from their layouts (capacitance only, fingers merged as in the Layout section below), and the bias as a schematic; the sign-off report labels a row "on the schematic" whenever any block of its bench is a schematic. Where a row reads only blocks that stay schematic, or the model, the RTL or the routed encoder, the Netlist column says so. The model takes its parameters from block decks with the same extracted blocks at the same corner and mismatch sample. The figure is the worst over the corners the row names. doc/datasheet.rst holds the same run's full table, written from its report by doc/results.py.
+All figures in this table come from one run of `.ci/run` on a clean clone of commit 6ebce86 with an empty HOME (signoff 1.6c, 2026-12-26), at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In that run every transistor bench simulates the seven comparator slices, the track-and-hold, the ladder and the clock generator as extracted from their layouts (capacitance only, fingers merged as in the Layout section below), and the bias as a schematic; the sign-off report labels a row "on the schematic" whenever any block of its bench is a schematic. Where a row reads only blocks that stay schematic, or the model, the RTL or the routed encoder, the Netlist column says so. The model takes its parameters from block decks with the same extracted blocks at the same corner and mismatch sample. The figure is the worst over the corners the row names. doc/datasheet.rst holds the same run's full table, written from its report by doc/results.py.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ All figures in this table come from one run of `.ci/run` on a clean clone of com
 | vb_min: lowest VB over the ramp (V) | at least 0.75 | 0.802 | ss_cold | extracted blocks | met |
 | bias_phase_margin (degrees) | at least 45 | 61.8 | ss_cold | schematic | met |
 | tie_distance, wide_space: violations on the GDS of the slice, track-and-hold, ladder and clock generator | 0 | 0 each | | layout | met |
-| slice_resolve: the slice alone, 5 mV to full level (ns) | 2.0 | 1.42 | ss_hot | extracted slice alone | met |
+| slice_resolve: the slice alone, 5 mV to full level (ns) | 2.0 | 1.38 | ss_hot | extracted slice alone | met |
 | th_track: hold error at LE's rise, seven comparator input networks (mV) | 12 | 1.23 | ss_hot | extracted track-and-hold alone | met |
 | ladder_taps: largest tap error (mV) | 2.5 | 0.93 | ff_cold | extracted ladder alone | met |
 | clockgen_order: phase order margin, the clock generator alone (ns) | at least 0 | 0.028 | ff_cold | extracted clock generator alone | met |
@@ -105,7 +105,7 @@ The latch has its input from LE until AMP opens after CLK rises, 2.18 ns at tt a
 
 ## Trim
 
-The trim adds (64 + code)/64 of the base tail current, up to 11 % at code 7. The VGS-over-R bias already holds the tail current within 5 % over the locked corners (76.7 to 84.2 uA at code 0 against 80.6 uA at tt, bias_trim, schematic), because they pair slow transistors with wcs passives and fast ones with bcs. At the crossings of the specification's ranges the spread is -18.5 % (ff_wcs) to +24.9 % (ss_bcs), and the rppd loads follow it, so the load drop holds without any trim (doc/characterization.rst). What sets the highest conversion rate is the clock generator's fixed zeroing time and delay gates, which the trim does not move (`make rate-sweep`, doc/characterization.rst). The trim is therefore a rescue for a die whose preamplifier gain comes out low. Every code raises the gain (trim_gain 1.03 to 1.04 at every locked corner and at the crossings of the specification's ranges), and the 14 um loads and 0.5 um tails keep every input pair and tail at least 52.7 mV above VDSAT at code 7 everywhere (`make headroom` and `make crossings`, schematic). The extra current does not move the thresholds, the zeroing time or the track-and-hold.
+The trim adds (64 + code)/64 of the base tail current, up to 11 % at code 7. The VGS-over-R bias already holds the tail current within 5 % over the locked corners (76.7 to 84.2 uA at code 0 against 80.6 uA at tt, bias_trim, schematic), because they pair slow transistors with wcs passives and fast ones with bcs. At the crossings of the specification's ranges the spread is -18.5 % (ff_wcs) to +24.9 % (ss_bcs), and the rppd loads follow it, so the load drop holds without any trim (doc/characterization.rst). What sets the highest conversion rate is the hold nodes' recovery after AMP closes, whose time the clock generator's fixed zeroing delay sets: codes 0 and 7 gave the same verdict at every rate that `make rate-sweep` tried at the four locked corners, and the same step error within 0.2 mV where a rate failed (doc/characterization.rst). The trim is therefore a rescue for a die whose preamplifier gain comes out low. Every code raises the gain (trim_gain 1.03 to 1.04 at every locked corner and at the crossings of the specification's ranges), and the 14 um loads and 0.5 um tails keep every input pair and tail at least 52.7 mV above VDSAT at code 7 everywhere (`make headroom` and `make crossings`, schematic). The extra current does not move the thresholds, the zeroing time or the track-and-hold.
 
 The tester sets the code by this procedure, which CI runs on the model at every corner and mismatch sample before it confirms the code on transistors:
 
@@ -125,7 +125,7 @@ model/flash_model.sv is a real-number SystemVerilog model of the macro, with the
 
 You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Python 3 with pytest, NumPy and the klayout module, OpenROAD with its flow scripts under `$FLOW_HOME`, Yosys and KLayout, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-Run the block decks, the trim procedure on the model and the slow ramp at the chosen code at the typical corner, and print each sample's input, code and ideal code (the same run as the convert bench's at tt: 13.4 minutes on one core alone, in a fresh clone of commit db2354a after its CI run, and 19.4 minutes beside seven other runs in the sign-off run of the results table):
+Run the block decks, the trim procedure on the model and the slow ramp at the chosen code at the typical corner, and print each sample's input, code and ideal code (the same run as the convert bench's at tt: 9.8 minutes beside two other runs, on the working tree after commit 905a01e, and 13.6 minutes beside seven other runs in the sign-off run of the results table):
 
     make convert-tt
 
@@ -140,25 +140,25 @@ Run the encoder's self-checking bench around the model and its reset test, and t
     make logic
     make flow
 
-CI (`.ci/run`) builds the encoder's images, the GDS of the slice, the track-and-hold, the ladder and the clock generator, and their extracted netlists with merged fingers from source, runs `make test`, then `make signoff` (`signoff run` on each configuration in signoff/), and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. Other targets record design runs: `make preamp-dc`, `make latch-gain`, `make th-corners`, `make headroom`, `make offset-k1-k4`, `make offset-budget`, `make convert-falling`, `make crossings` and `make rate-sweep` (signoff/studies/studies.toml holds their extra corners and benches). The datasheet's curves are drawn from a sign-off run by `python3 doc/plots.py build/signoff/flash/spec`, which needs matplotlib.
+CI (`.ci/run`) builds the encoder's images, the GDS of the slice, the track-and-hold, the ladder and the clock generator, and their extracted netlists with merged fingers from source, runs `make test` on one core beside `make signoff` (`signoff run` on each configuration in signoff/), and prints the tests' output and signoff/pending. It fails on a failed test, SIGNOFF FAIL or ERROR. Other targets record design runs: `make preamp-dc`, `make latch-gain`, `make th-corners`, `make headroom`, `make offset-k1-k4`, `make offset-budget`, `make convert-falling`, `make crossings`, `make memory-duty`, `make capture-ss-hot` and `make rate-sweep` (signoff/studies/studies.toml holds their extra corners and benches). The datasheet's curves are drawn from a sign-off run by `python3 doc/plots.py build/signoff/flash/spec`, which needs matplotlib.
 
 ## Run time
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 65.9 minutes on 8 cores (the run of the results table), about twice the 30 minutes that CI aims at. The convert bench sets the wall time: its four runs, the first to be handed out, hold four of the eight cores for about 30 to 37 minutes each. With the clock generator drawn, the extraction gives every finger of its kit cells a device of its own (292 against about 100 in the schematic), and every deck carries it, so each deck runs about twice as long as with the previous design (doc/failures.rst). Each run's time is read from its run folder (the time between its first and last file), and the budget is the plan's, in core-minutes.
+The whole of `.ci/run` on a clean clone of commit 6ebce86 with an empty HOME took 29.2 minutes on 8 cores (2026-12-26, the run of the results table). The flash configuration's sign-off sets the wall time: 27.3 minutes of benches and 1.6 minutes of planted faults after them, while the slice's, track-and-hold's, ladder's and clock generator's configurations end within its first 4 minutes and the unit tests run on one core beside it. Within the benches the capture bench ends last: the sign-off hands out the benches in the order of the rows, the locked ones first, so capture starts 18 to 20 minutes in, and its runs end 25 to 27 minutes in. Each run's time below is read from its run folder (the time between its first and last file), and the budget is the plan's, in core-minutes. The convert and enob runs each start their model's two block decks side by side, and each capture run its two passes, so those runs hold two cores for part of their time.
 
 | Bench | Runs | Core-minutes | Budget |
 |---|---|---|---|
-| convert | 4 | 133.8 (longest 37.4) | 48 |
-| enob | 13 | 83.0 (longest 9.6) | 72 |
-| offset | 30 | 79.1 | 30 |
-| capture | 4 | 78.3 (longest 20.7) | none |
-| memory | 4 | 23.3 | none |
-| th_step and startup | 8 | 22.5 | 8 |
-| convert_300 | 1, as four segments side by side | 13.6 of wall time | 8 |
-| latch_gain, flow, overdrive, clockgen benches and the rest | 34 | 22.9 | 10 for logic and flow |
-| total | 98, of which convert_300 runs four simulations | 456.7 | about 200 |
+| convert | 4 | 54.6 (longest 16.0) | 48 |
+| enob | 13 | 44.0 (longest 4.8) | 72 |
+| offset | 30 | 37.9 | 30 |
+| capture | 4, each as two passes side by side | 29.0 (longest 7.4) | none |
+| th_step and startup | 8 | 18.4 | 8 |
+| memory | 4 | 11.4 | none |
+| convert_300 | 1, as four segments side by side | 6.4 of wall time | 8 |
+| latch_gain, flow, overdrive, clockgen benches and the rest | 34 | 15.1 | 10 for logic and flow |
+| total | 98 | 216.8 | about 200 |
 
-The plan counts a bench that exceeds its budget by half as a design problem to fix, and convert, offset, th_step and convert_300 do. The fixes in view are fewer and wider fingers in the slice's layout, a clock generator with fewer and smaller kit cells where its loads allow, and the convert ramp in segments side by side as convert_300 runs; none is made yet.
+The benches take less than half of the 457 core-minutes of the clean-clone run of commit 4faba15, which took 65.9 minutes, for two reasons (doc/failures.rst). The extraction gives every finger of a kit transistor a device of its own, and the decks now take the extracted netlists with the fingers merged, 578 transistors in place of 889 in the slices, track-and-hold and clock generator. Any event-driven instance made ngspice take about twice as many time points, so the encoder is co-simulated only in the encoder_cosim bench, and the ramp decks record the thermometer, which scripts/ramp_codes.py encodes with rtl/encoder.sv in Icarus. Convert, offset and th_step still exceed their budgets by more than half, which the plan counts as a design problem: the remaining cost is the PSP evaluation of the seven slices and the clock generator at every time point.
 
 ## Layout of the repository
 
