@@ -680,3 +680,15 @@ run with half of the cores idle. Its two passes, after +200 mV and after
 searching its own threshold, and .ci/run runs the unit tests beside the
 sign-off. A ``signoff sim`` of the bench at ss_hot gave the same cases and
 fit as the single deck (regeneration time constant 230.3 ps) in 5.6 minutes.
+
+Extraction for the merged netlists
+----------------------------------
+
+The first Makefile rule extracted each block with ``signoff extract`` on the
+block's own configuration. Once that configuration named the merged netlist
+as its ``extracted`` file, the extraction refused to run, because that file
+did not exist yet. make now extracts from layout/extraction.toml, which lists
+the drawn blocks with their schematics and layouts only. ``signoff sim`` of
+th_step at tt alone then printed no row figure: 0.28 mV is so far below the
+12 mV limit that the sign-off took it for a missing unit prefix. The bench
+now lists settle_error_mv in as_printed, since it is printed in mV.

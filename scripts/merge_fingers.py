@@ -107,18 +107,18 @@ def merge(text):
     lines = logical_lines(text)
     out = []
     groups = {}
-    slots = {}
-    before = 0
+    before = after = 0
     inside = False
     for number, line in enumerate(lines, 1):
         lowered = line.strip().lower()
         if lowered.startswith(".subckt"):
-            inside, groups, slots = True, {}, {}
+            inside, groups = True, {}
             out.append(line)
             continue
         if lowered.startswith(".ends"):
-            for key, index in slots.items():
-                out[index] = merged_line(groups[key])
+            for index, devices in groups.values():
+                out[index] = merged_line(devices)
+            after += len(groups)
             inside = False
             out.append(line)
             continue
@@ -131,15 +131,13 @@ def merge(text):
         before += 1
         key = group_key(device)
         if key not in groups:
-            groups[key] = []
-            slots[key] = len(out)
+            groups[key] = (len(out), [])
             out.append(None)
-        groups[key].append(device)
+        groups[key][1].append(device)
     if inside:
         raise MergeError("the last subcircuit has no .ends")
     if before == 0:
         raise MergeError("no transistor in the netlist")
-    after = sum(1 for line in out if line is not None and parse_mos(line, 0) is not None)
     return "\n".join(out) + "\n", before, after
 
 
