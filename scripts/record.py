@@ -82,29 +82,27 @@ def value_at(rows, column, time):
 
 
 def sampled_words(rows, vdd, start, input_column, sample_column, load_column, bit_columns,
-                  read="between", stages=1):
+                  read="between"):
     """Pair the input at each falling sample edge with the word loaded for it.
 
-    With read="between" the bits are the outputs of a pipeline of the given
-    number of register stages, read halfway between the rising load edge that
-    brings the word out and the next one. With read="load" they are the first
-    register's inputs, read at the first load edge after the sample, where the
-    register takes them. Every bit must be at a logic level there.
+    With read="between" the bits are a register's outputs, read halfway
+    between the first rising load edge after the sample, which brings the word
+    out, and the next one. With read="load" they are the register's inputs,
+    read at that first load edge, where the register takes them. Every bit must
+    be at a logic level there.
     """
     if read not in ("between", "load"):
         raise ValueError(f"unknown read point {read!r}")
-    if stages < 1 or (read == "load" and stages != 1):
-        raise ValueError(f"{stages} register stages cannot be read at {read!r}")
     level = vdd / 2
     sample_edges = [t for t in crossings(rows, sample_column, level, rising=False) if t >= start]
     load_edges = crossings(rows, load_column, level, rising=True)
     pairs = []
     for edge in sample_edges:
         following = [t for t in load_edges if t > edge]
-        if len(following) < stages + 1:
+        if len(following) < 2:
             break
         if read == "between":
-            read_time = (following[stages - 1] + following[stages]) / 2
+            read_time = (following[0] + following[1]) / 2
         else:
             read_time = following[0]
         vin = value_at(rows, input_column, edge)
