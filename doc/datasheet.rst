@@ -165,7 +165,8 @@ costs the hold nodes' recovery from the comparator gates' charge. The
 highest clean rate (no code error on the slow ramp, full-scale step error
 within 12 mV, every phase in order) is 250 MS/s at ss_hot, 250 to 275 MS/s at
 ss_cold, 300 to 350 MS/s at tt and at least 500 MS/s at ff_cold, at trim
-codes 0 and 7 alike (``make rate-sweep``, doc/characterization.rst). The
+codes 0 and 7 alike (the rate sweep's script on a clean clone of commit
+9d75e18, extracted blocks, doc/characterization.rst). The
 step error is what fails first at every corner. The trim moves neither the
 zeroing time nor the recovery, so it does not move the rate, and the trim
 procedure runs at 200 MS/s.

@@ -105,7 +105,7 @@ The latch has its input from LE until AMP opens after CLK rises, 2.18 ns at tt a
 
 ## Trim
 
-The trim adds (64 + code)/64 of the base tail current, up to 11 % at code 7. The VGS-over-R bias already holds the tail current within 5 % over the locked corners (76.7 to 84.2 uA at code 0 against 80.6 uA at tt, bias_trim, schematic), because they pair slow transistors with wcs passives and fast ones with bcs. At the crossings of the specification's ranges the spread is -18.5 % (ff_wcs) to +24.9 % (ss_bcs), and the rppd loads follow it, so the load drop holds without any trim (doc/characterization.rst). What sets the highest conversion rate is the hold nodes' recovery after AMP closes, whose time the clock generator's fixed zeroing delay sets: codes 0 and 7 gave the same verdict at every rate that `make rate-sweep` tried at the four locked corners, and the same step error within 0.2 mV where a rate failed (doc/characterization.rst). The trim is therefore a rescue for a die whose preamplifier gain comes out low. Every code raises the gain (trim_gain 1.03 to 1.04 at every locked corner and at the crossings of the specification's ranges), and the 14 um loads and 0.5 um tails keep every input pair and tail at least 52.7 mV above VDSAT at code 7 everywhere (`make headroom` and `make crossings`, schematic). The extra current does not move the thresholds, the zeroing time or the track-and-hold.
+The trim adds (64 + code)/64 of the base tail current, up to 11 % at code 7. The VGS-over-R bias already holds the tail current within 5 % over the locked corners (76.7 to 84.2 uA at code 0 against 80.6 uA at tt, bias_trim, schematic), because they pair slow transistors with wcs passives and fast ones with bcs. At the crossings of the specification's ranges the spread is -18.5 % (ff_wcs) to +24.9 % (ss_bcs), and the rppd loads follow it, so the load drop holds without any trim (doc/characterization.rst). What sets the highest conversion rate is the hold nodes' recovery after AMP closes, whose time the clock generator's fixed zeroing delay sets: codes 0 and 7 gave the same verdict at every rate that the rate sweep (scripts/rate_sweep.py on a clean clone of commit 9d75e18, extracted blocks) tried at the four locked corners, and the same step error within 0.2 mV where a rate failed (doc/characterization.rst). The trim is therefore a rescue for a die whose preamplifier gain comes out low. Every code raises the gain (trim_gain 1.03 to 1.04 at every locked corner and at the crossings of the specification's ranges), and the 14 um loads and 0.5 um tails keep every input pair and tail at least 52.7 mV above VDSAT at code 7 everywhere (`make headroom` and `make crossings`, schematic). The extra current does not move the thresholds, the zeroing time or the track-and-hold.
 
 The tester sets the code by this procedure, which CI runs on the model at every corner and mismatch sample before it confirms the code on transistors:
 
