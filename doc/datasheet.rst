@@ -160,7 +160,8 @@ Conversion rate
 
 The macro is specified at 200 MS/s with a 50 % clock. The zeroing ends a
 fixed delay after CLK rises, so AMP closes 1.54 ns (tt) and 2.40 ns
-(ss_hot) after CLK rises whatever the period, and a shorter period first
+(ss_hot) after CLK rises whatever the period (clockgen_phases in the run of
+the table below, extracted clock generator), and a shorter period first
 costs the hold nodes' recovery from the comparator gates' charge. The
 highest clean rate (no code error on the slow ramp, full-scale step error
 within 12 mV, every phase in order) is 250 MS/s at ss_hot, 250 to 275 MS/s at
